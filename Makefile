@@ -1,0 +1,40 @@
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+BENCHES := sparam_on sparam_off compression switching idle
+PYTHON ?= python3
+
+include Makefile.xschem
+-include Makefile.review
+
+.PHONY: all results test pytest signoff pending touchstone clean
+
+all: results
+
+# RESULTS AT TT
+results: netlist
+	signoff sim signoff/mikro_throw.toml $(BENCHES) --corner tt --samples 0
+
+# WHOLE CHECK
+test: netlist pytest signoff pending
+
+pytest:
+	$(PYTHON) -m pytest -q
+
+signoff: netlist
+	@for config in $(CONFIGS); do \
+	  echo "signoff run $$config"; \
+	  signoff run $$config || exit 1; \
+	done
+
+pending:
+	@echo "OPEN ITEMS (signoff/pending)"
+	@cat signoff/pending
+
+# TOUCHSTONE
+touchstone: netlist
+	signoff sim signoff/mikro_throw.toml sparam_on sparam_off --corner tt --samples 0 --out build/touchstone/runs
+	@mkdir -p build/touchstone
+	$(PYTHON) -m measure.sparam touchstone build/touchstone/runs/spec/sparam_on/tt/sparam.raw build/touchstone/mikro_throw_on_tt.s2p
+	$(PYTHON) -m measure.sparam touchstone build/touchstone/runs/spec/sparam_off/tt/sparam.raw build/touchstone/mikro_throw_off_tt.s2p
+
+clean:
+	rm -rf build
