@@ -19,16 +19,16 @@ XDUT RF_IN RF_OUT EN VDD 0 0 mikro_throw
 
 .save i(VDD) v(EN) v(XDUT.GS) v(XDUT.GT) i(VENS)
 .control
-tran 10n 12u 0 10n
+tran 10n 20u 0 10n
 let supply = -i(VDD)*1e6
 let pin = -i(VENS)*1e6
 meas tran idd_high_ua avg supply from=2u to=3u
 meas tran idd_low_ua avg supply from=5u to=6u
 meas tran ien_high_ua avg pin from=2u to=3u
-meas tran idd_released_ua avg supply from=11u to=12u
-meas tran en_released_v find v(EN) at=12u
-meas tran gs_released_v find v(XDUT.GS) at=12u
-meas tran gt_released_v find v(XDUT.GT) at=12u
+meas tran idd_released_ua avg supply from=19u to=20u
+meas tran en_released_v find v(EN) at=20u
+meas tran gs_released_v find v(XDUT.GS) at=20u
+meas tran gt_released_v find v(XDUT.GT) at=20u
 let idd_ua = idd_high_ua
 if idd_low_ua > idd_high_ua
   let idd_ua = idd_low_ua
