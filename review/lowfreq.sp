@@ -1,0 +1,45 @@
+mikro_throw large signal below 100 MHz, device stress and compression
+.include ../spice/mikro_throw.spice
+.include ../spice/mt_core.spice
+.include ../spice/mt_inductor.spice
+.param vdd=1.8
+.param freq=10e6 pin=7 enable=1
+
+* TIMING
+* 300 ns is three p-well time constants; three more periods follow before the four measured
+.param settle={300n + 3/freq}
+.param tstep={1/(200*freq)}
+.param tstop={settle + 4/freq}
+
+* SOURCE AND LOAD
+.param emf={sqrt(8*50*1e-3*10**(pin/10))}
+VSRC SRC 0 sin(0 {emf} {freq})
+RSRC SRC RF_IN 50
+RLOAD RF_OUT 0 50
+CLOAD RF_OUT 0 150f
+
+VDD VDD 0 {vdd}
+VEN ENS 0 {enable*vdd}
+REN ENS EN 1k
+XDUT RF_IN RF_OUT EN VDD 0 0 mikro_throw
+
+* DEVICE TERMINALS
+* Gates are probed after their gate resistors. Sources on VSS and VSST are ground here.
+.save v(RF_IN) v(RF_OUT) v(XDUT.RFA) v(XDUT.RFB)
+.save v(XDUT.XCORE.XTERM.T) v(XDUT.XCORE.XTERM.MID) v(XDUT.XCORE.XTERM.G1) v(XDUT.XCORE.XTERM.G2)
++ v(XDUT.XCORE.XTERM.PW1) v(XDUT.XCORE.XTERM.PW2)
+.save v(XDUT.XCORE.XSERIES.G1) v(XDUT.XCORE.XSERIES.PW1)
+.save v(XDUT.XCORE.XSHUNT1.MIDA) v(XDUT.XCORE.XSHUNT1.MIDB)
++ v(XDUT.XCORE.XSHUNT1.GA1) v(XDUT.XCORE.XSHUNT1.GA2) v(XDUT.XCORE.XSHUNT1.GB1) v(XDUT.XCORE.XSHUNT1.GB2)
++ v(XDUT.XCORE.XSHUNT1.PWA1) v(XDUT.XCORE.XSHUNT1.PWA2) v(XDUT.XCORE.XSHUNT1.PWB1) v(XDUT.XCORE.XSHUNT1.PWB2)
+.save v(XDUT.XCORE.XSHUNT2.MIDA) v(XDUT.XCORE.XSHUNT2.MIDB)
++ v(XDUT.XCORE.XSHUNT2.GA1) v(XDUT.XCORE.XSHUNT2.GA2) v(XDUT.XCORE.XSHUNT2.GB1) v(XDUT.XCORE.XSHUNT2.GB2)
++ v(XDUT.XCORE.XSHUNT2.PWA1) v(XDUT.XCORE.XSHUNT2.PWA2) v(XDUT.XCORE.XSHUNT2.PWB1) v(XDUT.XCORE.XSHUNT2.PWB2)
+.tran {tstep} {tstop} 0 {tstep}
+
+.control
+set filetype=ascii
+run
+write lowfreq.raw
+.endc
+.end

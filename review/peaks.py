@@ -1,0 +1,134 @@
+import math
+
+import numpy as np
+
+from measure import rawfile
+from measure.report import MeasureError, Parser, emit, run
+from measure.waveform import Waveform, emf_for_dbm
+
+GROUND = "0"
+
+
+# RF DEVICES
+# Gate, drain, source and p-well of each device as the lowfreq bench names them, with
+# the gate taken after its gate resistor and VSS and VSST on the bench ground.
+def _shunt(cell, line):
+    prefix = f"xdut.xcore.{cell}."
+    devices = {}
+    for arm in "ab":
+        middle = f"{prefix}mid{arm}"
+        devices[f"{cell[1:]}_{arm}1"] = (f"{prefix}g{arm}1", line, middle, f"{prefix}pw{arm}1")
+        devices[f"{cell[1:]}_{arm}2"] = (f"{prefix}g{arm}2", middle, GROUND, f"{prefix}pw{arm}2")
+    return devices
+
+
+DEVICES = {
+    "term_m1": ("xdut.xcore.xterm.g1", "xdut.xcore.xterm.t", "xdut.xcore.xterm.mid", "xdut.xcore.xterm.pw1"),
+    "term_m2": ("xdut.xcore.xterm.g2", "xdut.xcore.xterm.mid", GROUND, "xdut.xcore.xterm.pw2"),
+    "series_m1": ("xdut.xcore.xseries.g1", "rf_in", "xdut.rfa", "xdut.xcore.xseries.pw1"),
+    **_shunt("xshunt1", "xdut.rfa"),
+    **_shunt("xshunt2", "xdut.rfb"),
+}
+
+
+# PEAKS OVER A WINDOW
+def gate_channel_peak(gate, drain, source):
+    gate, drain, source = _same_length(gate, drain, source)
+    return float(np.max(np.maximum(np.abs(gate - drain), np.abs(gate - source))))
+
+
+def forward_bias_peak(well, drain, source):
+    well, drain, source = _same_length(well, drain, source)
+    return float(np.max(np.maximum(well - drain, well - source)))
+
+
+def worst(values):
+    if not values:
+        raise MeasureError("no values to pick the worst from")
+    name = max(values, key=values.get)
+    return name, values[name]
+
+
+def _same_length(*signals):
+    signals = [np.asarray(signal, dtype=float) for signal in signals]
+    if any(signal.shape != signals[0].shape for signal in signals) or signals[0].size == 0:
+        raise MeasureError("terminal voltages differ in length or are empty")
+    return signals
+
+
+# MEASURED WINDOW
+def measured_window(time, freq, periods, settled):
+    if freq <= 0 or periods < 2 or periods % 2:
+        raise MeasureError(f"need a positive frequency and an even number of periods, not {freq:g} Hz and {periods}")
+    stop = float(time[-1])
+    start = stop - periods / freq
+    if start < settled:
+        raise MeasureError(
+            f"the run ends at {stop:.6g} s, so {periods} periods of {freq:.6g} Hz start at {start:.6g} s,"
+            f" before the {settled:.6g} s of settling"
+        )
+    return start, stop
+
+
+def device_peaks(time, node, start, stop):
+    inside = (time >= start - 1e-6 * (stop - start)) & (time <= stop)
+    if np.count_nonzero(inside) < 4:
+        raise MeasureError(f"under 4 time points between {start:.6g} s and {stop:.6g} s")
+    gate_channel, forward_bias = {}, {}
+    for device, (gate, drain, source, well) in DEVICES.items():
+        gate, drain, source, well = (node(name)[inside] for name in (gate, drain, source, well))
+        gate_channel[device] = gate_channel_peak(gate, drain, source)
+        forward_bias[device] = forward_bias_peak(well, drain, source)
+    return gate_channel, forward_bias
+
+
+def gain_db(time, out, freq, pin_dbm, start, stop):
+    amplitude = Waveform(time, out, "output").amplitude(freq, start, stop)
+    if amplitude <= 0:
+        raise MeasureError(f"no output at {freq:.6g} Hz")
+    return 20 * math.log10(2 * amplitude / emf_for_dbm(pin_dbm))
+
+
+# FIGURES
+def lowfreq(vectors, freq, pin_dbm, periods, settled, source="raw file"):
+    def node(name):
+        if name == GROUND:
+            return np.zeros_like(time)
+        return rawfile.vector(vectors, name, source)
+
+    time = rawfile.vector(vectors, "time", source)
+    start, stop = measured_window(time, freq, periods, settled)
+    gate_channel, forward_bias = device_peaks(time, node, start, stop)
+
+    # The two halves of the window must agree; a p-well still charging shows up here.
+    middle = (start + stop) / 2
+    halves = [device_peaks(time, node, start, middle), device_peaks(time, node, middle, stop)]
+    drift = max(
+        abs(halves[0][kind][device] - halves[1][kind][device]) for kind in range(2) for device in DEVICES
+    )
+
+    figures = {}
+    for device in DEVICES:
+        figures[f"gate_channel_{device}_v"] = gate_channel[device]
+        figures[f"forward_bias_{device}_v"] = forward_bias[device]
+    figures["gain_db"] = gain_db(time, node("rf_out"), freq, pin_dbm, start, stop)
+    figures["settle_drift_v"] = drift
+    return figures
+
+
+# COMMAND LINE
+def main(argv=None):
+    parser = Parser(prog="review.peaks", description="Device stress and gain from one large-signal transient.")
+    parser.add_argument("raw")
+    parser.add_argument("--freq", type=float, required=True)
+    parser.add_argument("--pin-dbm", type=float, required=True, help="available source power")
+    parser.add_argument("--periods", type=int, required=True, help="whole periods measured at the end of the run")
+    parser.add_argument("--settled", type=float, required=True, help="seconds the window must not start before")
+    arguments = parser.parse_args(argv)
+
+    vectors = rawfile.read(arguments.raw)
+    emit(lowfreq(vectors, arguments.freq, arguments.pin_dbm, arguments.periods, arguments.settled, arguments.raw))
+
+
+if __name__ == "__main__":
+    run("review.peaks", main)

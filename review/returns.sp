@@ -1,0 +1,32 @@
+mikro_throw isolation through a ground return shared by VSS and VSST, switch off
+.include ../spice/mikro_throw.spice
+.include ../spice/mt_core.spice
+.include ../spice/mt_inductor.spice
+.param vdd=1.8
+.param r_ret=0.5 l_ret=40p apart=0
+
+VDD VDD 0 {vdd}
+* EN held low through the source resistance of a CMOS pin
+VEN ENS 0 0
+REN ENS EN 1k
+V1 RF_IN 0 dc 0 ac 1 portnum 1 z0 50
+V2 RF_OUT 0 dc 0 ac 0 portnum 2 z0 50
+* only the load capacitance: port 2's z0 is the 50 ohm load
+CLOAD RF_OUT 0 150f
+XDUT RF_IN RF_OUT EN VDD VSS VSST mikro_throw
+
+* GROUND RETURNS
+* A swept parameter cannot steer .if, so the two wirings share one netlist. Shared joins
+* the pins through 1 uohm and leaves the VSST return open at 1 Gohm; apart swaps them.
+RJOIN VSS VSST {apart ? 1e9 : 1e-6}
+RRET VSS RET {r_ret}
+LRET RET 0 {l_ret}
+RRETT VSST RETT {apart ? r_ret : 1e9}
+LRETT RETT 0 {l_ret}
+
+.control
+set filetype=ascii
+sp lin 400 10meg 3g
+write sparam.raw frequency S_1_1 S_2_1 S_1_2 S_2_2
+.endc
+.end
