@@ -5,7 +5,7 @@ PYTHON ?= python3
 include Makefile.xschem
 -include Makefile.review
 
-.PHONY: all results test pytest signoff pending touchstone clean
+.PHONY: all results test pytest signoff pending touchstone plots clean
 
 all: results
 
@@ -38,3 +38,8 @@ touchstone: netlist
 
 clean:
 	rm -rf build
+
+# PLOTS
+plots: netlist
+	signoff sim signoff/mikro_throw.toml sparam_on sparam_off compression switching --corner tt --samples 0 --out build/plots
+	PYTHONPATH=. $(PYTHON) doc/plots/plot.py build/plots/spec

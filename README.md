@@ -55,6 +55,14 @@ Every figure below comes from the schematic (xschem leaves with junction areas a
 
 The compression point lies far above the rows because the gates and p-wells follow the swing at 1 GHz. Below 100 MHz they do not, and the maximum input power there is set by the gate-oxide stress recorded in doc/review_lowfreq.md. What is not built yet, and every row not yet met, is listed in signoff/pending, which CI prints.
 
+The plots in doc/plots are made by `make plots` from the tt runs of the schematic.
+
+![S-parameters at tt](doc/plots/sparam_tt.png)
+
+![Compression at 1 GHz, tt](doc/plots/compression_tt.png)
+
+![Switching at 1 GHz, tt](doc/plots/switching_tt.png)
+
 ## Use
 
 | Command | What it does |
@@ -63,6 +71,7 @@ The compression point lies far above the rows because the gates and p-wells foll
 | `make test` | the whole check: netlists from source, pytest, `signoff run` on each configuration in signoff/, then prints signoff/pending |
 | `make touchstone` | writes build/touchstone/mikro_throw_on_tt.s2p and _off_tt.s2p |
 | `make returns`, `make lowfreq` | the recorded review runs in doc/ |
+| `make plots` | the PNG plots in doc/plots from the tt runs |
 
 The project needs the `signoff` command, the sign-off tool installed on this machine (`signoff help`). Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that all that failed is on the pending list. The tools are ngspice, xschem and the SKY130 kit under PDK_ROOT, and the measurement code uses numpy, scipy and scikit-rf.
 
