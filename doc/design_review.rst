@@ -31,7 +31,7 @@ The plan was reviewed twice by reading, against the specification and its locked
      - At 10 MHz, ff_cold and +3 dBm the on series gate sees about 2.4 V against its channel, off devices see 0.33 to 0.42 V of gate drive at negative peaks, and a p-well with less than 20 ns forward-biases by 0.57 to 0.69 V at +7 dBm.
      - serious
      - P-well time constants of at least 50 ns at res low, stacked off devices and per-device gate resistors. The maximum input power against frequency is rated from the recorded run, since no row covers 10 MHz at large signal.
-     - ``make lowfreq`` at tt, ff_cold and ff_hot, 10 and 100 MHz, +3 and +7 dBm, doc/review_lowfreq.md
+     - ``make lowfreq`` at tt, ff_cold and ff_hot, 10 and 100 MHz, +3 and +7 dBm, doc/review_lowfreq.md, and row well_time_constant
    * - L2
      - An undriven EN near mid-rail leaves the switch half on and the driver drawing about 35 uA.
      - minor
@@ -55,8 +55,8 @@ The plan was reviewed twice by reading, against the specification and its locked
    * - B3
      - A uniform 20 kohm gate resistor gives an off shunt 0.84 ns, under the 1.6 ns that following at 1 GHz needs.
      - minor
-     - Each gate resistor is 4.5 Mohm um divided by its device's width. With 0.85 fF/um off and 1.5 fF/um on, from AC runs of one device, that estimates about 3.3 ns off with res low and 7.7 ns on with res high.
-     - compression and switching benches, every corner, and the comment beside each resistor
+     - Each gate resistor is 4.5 Mohm um divided by its device's width. The time_constants bench measures every device's gate and p-well corner frequency in AC. At least 2.7 ns off (ff_hot), at most 7.4 ns on (ss_cold), and p-wells at least 68 ns (ff_hot).
+     - rows gate_time_constant_off, gate_time_constant_on and well_time_constant, every corner, and the compression and switching benches
    * - B4
      - A compression sweep that settles each step for 4.6 p-well time constants runs past 100k time points.
      - minor

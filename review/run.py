@@ -209,8 +209,8 @@ def returns_record(cases):
     apart_missed = [case for case in missed if int(case.params["apart"])]
     if not apart_missed and any(not case.failed and int(case.params["apart"]) for case in cases):
         lines += [
-            "With the returns apart, every combination that ran keeps the limit, so the board should join VSST",
-            "and VSS only at the ground plane.",
+            "With the returns apart, every combination that ran keeps the limit, so it is the impedance that",
+            "VSST and VSS share, not the impedance of each return, that sets the floor.",
             "",
         ]
     lines += failures_section(cases)
