@@ -5,7 +5,7 @@ PYTHON ?= python3
 include Makefile.xschem
 -include Makefile.review
 
-.PHONY: all results test pytest signoff pending touchstone plots clean
+.PHONY: all results test pytest signoff pending touchstone plots crossings clean
 
 all: results
 
@@ -43,3 +43,11 @@ clean:
 plots: netlist
 	signoff sim signoff/mikro_throw.toml sparam_on sparam_off compression switching --corner tt --samples 0 --out build/plots
 	PYTHONPATH=. $(PYTHON) doc/plots/plot.py build/plots/spec
+
+# CORNER CROSSINGS
+crossings: netlist
+	signoff sim review/crossings.toml sparam_on sparam_off switching idle time_constants \
+	  --corner ss_reslow_hot,ss_reslow_cold,ff_reshigh_hot,ff_reshigh_cold,ff_hot --samples 0 \
+	  --out build/crossings -j 3 > build/crossings.log || { cat build/crossings.log; exit 1; }
+	cat build/crossings.log
+	$(PYTHON) review/crossings.py build/crossings/spec/values.csv build/crossings.log doc/review_crossings.md

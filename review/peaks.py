@@ -12,13 +12,13 @@ GROUND = "0"
 # RF DEVICES
 # Gate, drain, source and p-well of each device as the lowfreq bench names them, with
 # the gate taken after its gate resistor and VSS and VSST on the bench ground.
-def _shunt(cell, line):
-    prefix = f"xdut.xcore.{cell}."
+def _shunt(name, instance, line):
+    prefix = f"xdut.xcore.{instance}."
     devices = {}
     for arm in "ab":
         middle = f"{prefix}mid{arm}"
-        devices[f"{cell[1:]}_{arm}1"] = (f"{prefix}g{arm}1", line, middle, f"{prefix}pw{arm}1")
-        devices[f"{cell[1:]}_{arm}2"] = (f"{prefix}g{arm}2", middle, GROUND, f"{prefix}pw{arm}2")
+        devices[f"{name}_{arm}1"] = (f"{prefix}g{arm}1", line, middle, f"{prefix}pw{arm}1")
+        devices[f"{name}_{arm}2"] = (f"{prefix}g{arm}2", middle, GROUND, f"{prefix}pw{arm}2")
     return devices
 
 
@@ -26,8 +26,8 @@ DEVICES = {
     "term_m1": ("xdut.xcore.xterm.g1", "xdut.xcore.xterm.t", "xdut.xcore.xterm.mid", "xdut.xcore.xterm.pw1"),
     "term_m2": ("xdut.xcore.xterm.g2", "xdut.xcore.xterm.mid", GROUND, "xdut.xcore.xterm.pw2"),
     "series_m1": ("xdut.xcore.xseries.g1", "rf_in", "xdut.rfa", "xdut.xcore.xseries.pw1"),
-    **_shunt("xshunt1", "xdut.rfa"),
-    **_shunt("xshunt2", "xdut.rfb"),
+    **_shunt("shunt1", "xshunt1", "xdut.rfa"),
+    **_shunt("shunt2", "xshunt2", "xdut.rfb"),
 }
 
 
@@ -91,12 +91,13 @@ def gain_db(time, out, freq, pin_dbm, start, stop):
 
 # FIGURES
 def lowfreq(vectors, freq, pin_dbm, periods, settled, source="raw file"):
+    time = rawfile.vector(vectors, "time", source)
+
     def node(name):
         if name == GROUND:
             return np.zeros_like(time)
         return rawfile.vector(vectors, name, source)
 
-    time = rawfile.vector(vectors, "time", source)
     start, stop = measured_window(time, freq, periods, settled)
     gate_channel, forward_bias = device_peaks(time, node, start, stop)
 

@@ -4,6 +4,7 @@ import re
 import shutil
 import subprocess
 import sys
+import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -12,6 +13,7 @@ from review.peaks import DEVICES, worst
 
 ROOT = Path(__file__).resolve().parents[1]
 CONFIG = "review/review.toml"
+LIMITS = "signoff/mikro_throw.limits.toml"
 RUNS = Path("build/review")
 TIMEOUT_S = 900
 
@@ -198,11 +200,12 @@ def returns_record(cases):
         if not case.failed and not int(case.params["apart"]) and math.isclose(float(case.params["l_ret"]), 40e-12)
     ]
     if forty:
-        best = min(forty, key=lambda case: float(case.params["r_ret"]))
-        held = "holds" if best.figures["iso_3g_db"] >= ISOLATION_LIMIT_DB else "does not hold"
+        readings = join(f"{case.figures['iso_3g_db']:.2f} dB with {float(case.params['r_ret']):g} ohm" for case in forty)
+        kept = [f"{float(case.params['r_ret']):g} ohm" for case in forty if case.figures["iso_3g_db"] >= ISOLATION_LIMIT_DB]
+        verdict = f"The estimate holds with {join(kept)} in series." if kept else "The estimate does not hold."
         lines += [
-            "By hand, 40 pH is the largest shared inductance that keeps 35 dB at 3 GHz. With 40 pH shared and",
-            f"{float(best.params['r_ret']):g} ohm the bench gives {best.figures['iso_3g_db']:.2f} dB at 3 GHz, so the estimate {held}.",
+            "By hand, 40 pH is the largest shared inductance that keeps 35 dB at 3 GHz. With 40 pH shared the",
+            f"bench gives {readings} at 3 GHz. {verdict}",
             "",
         ]
 
@@ -374,7 +377,7 @@ def lowfreq_record(cases):
         ]
 
     lines += ["", "## Ratings", ""]
-    lines += ratings_paragraph(measured, drops)
+    lines += ratings_paragraph(measured, drops, corner_supplies())
 
     lines += ["", "## Peaks per device", ""]
     header = "| Corner | Frequency | Power | State | " + " | ".join(device_label(device) for device in DEVICES) + " |"
@@ -400,40 +403,87 @@ def bold(text, flagged):
     return f"**{text}**" if flagged else text
 
 
-def ratings_paragraph(measured, drops):
-    over = {"gate": [], "forward": [], "drop": []}
-    for case in measured:
-        if case.failed:
-            continue
-        (gate_device, gate_v), (forward_device, forward_v) = stress(case)
-        where = f"{case.corner}, {mhz(case)}, {dbm(case)}, {'on' if int(case.params['enable']) else 'off'}"
-        if gate_v > GATE_RATING_V:
-            over["gate"].append(f"{where} ({device_label(gate_device)}, {gate_v:.2f} V)")
-        if forward_v > FORWARD_LIMIT_V:
-            over["forward"].append(f"{where} ({device_label(forward_device)}, {forward_v:.2f} V)")
-        drop = drops.get(id(case))
-        if drop is not None and drop > DROP_LIMIT_DB:
-            over["drop"].append(f"{where} ({drop:.2f} dB)")
-
+def ratings_paragraph(measured, drops, supplies):
+    done = [case for case in measured if not case.failed]
     lines = [
-        f"The nfet_01v8 devices are rated for {GATE_RATING_V:g} V across the gate oxide. We also hold the p-well",
-        f"junctions to {FORWARD_LIMIT_V:g} V of forward bias, where they start to conduct, and the gain drop to"
-        f" {DROP_LIMIT_DB:g} dB.",
+        f"The nfet_01v8 devices have a nominal rating of {GATE_RATING_V:g} V across the gate oxide. We hold the"
+        f" p-well junctions to {FORWARD_LIMIT_V:g} V",
+        f"of forward bias and the gain to {DROP_LIMIT_DB:g} dB of drop.",
         "",
     ]
-    for key, text in (
-        ("gate", f"Gate-channel voltage over {GATE_RATING_V:g} V"),
-        ("forward", f"Junction forward bias over {FORWARD_LIMIT_V:g} V"),
-        ("drop", f"Gain drop over {DROP_LIMIT_DB:g} dB"),
+
+    shown = [f"{supplies[corner]:g} V at {corner}" for corner in LOWFREQ_CORNERS if corner in supplies]
+    over = [corner for corner in LOWFREQ_CORNERS if supplies.get(corner, 0) > GATE_RATING_V]
+    if shown:
+        text = f"An on device has the supply across its gate oxide before any signal arrives, {join(shown)}."
+        if over:
+            text += f" At {join(over)} every on device is over {GATE_RATING_V:g} V with no signal at all."
+        lines += [text, ""]
+
+    for name, limit, unit, kind in (
+        ("gate-channel voltage", GATE_RATING_V, "V", 0),
+        ("junction forward bias", FORWARD_LIMIT_V, "V", 1),
     ):
-        if over[key]:
-            lines.append(f"{text} in these cases.")
-            lines.append("")
-            lines += [f"- {item}" for item in over[key]]
+        found = False
+        for state, enable in (("on", 1), ("off", 0)):
+            hits = [case for case in done if int(case.params["enable"]) == enable and stress(case)[kind][1] > limit]
+            if not hits:
+                continue
+            found = True
+            devices = list(dict.fromkeys(device_label(stress(case)[kind][0]) for case in hits))
+            worst_text = f"{join(devices)} {'is the worst device' if len(devices) == 1 else 'are the worst devices'}"
+            lines += [f"In the {state} state, {name} exceeds {limit:g} {unit} {where_text(hits)}. {capital(worst_text)} there.", ""]
+        if not found and done:
+            lines += [f"No case takes {name} over {limit:g} {unit}.", ""]
+
+    on = [case for case in done if id(case) in drops]
+    if on:
+        largest = max(on, key=lambda case: drops[id(case)])
+        over_drop = [case for case in on if drops[id(case)] > DROP_LIMIT_DB]
+        if over_drop:
+            lines.append(f"The gain drops by more than {DROP_LIMIT_DB:g} dB {where_text(over_drop)}.")
         else:
-            lines.append(f"{text} in no case that ran.")
-        lines.append("")
+            lines.append(f"The gain drop stays within {DROP_LIMIT_DB:g} dB in every case.")
+        lines.append(
+            f"The largest is {drops[id(largest)]:.2f} dB, at {largest.corner}, {mhz(largest)} and {dbm(largest)}."
+        )
     return lines
+
+
+def where_text(cases):
+    by_corner = {}
+    for case in cases:
+        by_freq = by_corner.setdefault(case.corner, {})
+        by_freq.setdefault(mhz(case), []).append(f"{float(case.params['pin']):+g}")
+
+    def spots(by_freq):
+        powers = list(by_freq.values())
+        if len(by_freq) == len(LOWFREQ_FREQS) and all(each == powers[0] for each in powers):
+            if len(powers[0]) == len(LOWFREQ_POWERS):
+                return "at both frequencies and powers"
+            return f"for {join(powers[0])} dBm at both frequencies"
+        return "for " + join(f"{freq} at {join(each)} dBm" for freq, each in by_freq.items())
+
+    groups = {}
+    for corner, by_freq in by_corner.items():
+        groups.setdefault(spots(by_freq), []).append(corner)
+    return join(f"at {join(corners)} {text}" for text, corners in groups.items())
+
+
+def join(items):
+    items = list(items)
+    if len(items) < 2:
+        return "".join(items)
+    return ", ".join(items[:-1]) + " and " + items[-1]
+
+
+def capital(text):
+    return text[:1].upper() + text[1:]
+
+
+def corner_supplies(path=ROOT / LIMITS):
+    with open(path, "rb") as handle:
+        return {corner["name"]: float(corner["vdd"]) for corner in tomllib.load(handle).get("corner", [])}
 
 
 # FAILURES
