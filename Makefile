@@ -1,17 +1,18 @@
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES := sparam_on sparam_off compression switching idle
+BENCHES := sparam_on sparam_off sparam_off_return compression switching idle time_constants
 PYTHON ?= python3
+
+all: results
 
 include Makefile.xschem
 -include Makefile.review
 
 .PHONY: all results test pytest signoff pending touchstone plots crossings clean
 
-all: results
-
 # RESULTS AT TT
 results: netlist
-	signoff sim signoff/mikro_throw.toml $(BENCHES) --corner tt --samples 0
+	signoff sim signoff/mikro_throw.toml $(BENCHES) --corner tt --samples 0 --out build/results
+	@cat build/results/spec/table.md
 
 # WHOLE CHECK
 test: netlist pytest signoff pending

@@ -187,7 +187,7 @@ def returns_record(cases):
     lines += ["", "## Findings", ""]
     missed = [case for case in cases if not case.failed and case.figures["iso_db"] < ISOLATION_LIMIT_DB]
     if missed:
-        lines.append(f"These combinations miss the {ISOLATION_LIMIT_DB:g} dB isolation limit:")
+        lines.append(f"These combinations miss the {ISOLATION_LIMIT_DB:g} dB isolation limit.")
         lines.append("")
         for case in missed:
             lines.append(f"- {describe_return(case)}, {case.figures['iso_db']:.2f} dB")
