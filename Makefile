@@ -5,7 +5,7 @@ PYTHON ?= python3
 all: results
 
 include Makefile.xschem
--include Makefile.review
+include Makefile.review
 
 .PHONY: all results test pytest signoff pending touchstone plots crossings clean
 

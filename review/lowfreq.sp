@@ -6,7 +6,7 @@ mikro_throw large signal below 100 MHz, device stress and compression
 .param freq=10e6 pin=7 enable=1
 
 * TIMING
-* 300 ns is three p-well time constants; three more periods follow before the four measured
+* Settle for 300 ns, three p-well time constants, and three periods more, then measure four.
 .param settle={300n + 3/freq}
 .param tstep={1/(200*freq)}
 .param tstop={settle + 4/freq}

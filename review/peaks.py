@@ -101,7 +101,7 @@ def lowfreq(vectors, freq, pin_dbm, periods, settled, source="raw file"):
     start, stop = measured_window(time, freq, periods, settled)
     gate_channel, forward_bias = device_peaks(time, node, start, stop)
 
-    # The two halves of the window must agree; a p-well still charging shows up here.
+    # A p-well still charging makes the two halves of the window disagree.
     middle = (start + stop) / 2
     halves = [device_peaks(time, node, start, middle), device_peaks(time, node, middle, stop)]
     drift = max(

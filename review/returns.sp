@@ -16,8 +16,9 @@ CLOAD RF_OUT 0 150f
 XDUT RF_IN RF_OUT EN VDD VSS VSST mikro_throw
 
 * GROUND RETURNS
-* A swept parameter cannot steer .if, so the two wirings share one netlist. Shared joins
-* the pins through 1 uohm and leaves the VSST return open at 1 Gohm; apart swaps them.
+* ngspice's .if takes no braces and signoff sweeps only braced parameters, so both wirings
+* are drawn. Shared joins the pins through 1 uohm and leaves the VSST return open at 1 Gohm.
+* Apart does the reverse.
 RJOIN VSS VSST {apart ? 1e9 : 1e-6}
 RRET VSS RET {r_ret}
 LRET RET 0 {l_ret}

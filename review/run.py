@@ -79,8 +79,8 @@ def check_figures(figures, expected):
 
 
 def failure_text(result):
-    # The first line that signoff prints for the run carries the error; drop the folder
-    # it points to, which is of no use in a record.
+    # Keep the line that carries the error, without the folder it points to, since a
+    # record must not name this machine's paths.
     lines = [line for line in (result.stdout + result.stderr).splitlines() if line.strip()]
     text = next((line for line in lines if "error" in line.lower() or "exited" in line), "")
     text = text or (lines[0] if lines else f"signoff exited with {result.returncode} and printed nothing")
@@ -175,7 +175,7 @@ def returns_record(cases):
         estimate = "" if apart else f"{return_estimate_db(resistance, inductance):.1f}"
         head = f"| {'apart' if apart else 'shared'} | {resistance:g} | {inductance * 1e12:g} |"
         if case.failed:
-            lines.append(f"{head} failed | | | {estimate} | | {case.error} |")
+            lines.append(f"{head} failed | | | {estimate} | | {cell(case.error)} |")
             continue
         figures = case.figures
         verdict = "met" if figures["iso_db"] >= ISOLATION_LIMIT_DB else "**missed**"
@@ -294,7 +294,7 @@ def gain_drops(cases):
         reference = references.get((case.corner, case.params["freq"]))
         if reference is None or reference.failed:
             continue
-        drops[id(case)] = gain_drop_db(reference.figures["gain_db"], case.figures["gain_db"])
+        drops[case.tag] = gain_drop_db(reference.figures["gain_db"], case.figures["gain_db"])
     return drops
 
 
@@ -311,7 +311,7 @@ def lowfreq_record(cases):
         "At 1 GHz the gates and p-wells of the RF devices ride on the signal, because their resistors isolate",
         "them from the bias. The gate time constants are 3 to 8 ns and the p-well time constants 50 to 100 ns,",
         "so below about 100 MHz both stop following. The full RF swing then lands across the gate oxide and",
-        "the p-well junctions of each device, and this note sets how much input power the switch takes there.",
+        "the p-well junctions of each device. Here we find how much input power the switch can take there.",
         "",
         "## Bench",
         "",
@@ -341,12 +341,12 @@ def lowfreq_record(cases):
     ]
     for case in measured:
         if case.failed:
-            lines.append(f"| {case_label(case)} | failed | | | | | {case.error} |")
+            lines.append(f"| {case_label(case)} | failed | | | | | {cell(case.error)} |")
             continue
         (gate_device, gate_v), (forward_device, forward_v) = stress(case)
         on = int(case.params["enable"])
         if on:
-            drop = drops.get(id(case))
+            drop = drops.get(case.tag)
             drop_text = "no reference" if drop is None else bold(f"{drop:.2f}", drop > DROP_LIMIT_DB)
             isolation_text = ""
         else:
@@ -366,7 +366,7 @@ def lowfreq_record(cases):
         "|---|---|---|",
     ]
     for case in references:
-        value = case.error if case.failed else f"{case.figures['gain_db']:.3f}"
+        value = f"failed, {cell(case.error)}" if case.failed else f"{case.figures['gain_db']:.3f}"
         lines.append(f"| {case.corner} | {mhz(case)} | {value} |")
 
     settled = [case.figures["settle_drift_v"] for case in cases if not case.failed]
@@ -399,6 +399,10 @@ def lowfreq_record(cases):
     return "\n".join(lines).rstrip() + "\n"
 
 
+def cell(text):
+    return " ".join(text.split()).replace("|", "\\|")
+
+
 def bold(text, flagged):
     return f"**{text}**" if flagged else text
 
@@ -407,8 +411,7 @@ def ratings_paragraph(measured, drops, supplies):
     done = [case for case in measured if not case.failed]
     lines = [
         f"The nfet_01v8 devices have a nominal rating of {GATE_RATING_V:g} V across the gate oxide. We hold the"
-        f" p-well junctions to {FORWARD_LIMIT_V:g} V",
-        f"of forward bias and the gain to {DROP_LIMIT_DB:g} dB of drop.",
+        f" p-well junctions to {FORWARD_LIMIT_V:g} V of forward bias and the gain to {DROP_LIMIT_DB:g} dB of drop.",
         "",
     ]
 
@@ -436,16 +439,16 @@ def ratings_paragraph(measured, drops, supplies):
         if not found and done:
             lines += [f"No case takes {name} over {limit:g} {unit}.", ""]
 
-    on = [case for case in done if id(case) in drops]
+    on = [case for case in done if case.tag in drops]
     if on:
-        largest = max(on, key=lambda case: drops[id(case)])
-        over_drop = [case for case in on if drops[id(case)] > DROP_LIMIT_DB]
+        largest = max(on, key=lambda case: drops[case.tag])
+        over_drop = [case for case in on if drops[case.tag] > DROP_LIMIT_DB]
         if over_drop:
             lines.append(f"The gain drops by more than {DROP_LIMIT_DB:g} dB {where_text(over_drop)}.")
         else:
             lines.append(f"The gain drop stays within {DROP_LIMIT_DB:g} dB in every case.")
         lines.append(
-            f"The largest is {drops[id(largest)]:.2f} dB, at {largest.corner}, {mhz(largest)} and {dbm(largest)}."
+            f"The largest is {drops[largest.tag]:.2f} dB, at {largest.corner}, {mhz(largest)} and {dbm(largest)}."
         )
     return lines
 

@@ -41,7 +41,7 @@ applies to the shared wiring only.
 
 ## Findings
 
-These combinations miss the 35 dB isolation limit:
+These combinations miss the 35 dB isolation limit.
 
 - shared, 1 ohm, 0 pH, 34.24 dB
 - shared, 0.5 ohm, 40 pH, 34.69 dB
@@ -50,8 +50,8 @@ These combinations miss the 35 dB isolation limit:
 - shared, 0.5 ohm, 100 pH, 28.60 dB
 - shared, 1 ohm, 100 pH, 27.94 dB
 
-By hand, 40 pH is the largest shared inductance that keeps 35 dB at 3 GHz. With 40 pH shared and
-0.1 ohm the bench gives 36.11 dB at 3 GHz, so the estimate holds.
+By hand, 40 pH is the largest shared inductance that keeps 35 dB at 3 GHz. With 40 pH shared the
+bench gives 36.11 dB with 0.1 ohm, 34.69 dB with 0.5 ohm and 32.24 dB with 1 ohm at 3 GHz. The estimate holds with 0.1 ohm in series.
 
 With the returns apart, every combination that ran keeps the limit, so it is the impedance that
 VSST and VSS share, not the impedance of each return, that sets the floor.
