@@ -30,7 +30,7 @@ The plan was reviewed twice by reading, against the specification and its locked
    * - L1
      - At 10 MHz, ff_cold and +3 dBm the on series gate sees about 2.4 V against its channel, off devices see 0.33 to 0.42 V of gate drive at negative peaks, and a p-well with less than 20 ns forward-biases by 0.57 to 0.69 V at +7 dBm.
      - serious
-     - P-well time constants of at least 50 ns at res low, stacked off devices and per-device gate resistors. The maximum input power against frequency is rated from the recorded run, since no row covers 10 MHz at large signal.
+     - P-well time constants of at least 50 ns at res low, stacked off devices and per-device gate resistors. The recorded run confirms the case: at 10 MHz the on series device sees 2.23 V gate to channel at tt and +3 dBm, and 2.66 V at ff_cold and +7 dBm, while compression stays under 0.4 dB. No row covers it, and the gate-resistor bypass that would cure it is a later mode, so the input power below 100 MHz stays limited by oxide stress.
      - ``make lowfreq`` at tt, ff_cold and ff_hot, 10 and 100 MHz, +3 and +7 dBm, doc/review_lowfreq.md, and row well_time_constant
    * - L2
      - An undriven EN near mid-rail leaves the switch half on and the driver drawing about 35 uA.
@@ -65,7 +65,7 @@ The plan was reviewed twice by reading, against the specification and its locked
    * - R1
      - With VSS and VSST sharing 0.1 ohm and 100 pH, the return is 1.9 ohm at 3 GHz, the closed shunts pass the lifted VSS to the output, and isolation falls to about 28 dB while every row still passes on ideal grounds.
      - serious
-     - The case holds. The shared return is rated at no more than 0.1 ohm and 40 pH, which reads 35.6 dB at ff_hot, and the recorded run adds inductance.
+     - The case holds: 0.1 ohm and 100 pH shared reads 28.8 dB at tt. The shared return is rated at no more than 0.1 ohm and 40 pH, which reads 35.6 dB at ff_hot, and the recorded run adds inductance.
      - row isolation_rated_return, every corner, and ``make returns`` with 0, 40 and 100 pH
    * - R2
      - The plan's keeper turns off once EN is high, so an EN released from high stays high on its own capacitance and the switch stays closed.

@@ -28,7 +28,7 @@ mikro-throw is a nonreflective single-pole single-throw RF switch for 10 MHz to 
 | VSS | ground | shunt returns, driver and well bias |
 | VSST | ground | termination return only, joined to VSS off the IP |
 
-VSS and VSST must be joined off the IP through a shared return of at most 0.1 ohm and 40 pH. A larger shared impedance puts the termination current across the shunt return and costs isolation (see doc/review_returns.md).
+VSS and VSST must be joined off the IP through a shared return of at most 0.1 ohm and 40 pH. A larger shared impedance carries the termination current and lifts the shunt return, so isolation falls to about 20 log(50 ohm / |Z|). With 0.1 ohm and 100 pH shared it reads 28.8 dB, and with the pins returned apart it stays above 49 dB for up to 1 ohm and 100 pH each (`make returns`, tt, schematic, doc/review_returns.md).
 
 ## Results
 
@@ -53,7 +53,7 @@ Every figure below comes from the schematic (xschem leaves with junction areas a
 | IIP3 at 1 GHz (model) | at least +12 dBm | not built | | |
 | Model loss against the extracted core | within 0.2 dB | not built | | |
 
-The compression point lies far above the rows because the gates and p-wells follow the swing at 1 GHz. Below 100 MHz they do not, and the maximum input power there is set by the gate-oxide stress recorded in doc/review_lowfreq.md. What is not built yet, and every row not yet met, is listed in signoff/pending, which CI prints.
+The compression point lies far above the rows because the gates and p-wells follow the swing at 1 GHz. Below 100 MHz they do not. At 10 MHz and +3 dBm the on series device then sees 2.23 V between gate and channel at tt and 2.42 V at ff_cold, against the 1.8 V rating of nfet_01v8, and 2.66 V at +7 dBm (`make lowfreq`, schematic, doc/review_lowfreq.md). Compression stays under 0.4 dB there. Until a gate-resistor bypass mode exists, the input power below 100 MHz is limited by this oxide stress, not by compression. What is not built yet, and every row not yet met, is listed in signoff/pending, which CI prints.
 
 The plots in doc/plots are made by `make plots` from the tt runs of the schematic.
 

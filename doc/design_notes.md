@@ -23,3 +23,13 @@ The pull-down draws 0.77 uA from the EN driver at tt and 1.38 uA at ff_cold. It 
 ## Compression bench range
 
 The compression bench first stepped from -3 to +12 dBm and found only 0.03 dB of gain drop at tt, so it gave no figure. The gates and p-wells follow the swing at 1 GHz, and the two-high off stacks split it, so compression sets in near +21 dBm. The bench now steps from 0 to +24 dBm in 1 dB steps of 160 ns, about two p-well time constants, which is 160k time points per corner. At those powers the port swing exceeds the devices' 1.8 V rating, so the datasheet rates the maximum input power from gate-oxide stress, not from compression.
+
+## Oxide stress below 100 MHz
+
+The low-frequency run (`make lowfreq`, schematic) shows the plan's concern in full. At 10 MHz the series gate no longer follows, so the on series device sees VDD plus most of the peak swing between gate and channel: 2.23 V at tt and +3 dBm, 2.42 V at ff_cold, and 2.66 V at ff_cold and +7 dBm. In the open state the on termination device reaches 2.05 V at ff_cold. Junction forward bias reaches 0.44 V at +7 dBm. Gain drops by 0.4 dB at most, so compression gives no warning.
+
+This is not fixed here. Longer gate time constants would cure it but break the 50 ns switching limit, so the cure is the gate-resistor bypass during each EN edge, which is a later mode. Until then the input power below 100 MHz is limited by oxide stress, and the README says so.
+
+## Shared ground return
+
+The rated return was first taken from the plan's resistance alone. The recorded run with inductance (`make returns`, tt) shows that 0.5 ohm and 40 pH shared already misses 35 dB at 3 GHz (34.7 dB), and 0.1 ohm with 100 pH gives 28.8 dB. The rating is now 0.1 ohm and 40 pH shared, which a project row holds at every corner (35.6 dB worst, at ff_hot).
