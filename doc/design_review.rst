@@ -55,7 +55,7 @@ The plan was reviewed twice by reading, against the specification and its locked
    * - B3
      - A uniform 20 kohm gate resistor gives an off shunt 0.84 ns, under the 1.6 ns that following at 1 GHz needs.
      - minor
-     - Each gate resistor is 4.5 Mohm um divided by its device's width. The time_constants bench measures every device's gate and p-well corner frequency in AC. At least 2.7 ns off (ff_hot), at most 7.4 ns on (ss_cold), and p-wells at least 68 ns (ff_hot).
+     - Each gate resistor is 4.5 Mohm um divided by its device's width. The time_constants bench measures every device's gate and p-well corner frequency in AC. At least 2.6 ns off (ff_cold), at most 7.7 ns on (ss_hot), and p-wells at least 64 ns (ff_cold).
      - rows gate_time_constant_off, gate_time_constant_on and well_time_constant, every corner, and the compression and switching benches
    * - B4
      - A compression sweep that settles each step for 4.6 p-well time constants runs past 100k time points.

@@ -53,6 +53,15 @@ Every figure below comes from the schematic (xschem leaves with junction areas a
 | IIP3 at 1 GHz (model) | at least +12 dBm | not built | | |
 | Model loss against the extracted core | within 0.2 dB | not built | | |
 
+The project's own rows hold what the design review asked of the circuit, in the same run.
+
+| Figure | Limit | tt | Worst | Worst corner |
+|---|---|---|---|---|
+| Shortest off-state gate time constant | at least 1.6 ns | 3.0 ns | 2.6 ns | ff_cold |
+| Longest on-state gate time constant | at most 10 ns | 6.9 ns | 7.7 ns | ss_hot |
+| Shortest p-well time constant | at least 50 ns | 83 ns | 64 ns | ff_cold |
+| Series gate 13 us after EN is released from high | at most 0.1 V | 0.0 V | 0.0 V | every corner |
+
 The compression point lies far above the rows because the gates and p-wells follow the swing at 1 GHz. Below 100 MHz they do not. At 10 MHz and +3 dBm the on series device then sees 2.23 V between gate and channel at tt and 2.42 V at ff_cold, against the 1.8 V rating of nfet_01v8, and 2.66 V at +7 dBm (`make lowfreq`, schematic, doc/review_lowfreq.md). Compression stays under 0.4 dB there. Until a gate-resistor bypass mode exists, the input power below 100 MHz is limited by this oxide stress, not by compression. What is not built yet, and every row not yet met, is listed in signoff/pending, which CI prints.
 
 The plots in doc/plots are made by `make plots` from the tt runs of the schematic.
