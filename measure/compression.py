@@ -9,6 +9,13 @@ from measure.waveform import Waveform, emf_for_dbm
 COMPRESSION_DB = 1.0
 
 
+def through_gain_db(wave, freq, dbm, start, stop):
+    amplitude = wave.amplitude(freq, start, stop)
+    if amplitude <= 0:
+        raise MeasureError(f"no output at {freq:.6g} Hz between {start:.6g} s and {stop:.6g} s")
+    return 20 * math.log10(2 * amplitude / emf_for_dbm(dbm))
+
+
 def gain_steps(time, out, freq, start_dbm, step_db, steps, dwell, window):
     if steps < 2:
         raise MeasureError(f"{steps} power steps; compression needs at least 2")
@@ -22,10 +29,7 @@ def gain_steps(time, out, freq, start_dbm, step_db, steps, dwell, window):
     gain_db = np.empty(steps)
     for step, dbm in enumerate(power_dbm):
         stop = (step + 1) * dwell
-        amplitude = wave.amplitude(freq, stop - window, stop)
-        if amplitude <= 0:
-            raise MeasureError(f"no output at {freq:.6g} Hz in step {step}")
-        gain_db[step] = 20 * math.log10(2 * amplitude / emf_for_dbm(dbm))
+        gain_db[step] = through_gain_db(wave, freq, dbm, stop - window, stop)
     return power_dbm, gain_db
 
 

@@ -1,10 +1,9 @@
-import math
-
 import numpy as np
 
 from measure import rawfile
 from measure.report import MeasureError, Parser, emit, run
-from measure.waveform import Waveform, emf_for_dbm
+from measure.compression import through_gain_db
+from measure.waveform import Waveform
 
 GROUND = "0"
 
@@ -83,10 +82,7 @@ def device_peaks(time, node, start, stop):
 
 
 def gain_db(time, out, freq, pin_dbm, start, stop):
-    amplitude = Waveform(time, out, "output").amplitude(freq, start, stop)
-    if amplitude <= 0:
-        raise MeasureError(f"no output at {freq:.6g} Hz")
-    return 20 * math.log10(2 * amplitude / emf_for_dbm(pin_dbm))
+    return through_gain_db(Waveform(time, out, "output"), freq, pin_dbm, start, stop)
 
 
 # FIGURES
