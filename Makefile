@@ -1,26 +1,39 @@
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := sparam_on sparam_off sparam_off_return compression switching idle time_constants
-PYTHON ?= python3
+PYTHON3 ?= python3
+VENV := build/venv
+VENV_STAMP := $(VENV)/installed
+PYTHON := $(VENV)/bin/python
 
 all: results
 
 include Makefile.xschem
 include Makefile.review
+include Makefile.layout
 
 .PHONY: all results test pytest signoff pending touchstone plots crossings clean
 
+# PYTHON PACKAGES
+# The measurement code and the sign-off post scripts run in build/venv, so a new machine
+# needs only the EDA tools and python3.
+$(VENV_STAMP): requirements.txt
+	rm -rf $(VENV)
+	$(PYTHON3) -m venv $(VENV)
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	touch $@
+
 # RESULTS AT TT
-results: netlist
+results: netlist $(VENV_STAMP)
 	signoff sim signoff/mikro_throw.toml $(BENCHES) --corner tt --samples 0 --out build/results
 	@cat build/results/spec/table.md
 
 # WHOLE CHECK
 test: netlist pytest signoff pending
 
-pytest:
+pytest: $(VENV_STAMP)
 	$(PYTHON) -m pytest -q
 
-signoff: netlist
+signoff: netlist $(VENV_STAMP)
 	@for config in $(CONFIGS); do \
 	  echo "signoff run $$config"; \
 	  signoff run $$config || exit 1; \
@@ -31,7 +44,7 @@ pending:
 	@cat signoff/pending
 
 # TOUCHSTONE
-touchstone: netlist
+touchstone: netlist $(VENV_STAMP)
 	signoff sim signoff/mikro_throw.toml sparam_on sparam_off --corner tt --samples 0 --out build/touchstone/runs
 	@mkdir -p build/touchstone
 	$(PYTHON) -m measure.sparam touchstone build/touchstone/runs/spec/sparam_on/tt/sparam.raw build/touchstone/mikro_throw_on_tt.s2p
@@ -41,12 +54,12 @@ clean:
 	rm -rf build
 
 # PLOTS
-plots: netlist
+plots: netlist $(VENV_STAMP)
 	signoff sim signoff/mikro_throw.toml sparam_on sparam_off compression switching --corner tt --samples 0 --out build/plots
 	PYTHONPATH=. $(PYTHON) doc/plots/plot.py build/plots/spec
 
 # CORNER CROSSINGS
-crossings: netlist
+crossings: netlist $(VENV_STAMP)
 	signoff sim review/crossings.toml sparam_on sparam_off switching idle time_constants \
 	  --corner ss_reslow_hot,ss_reslow_cold,ff_reshigh_hot,ff_reshigh_cold,ff_hot --samples 0 \
 	  --out build/crossings -j 3 > build/crossings.log || { cat build/crossings.log; exit 1; }

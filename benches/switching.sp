@@ -1,6 +1,7 @@
 mikro_throw switching times at 1 GHz, -10 dBm
 .include ../spice/mikro_throw.spice
 .include ../spice/mt_core.spice
+.include ../spice/mt_pwell.spice
 .include ../spice/mt_inductor.spice
 .param vdd=1.8
 

@@ -1,6 +1,7 @@
 mikro_throw large signal below 100 MHz, device stress and compression
 .include ../spice/mikro_throw.spice
 .include ../spice/mt_core.spice
+.include ../spice/mt_pwell.spice
 .include ../spice/mt_inductor.spice
 .param vdd=1.8
 .param freq=10e6 pin=7 enable=1
@@ -27,14 +28,16 @@ XDUT RF_IN RF_OUT EN VDD 0 0 mikro_throw
 * Gates are probed after their gate resistors. Sources on VSS and VSST are ground here.
 .save v(RF_IN) v(RF_OUT) v(XDUT.RFA) v(XDUT.RFB)
 .save v(XDUT.XCORE.XTERM.T) v(XDUT.XCORE.XTERM.MID) v(XDUT.XCORE.XTERM.G1) v(XDUT.XCORE.XTERM.G2)
-+ v(XDUT.XCORE.XTERM.PW1) v(XDUT.XCORE.XTERM.PW2)
-.save v(XDUT.XCORE.XSERIES.G1) v(XDUT.XCORE.XSERIES.PW1)
+.save v(XDUT.XCORE.XSERIES.G1)
 .save v(XDUT.XCORE.XSHUNT1.MIDA) v(XDUT.XCORE.XSHUNT1.MIDB)
 + v(XDUT.XCORE.XSHUNT1.GA1) v(XDUT.XCORE.XSHUNT1.GA2) v(XDUT.XCORE.XSHUNT1.GB1) v(XDUT.XCORE.XSHUNT1.GB2)
-+ v(XDUT.XCORE.XSHUNT1.PWA1) v(XDUT.XCORE.XSHUNT1.PWA2) v(XDUT.XCORE.XSHUNT1.PWB1) v(XDUT.XCORE.XSHUNT1.PWB2)
 .save v(XDUT.XCORE.XSHUNT2.MIDA) v(XDUT.XCORE.XSHUNT2.MIDB)
 + v(XDUT.XCORE.XSHUNT2.GA1) v(XDUT.XCORE.XSHUNT2.GA2) v(XDUT.XCORE.XSHUNT2.GB1) v(XDUT.XCORE.XSHUNT2.GB2)
-+ v(XDUT.XCORE.XSHUNT2.PWA1) v(XDUT.XCORE.XSHUNT2.PWA2) v(XDUT.XCORE.XSHUNT2.PWB1) v(XDUT.XCORE.XSHUNT2.PWB2)
+* P-WELLS
+* Probed at the top level, where mt_core's p-well ports meet mt_pwell.
+.save v(XDUT.PWS) v(XDUT.PWT1) v(XDUT.PWT2)
++ v(XDUT.PW1A1) v(XDUT.PW1A2) v(XDUT.PW1B1) v(XDUT.PW1B2)
++ v(XDUT.PW2A1) v(XDUT.PW2A2) v(XDUT.PW2B1) v(XDUT.PW2B2)
 .tran {tstep} {tstop} 0 {tstep}
 
 .control

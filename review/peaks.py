@@ -10,23 +10,24 @@ GROUND = "0"
 
 # RF DEVICES
 # Gate, drain, source and p-well of each device as the lowfreq bench names them, with
-# the gate taken after its gate resistor and VSS and VSST on the bench ground.
-def _shunt(name, instance, line):
+# the gate taken after its gate resistor and VSS and VSST on the bench ground. P-wells
+# are the top-level nets between mt_core and mt_pwell.
+def _shunt(name, instance, line, section):
     prefix = f"xdut.xcore.{instance}."
     devices = {}
     for arm in "ab":
         middle = f"{prefix}mid{arm}"
-        devices[f"{name}_{arm}1"] = (f"{prefix}g{arm}1", line, middle, f"{prefix}pw{arm}1")
-        devices[f"{name}_{arm}2"] = (f"{prefix}g{arm}2", middle, GROUND, f"{prefix}pw{arm}2")
+        devices[f"{name}_{arm}1"] = (f"{prefix}g{arm}1", line, middle, f"xdut.pw{section}{arm}1")
+        devices[f"{name}_{arm}2"] = (f"{prefix}g{arm}2", middle, GROUND, f"xdut.pw{section}{arm}2")
     return devices
 
 
 DEVICES = {
-    "term_m1": ("xdut.xcore.xterm.g1", "xdut.xcore.xterm.t", "xdut.xcore.xterm.mid", "xdut.xcore.xterm.pw1"),
-    "term_m2": ("xdut.xcore.xterm.g2", "xdut.xcore.xterm.mid", GROUND, "xdut.xcore.xterm.pw2"),
-    "series_m1": ("xdut.xcore.xseries.g1", "rf_in", "xdut.rfa", "xdut.xcore.xseries.pw1"),
-    **_shunt("shunt1", "xshunt1", "xdut.rfa"),
-    **_shunt("shunt2", "xshunt2", "xdut.rfb"),
+    "term_m1": ("xdut.xcore.xterm.g1", "xdut.xcore.xterm.t", "xdut.xcore.xterm.mid", "xdut.pwt1"),
+    "term_m2": ("xdut.xcore.xterm.g2", "xdut.xcore.xterm.mid", GROUND, "xdut.pwt2"),
+    "series_m1": ("xdut.xcore.xseries.g1", "rf_in", "xdut.rfa", "xdut.pws"),
+    **_shunt("shunt1", "xshunt1", "xdut.rfa", 1),
+    **_shunt("shunt2", "xshunt2", "xdut.rfb", 2),
 }
 
 

@@ -1,6 +1,7 @@
 mikro_throw isolation through a ground return shared by VSS and VSST, switch off
 .include ../spice/mikro_throw.spice
 .include ../spice/mt_core.spice
+.include ../spice/mt_pwell.spice
 .include ../spice/mt_inductor.spice
 .param vdd=1.8
 .param r_ret=0.5 l_ret=40p apart=0

@@ -107,7 +107,7 @@ def test_series_device_stress_and_gain():
     swing = 0.5 * np.sin(2 * np.pi * FREQ * time)
     vectors["v(rf_in)"] = swing
     vectors["v(xdut.xcore.xseries.g1)"] = np.full_like(time, 1.8)
-    vectors["v(xdut.xcore.xseries.pw1)"] = np.full_like(time, -0.2)
+    vectors["v(xdut.pws)"] = np.full_like(time, -0.2)
     vectors["v(rf_out)"] = emf_for_dbm(7) / 4 * np.sin(2 * np.pi * FREQ * time + 0.3)
 
     figures = lowfreq(vectors, FREQ, 7, PERIODS, SETTLED)
@@ -131,7 +131,7 @@ def test_ground_terminal_reads_zero():
 def test_early_window_shows_as_drift():
     vectors = quiet_run()
     time = vectors["time"]
-    vectors["v(xdut.xcore.xshunt2.pwb2)"] = 0.1 * (time > 0.85e-6)
+    vectors["v(xdut.pw2b2)"] = 0.1 * (time > 0.85e-6)
     figures = lowfreq(vectors, FREQ, 7, PERIODS, SETTLED)
     assert figures["settle_drift_v"] == pytest.approx(0.1)
     assert figures["forward_bias_shunt2_b2_v"] == pytest.approx(0.1)

@@ -9,6 +9,7 @@ C {devices/iopin.sym} -500 -170 0 0 {name=p2 lab=RFA}
 C {devices/ipin.sym} -500 -140 0 0 {name=p3 lab=GS}
 C {devices/iopin.sym} -500 -110 0 0 {name=p4 lab=VPW}
 C {devices/iopin.sym} -500 -80 0 0 {name=p5 lab=VDNW}
+C {devices/iopin.sym} -500 -50 0 0 {name=p6 lab=PW1}
 T {SERIES DEVICE} -250 -200 0 0 0.4 0.4 {}
 T {res_high_po 0.35 um length: L = (R - 683 ohm) / (998 ohm/um) - 0.247 um} -250 -160 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=M1
@@ -44,12 +45,7 @@ spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 180 -60 0 0 {name=l6 sig_type=std_logic lab=VPW}
 C {devices/lab_pin.sym} 160 -30 0 0 {name=l7 sig_type=std_logic lab=VDNW}
-C {devices/capa.sym} 400 -30 0 0 {name=C1
-m=1
-value=32.6f}
-C {devices/lab_pin.sym} 400 -60 0 1 {name=l8 sig_type=std_logic lab=VDNW}
 N 20 0 180 0 {lab=PW1}
-N 180 0 400 0 {lab=PW1}
 C {devices/lab_pin.sym} 180 0 0 0 {name=l9 sig_type=std_logic lab=PW1}
 T {28.1 kohm, 4.5 Mohm um / W
 off tau >= 1.6 ns, res low
@@ -60,9 +56,3 @@ about 5 ohm on at tt,
 T {344 kohm, 55 Mohm um / W
 p-well tau >= 50 ns
 at res low} 150 90 0 0 0.25 0.25 {}
-T {p-well to deep n-well junction
-at 1.8 V reverse, device plus 0.5 um
-a side. A fixed capacitor, because
-the kit's pw2dn diode model gives a
-false operating point on a p-well
-fed through hundreds of kohm} 370 90 0 0 0.25 0.25 {}

@@ -9,6 +9,10 @@ C {devices/ipin.sym} -500 -270 0 0 {name=p2 lab=GT}
 C {devices/iopin.sym} -500 -240 0 0 {name=p3 lab=VPW}
 C {devices/iopin.sym} -500 -210 0 0 {name=p4 lab=VDNW}
 C {devices/iopin.sym} -500 -180 0 0 {name=p5 lab=VSS}
+C {devices/iopin.sym} -500 -150 0 0 {name=p6 lab=PWA1}
+C {devices/iopin.sym} -500 -120 0 0 {name=p7 lab=PWA2}
+C {devices/iopin.sym} -500 -90 0 0 {name=p8 lab=PWB1}
+C {devices/iopin.sym} -500 -60 0 0 {name=p9 lab=PWB2}
 T {Keep each arm two high: a single grounded off device
 would conduct at the compression target.} -250 -260 0 0 0.25 0.25 {}
 T {res_high_po 0.35 um length: L = (R - 683 ohm) / (998 ohm/um) - 0.247 um} -250 -190 0 0 0.25 0.25 {}
@@ -46,12 +50,7 @@ spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 180 -60 0 0 {name=l6 sig_type=std_logic lab=VPW}
 C {devices/lab_pin.sym} 160 -30 0 0 {name=l7 sig_type=std_logic lab=VDNW}
-C {devices/capa.sym} 400 -30 0 0 {name=CA1
-m=1
-value=15.4f}
-C {devices/lab_pin.sym} 400 -60 0 1 {name=l8 sig_type=std_logic lab=VDNW}
 N 20 0 180 0 {lab=PWA1}
-N 180 0 400 0 {lab=PWA1}
 C {devices/lab_pin.sym} 180 0 0 0 {name=l9 sig_type=std_logic lab=PWA1}
 T {75 kohm, 4.5 Mohm um / W
 off tau >= 1.6 ns, res low
@@ -62,12 +61,6 @@ about 150 fF at RFA} -30 90 0 0 0.25 0.25 {}
 T {917 kohm, 55 Mohm um / W
 p-well tau >= 50 ns
 at res low} 150 90 0 0 0.25 0.25 {}
-T {p-well to deep n-well junction
-at 1.8 V reverse, device plus 0.5 um
-a side. A fixed capacitor, because
-the kit's pw2dn diode model gives a
-false operating point on a p-well
-fed through hundreds of kohm} 370 90 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 300 0 0 {name=MA2
 W=60
 L=0.15
@@ -101,12 +94,7 @@ spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 180 240 0 0 {name=l15 sig_type=std_logic lab=VPW}
 C {devices/lab_pin.sym} 160 270 0 0 {name=l16 sig_type=std_logic lab=VDNW}
-C {devices/capa.sym} 400 270 0 0 {name=CA2
-m=1
-value=15.4f}
-C {devices/lab_pin.sym} 400 240 0 1 {name=l17 sig_type=std_logic lab=VDNW}
 N 20 300 180 300 {lab=PWA2}
-N 180 300 400 300 {lab=PWA2}
 C {devices/lab_pin.sym} 180 300 0 0 {name=l18 sig_type=std_logic lab=PWA2}
 T {75 kohm, 4.5 Mohm um / W
 off tau >= 1.6 ns, res low
@@ -117,12 +105,6 @@ about 150 fF at RFA} -30 390 0 0 0.25 0.25 {}
 T {917 kohm, 55 Mohm um / W
 p-well tau >= 50 ns
 at res low} 150 390 0 0 0.25 0.25 {}
-T {p-well to deep n-well junction
-at 1.8 V reverse, device plus 0.5 um
-a side. A fixed capacitor, because
-the kit's pw2dn diode model gives a
-false operating point on a p-well
-fed through hundreds of kohm} 370 390 0 0 0.25 0.25 {}
 T {BLEED} 750 -100 0 0 0.4 0.4 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 800 0 0 0 {name=RDA1
 L=99.27
@@ -178,12 +160,7 @@ spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 1480 -60 0 0 {name=l30 sig_type=std_logic lab=VPW}
 C {devices/lab_pin.sym} 1460 -30 0 0 {name=l31 sig_type=std_logic lab=VDNW}
-C {devices/capa.sym} 1700 -30 0 0 {name=CB1
-m=1
-value=15.4f}
-C {devices/lab_pin.sym} 1700 -60 0 1 {name=l32 sig_type=std_logic lab=VDNW}
 N 1320 0 1480 0 {lab=PWB1}
-N 1480 0 1700 0 {lab=PWB1}
 C {devices/lab_pin.sym} 1480 0 0 0 {name=l33 sig_type=std_logic lab=PWB1}
 T {75 kohm, 4.5 Mohm um / W
 off tau >= 1.6 ns, res low
@@ -194,12 +171,6 @@ about 150 fF at RFA} 1270 90 0 0 0.25 0.25 {}
 T {917 kohm, 55 Mohm um / W
 p-well tau >= 50 ns
 at res low} 1450 90 0 0 0.25 0.25 {}
-T {p-well to deep n-well junction
-at 1.8 V reverse, device plus 0.5 um
-a side. A fixed capacitor, because
-the kit's pw2dn diode model gives a
-false operating point on a p-well
-fed through hundreds of kohm} 1670 90 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1300 300 0 0 {name=MB2
 W=60
 L=0.15
@@ -233,12 +204,7 @@ spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 1480 240 0 0 {name=l39 sig_type=std_logic lab=VPW}
 C {devices/lab_pin.sym} 1460 270 0 0 {name=l40 sig_type=std_logic lab=VDNW}
-C {devices/capa.sym} 1700 270 0 0 {name=CB2
-m=1
-value=15.4f}
-C {devices/lab_pin.sym} 1700 240 0 1 {name=l41 sig_type=std_logic lab=VDNW}
 N 1320 300 1480 300 {lab=PWB2}
-N 1480 300 1700 300 {lab=PWB2}
 C {devices/lab_pin.sym} 1480 300 0 0 {name=l42 sig_type=std_logic lab=PWB2}
 T {75 kohm, 4.5 Mohm um / W
 off tau >= 1.6 ns, res low
@@ -249,12 +215,6 @@ about 150 fF at RFA} 1270 390 0 0 0.25 0.25 {}
 T {917 kohm, 55 Mohm um / W
 p-well tau >= 50 ns
 at res low} 1450 390 0 0 0.25 0.25 {}
-T {p-well to deep n-well junction
-at 1.8 V reverse, device plus 0.5 um
-a side. A fixed capacitor, because
-the kit's pw2dn diode model gives a
-false operating point on a p-well
-fed through hundreds of kohm} 1670 390 0 0 0.25 0.25 {}
 T {BLEED} 2050 -100 0 0 0.4 0.4 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 2100 0 0 0 {name=RDB1
 L=99.27

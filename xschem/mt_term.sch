@@ -9,6 +9,8 @@ C {devices/ipin.sym} -500 -470 0 0 {name=p2 lab=GT}
 C {devices/iopin.sym} -500 -440 0 0 {name=p3 lab=VPW}
 C {devices/iopin.sym} -500 -410 0 0 {name=p4 lab=VDNW}
 C {devices/iopin.sym} -500 -380 0 0 {name=p5 lab=VSST}
+C {devices/iopin.sym} -500 -350 0 0 {name=p6 lab=PW1}
+C {devices/iopin.sym} -500 -320 0 0 {name=p7 lab=PW2}
 T {TERMINATION RESISTORS} -250 -500 0 0 0.4 0.4 {}
 C {sky130_fd_pr/res_high_po_5p73.sym} -200 -360 0 0 {name=RT1
 L=1.5
@@ -89,12 +91,7 @@ spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 180 -60 0 0 {name=l18 sig_type=std_logic lab=VPW}
 C {devices/lab_pin.sym} 160 -30 0 0 {name=l19 sig_type=std_logic lab=VDNW}
-C {devices/capa.sym} 400 -30 0 0 {name=C1
-m=1
-value=32.6f}
-C {devices/lab_pin.sym} 400 -60 0 1 {name=l20 sig_type=std_logic lab=VDNW}
 N 20 0 180 0 {lab=PW1}
-N 180 0 400 0 {lab=PW1}
 C {devices/lab_pin.sym} 180 0 0 0 {name=l21 sig_type=std_logic lab=PW1}
 T {28.1 kohm, 4.5 Mohm um / W
 off tau >= 1.6 ns, res low
@@ -105,12 +102,6 @@ stack about 10 ohm on,
 T {344 kohm, 55 Mohm um / W
 p-well tau >= 50 ns
 at res low} 150 90 0 0 0.25 0.25 {}
-T {p-well to deep n-well junction
-at 1.8 V reverse, device plus 0.5 um
-a side. A fixed capacitor, because
-the kit's pw2dn diode model gives a
-false operating point on a p-well
-fed through hundreds of kohm} 370 90 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 300 0 0 {name=M2
 W=160
 L=0.15
@@ -144,12 +135,7 @@ spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 180 240 0 0 {name=l27 sig_type=std_logic lab=VPW}
 C {devices/lab_pin.sym} 160 270 0 0 {name=l28 sig_type=std_logic lab=VDNW}
-C {devices/capa.sym} 400 270 0 0 {name=C2
-m=1
-value=32.6f}
-C {devices/lab_pin.sym} 400 240 0 1 {name=l29 sig_type=std_logic lab=VDNW}
 N 20 300 180 300 {lab=PW2}
-N 180 300 400 300 {lab=PW2}
 C {devices/lab_pin.sym} 180 300 0 0 {name=l30 sig_type=std_logic lab=PW2}
 T {28.1 kohm, 4.5 Mohm um / W
 off tau >= 1.6 ns, res low
@@ -160,12 +146,6 @@ stack about 10 ohm on,
 T {344 kohm, 55 Mohm um / W
 p-well tau >= 50 ns
 at res low} 150 390 0 0 0.25 0.25 {}
-T {p-well to deep n-well junction
-at 1.8 V reverse, device plus 0.5 um
-a side. A fixed capacitor, because
-the kit's pw2dn diode model gives a
-false operating point on a p-well
-fed through hundreds of kohm} 370 390 0 0 0.25 0.25 {}
 T {BLEED} 750 -100 0 0 0.4 0.4 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 800 0 0 0 {name=RD1
 L=99.27

@@ -8,7 +8,7 @@ import matplotlib.pyplot as plt
 import numpy as np
 
 from measure import rawfile
-from measure.compression import gain_steps
+from measure.compression import level_gains, stepped_levels
 from measure.sparam import network_from_raw
 from measure.waveform import Waveform
 
@@ -46,7 +46,9 @@ save(figure, "sparam_tt.png")
 
 # COMPRESSION
 vectors = rawfile.read(RUNS / "compression/tt/compression.raw")
-power, gain = gain_steps(vectors["time"], vectors["v(rf_out)"], 1e9, 0, 1, 25, 160e-9, 10e-9)
+# levels as in benches/compression.sp
+levels, dwells = stepped_levels(12, 1, 13, 370e-9, 0, 120e-9)
+power, gain = level_gains(vectors["time"], vectors["v(rf_out)"], 1e9, levels, dwells, 10e-9)
 figure, axis = plt.subplots(figsize=(5, 3.6))
 axis.plot(power, gain - gain[0], marker="o")
 axis.axhline(-1, color="grey", linestyle=":")

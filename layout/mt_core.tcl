@@ -1,0 +1,330 @@
+# Drawn RF core: the four leaves on one deep n-well, the line, the buses and the VSS ring.
+# Run from build/layout with the kit's magicrc; writes mt_core.mag, the leaves and mt_core.gds.
+
+set layout_dir [file dirname [file normalize [info script]]]
+foreach part {mt_term mt_series mt_shunt} {
+    source [file join $layout_dir $part.tcl]
+}
+
+namespace eval mt_core {
+    variable grid 0.005
+    variable leaves {mt_term mt_series mt_shunt1 mt_shunt2}
+    variable gaps {2.0 2.0 8.0}   ;# after each leaf but the last; RFA and RFB part in the third
+    variable ring_clear 3.0       ;# deep n-well's n-well edge to the VSS tap ring
+    variable ring_width 1.5
+    variable bus_width 1.0
+    variable bus_pitch 2.0
+    variable leaf_box
+    variable leaf_x
+    variable leaf_labels
+    variable ports {
+        mt_term {RFI VSST GT VPW VDNW PW1 PW2}
+        mt_series {RFI RFA GS VPW VDNW PW1}
+        mt_shunt1 {RFA VSS GT VPW VDNW PWA1 PWA2 PWB1 PWB2}
+        mt_shunt2 {RFB VSS GT VPW VDNW PWA1 PWA2 PWB1 PWB2}
+    }
+}
+
+# DRAWING
+
+proc mt_core::um {value} {
+    variable grid
+    return [format %.3fum [expr {round($value / $grid) * $grid}]]
+}
+
+proc mt_core::rect {layer x0 y0 x1 y1} {
+    box values [um [expr {min($x0, $x1)}]] [um [expr {min($y0, $y1)}]] \
+        [um [expr {max($x0, $x1)}]] [um [expr {max($y0, $y1)}]]
+    paint $layer
+}
+
+proc mt_core::via {layer x0 y0 x1 y1 inset} {
+    rect $layer [expr {min($x0, $x1) + $inset}] [expr {min($y0, $y1) + $inset}] \
+        [expr {max($x0, $x1) - $inset}] [expr {max($y0, $y1) - $inset}]
+}
+
+# Port label on a rectangle of metal in the top cell
+proc mt_core::pin {name layer x0 y0 x1 y1} {
+    rect $layer $x0 $y0 $x1 $y1
+    label $name c $layer
+    port make
+}
+
+# Label rectangle of a leaf, in the core's um. Magic finds the first label of a name; the shunt
+# leaves are mirrored about the line, so their other side is the same rectangle mirrored.
+proc mt_core::leaf_label {leaf name {side ""}} {
+    variable leaf_labels
+    variable leaf_x
+    if {![dict exists $leaf_labels $leaf $name]} {
+        error "$leaf has no label $name"
+    }
+    lassign [dict get $leaf_labels $leaf $name] x0 y0 x1 y1
+    if {($side eq "top" && $y0 < 0) || ($side eq "bottom" && $y1 > 0)} {
+        lassign [list [expr {-$y1}] [expr {-$y0}]] y0 y1
+    }
+    set dx [dict get $leaf_x $leaf]
+    return [list [expr {$x0 + $dx}] $y0 [expr {$x1 + $dx}] $y1]
+}
+
+# LEAVES
+
+proc mt_core::draw_leaves {} {
+    mt_term::draw
+    mt_series::draw
+    mt_shunt1
+    mt_shunt2
+}
+
+proc mt_core::place_leaves {} {
+    variable grid
+    variable leaves
+    variable gaps
+    variable leaf_box
+    variable leaf_x
+    variable leaf_labels
+    variable ports
+    set leaf_box [dict create]
+    set leaf_x [dict create]
+    set leaf_labels [dict create]
+
+    # Read outlines and labels before mt_core exists: once it holds the leaves, findlabel
+    # in a reloaded leaf leaves the box where it was.
+    foreach leaf $leaves {
+        load $leaf
+        select top cell
+        lassign [box values] x0 y0 x1 y1
+        dict set leaf_box $leaf [list [expr {$x0 * $grid}] [expr {$y0 * $grid}] [expr {$x1 * $grid}] [expr {$y1 * $grid}]]
+        foreach name [dict get $ports $leaf] {
+            box 0 0 0 0
+            findlabel $name
+            lassign [box values] x0 y0 x1 y1
+            if {$x0 == $x1} {
+                error "$leaf has no label $name"
+            }
+            dict set leaf_labels $leaf $name [list [expr {$x0 * $grid}] [expr {$y0 * $grid}] [expr {$x1 * $grid}] [expr {$y1 * $grid}]]
+        }
+    }
+
+    load mt_core
+    set x 0.0
+    foreach leaf $leaves gap [concat $gaps 0] {
+        dict set leaf_x $leaf $x
+        box values [um $x] 0 [um $x] 0
+        set placed [getcell $leaf child 0 0 parent [um $x] 0]
+        select cell $placed
+        identify X[string toupper [string range $leaf 3 end]]
+        select clear
+        set x [expr {$x + [lindex [dict get $leaf_box $leaf] 2] + $gap}]
+    }
+}
+
+proc mt_core::extent {leaf} {
+    variable leaf_box
+    variable leaf_x
+    lassign [dict get $leaf_box $leaf] x0 y0 x1 y1
+    set dx [dict get $leaf_x $leaf]
+    return [list [expr {$x0 + $dx}] $y0 [expr {$x1 + $dx}] $y1]
+}
+
+# ONE DEEP N-WELL
+# Each leaf's n-well ring straddles its deep n-well's edge 0.4 um inside its outline. The gap
+# between two leaves gets deep n-well edge to edge and n-well over all of it, so the deep n-wells
+# merge into one and no p-well island is left in the gap.
+proc mt_core::join_wells {} {
+    variable leaves
+    foreach left [lrange $leaves 0 end-1] right [lrange $leaves 1 end] {
+        lassign [extent $left] lx0 ly0 lx1 ly1
+        lassign [extent $right] rx0 ry0 rx1 ry1
+        set y0 [expr {max($ly0, $ry0)}]
+        set y1 [expr {min($ly1, $ry1)}]
+        rect nwell [expr {$lx1 - 1.5}] $y0 [expr {$rx0 + 1.5}] $y1
+        rect dnwell [expr {$lx1 - 0.4}] [expr {$y0 + 0.4}] [expr {$rx0 + 0.4}] [expr {$y1 - 0.4}]
+    }
+}
+
+# FRAME
+proc mt_core::frame {} {
+    variable leaves
+    variable ring_clear
+    variable ring_width
+    variable bus_pitch
+    variable frame
+    set x0 0.0
+    set x1 0.0
+    set y0 0.0
+    set y1 0.0
+    foreach leaf $leaves {
+        lassign [extent $leaf] lx0 ly0 lx1 ly1
+        set x1 [expr {max($x1, $lx1)}]
+        set y0 [expr {min($y0, $ly0)}]
+        set y1 [expr {max($y1, $ly1)}]
+    }
+    # two bus tracks above and below the leaves, then the ring
+    set margin [expr {2 * $bus_pitch + $ring_clear}]
+    dict set frame leaves [list $x0 $y0 $x1 $y1]
+    dict set frame ring [list [expr {$x0 - $ring_clear}] [expr {$y0 - $margin}] \
+        [expr {$x1 + $ring_clear}] [expr {$y1 + $margin}]]
+    dict set frame outer [list [expr {$x0 - $ring_clear - $ring_width}] [expr {$y0 - $margin - $ring_width}] \
+        [expr {$x1 + $ring_clear + $ring_width}] [expr {$y1 + $margin + $ring_width}]]
+}
+
+# VSS RING
+# A p-tap ring outside the deep n-well is the core's only substrate contact.
+proc mt_core::draw_ring {} {
+    variable frame
+    variable ring_width
+    lassign [dict get $frame outer] x0 y0 x1 y1
+    set w $ring_width
+    set sides [list \
+        $x0 $y0 $x1 [expr {$y0 + $w}] \
+        $x0 [expr {$y1 - $w}] $x1 $y1 \
+        $x0 $y0 [expr {$x0 + $w}] $y1 \
+        [expr {$x1 - $w}] $y0 $x1 $y1]
+    foreach {a b c d} $sides {
+        rect psd $a $b $c $d
+        rect locali $a $b $c $d
+        rect metal1 $a $b $c $d
+        via psc $a $b $c $d 0.3
+        via mcon $a $b $c $d 0.3
+    }
+}
+
+# RF LINE
+proc mt_core::draw_line {} {
+    variable frame
+    lassign [dict get $frame outer] ox0 oy0 ox1 oy1
+    lassign [extent mt_term] tx0 ty0 tx1 ty1
+    lassign [extent mt_series] sx0 sy0 sx1 sy1
+    lassign [extent mt_shunt1] ax0 ay0 ax1 ay1
+    lassign [extent mt_shunt2] bx0 by0 bx1 by1
+
+    rect metal4 $tx1 -3.0 $sx0 3.0
+    rect metal4 $sx1 -3.0 $ax0 3.0
+    pin RFI metal4 $ox0 -3.0 [expr {$tx0 + 1.0}] 3.0
+
+    # RFA rises on met5 in the gap before shunt 2, to the top edge; RFB ends at the right edge
+    rect metal5 [expr {$ax1 - 3.2}] -3.0 [expr {$ax1 + 3.0}] 3.0
+    via via4 [expr {$ax1 - 3.2}] -3.0 $ax1 3.0 0.6
+    pin RFA metal5 [expr {$ax1 - 3.2}] 3.0 [expr {$ax1 + 3.0}] $oy1
+    pin RFB metal4 [expr {$bx1 - 1.0}] -3.0 $ox1 3.0
+}
+
+# BUSES
+# A met3 port of a leaf rises or falls to its met2 bus and drops onto it through one via2, so
+# no two met3 risers cross. Ports of one leaf alone run on to the core's edge as pins.
+proc mt_core::riser {leaf name side y {pin ""}} {
+    variable bus_width
+    variable frame
+    lassign [leaf_label $leaf $name $side] x0 y0 x1 y1
+    lassign [dict get $frame outer] ox0 oy0 ox1 oy1
+    if {$pin ne ""} {
+        set edge [expr {$side eq "top" ? $oy1 : $oy0}]
+        set from [expr {$side eq "top" ? $y1 : $y0}]
+        rect metal3 $x0 $from $x1 $edge
+        set cap [expr {$side eq "top" ? $edge - 1.0 : $edge + 1.0}]
+        pin $pin metal3 $x0 $cap $x1 $edge
+        return [list $x0 $x1]
+    }
+    if {$side eq "top"} {
+        rect metal3 $x0 $y1 $x1 [expr {$y + $bus_width}]
+    } else {
+        rect metal3 $x0 $y $x1 $y0
+    }
+    via via2 $x0 $y $x1 [expr {$y + $bus_width}] 0.1
+    return [list $x0 $x1]
+}
+
+proc mt_core::bus {name side track users} {
+    variable frame
+    variable bus_width
+    variable bus_pitch
+    lassign [dict get $frame leaves] lx0 ly0 lx1 ly1
+    if {$side eq "top"} {
+        set y [expr {$ly1 + 1.0 + $track * $bus_pitch}]
+    } else {
+        set y [expr {$ly0 - 1.0 - $bus_width - $track * $bus_pitch}]
+    }
+    set xs {}
+    foreach leaf $users {
+        lappend xs {*}[riser $leaf $name $side $y]
+    }
+    set x0 [tcl::mathfunc::min {*}$xs]
+    set x1 [tcl::mathfunc::max {*}$xs]
+    rect metal2 $x0 $y $x1 [expr {$y + $bus_width}]
+    return [list $x0 $y $x1 [expr {$y + $bus_width}]]
+}
+
+proc mt_core::draw_buses {} {
+    variable frame
+    lassign [dict get $frame outer] ox0 oy0 ox1 oy1
+
+    # GT and VDNW above, VPW and VDNW below; the shunt leaves join the two VDNW buses
+    lassign [bus GT top 0 {mt_term mt_shunt1 mt_shunt2}] x0 y0 x1 y1
+    rect metal2 $x1 $y0 $ox1 $y1
+    pin GT metal2 [expr {$ox1 - 1.0}] $y0 $ox1 $y1
+    lassign [bus VDNW top 1 {mt_term mt_shunt1 mt_shunt2}] x0 y0 x1 y1
+    rect metal2 $x1 $y0 $ox1 $y1
+    pin VDNW metal2 [expr {$ox1 - 1.0}] $y0 $ox1 $y1
+    lassign [bus VPW bottom 0 {mt_term mt_series mt_shunt1 mt_shunt2}] x0 y0 x1 y1
+    rect metal2 $x1 $y0 $ox1 $y1
+    pin VPW metal2 [expr {$ox1 - 1.0}] $y0 $ox1 $y1
+    bus VDNW bottom 1 {mt_series mt_shunt1 mt_shunt2}
+
+    # ports of one leaf
+    riser mt_series GS top 0 GS
+    riser mt_series PW1 bottom 0 PWS
+    riser mt_term PW1 bottom 0 PWT1
+    riser mt_term PW2 bottom 0 PWT2
+    foreach leaf {mt_shunt1 mt_shunt2} section {1 2} {
+        riser $leaf PWA1 top 0 PW${section}A1
+        riser $leaf PWA2 top 0 PW${section}A2
+        riser $leaf PWB1 bottom 0 PW${section}B1
+        riser $leaf PWB2 bottom 0 PW${section}B2
+    }
+}
+
+# RETURNS
+# Each shunt's VSS plates reach the ring through met4 straps and a via stack onto its met1. VSST
+# leaves the termination on its own met4 strap to the left edge and crosses the ring above its met1.
+proc mt_core::draw_returns {} {
+    variable frame
+    variable ring_width
+    lassign [dict get $frame outer] ox0 oy0 ox1 oy1
+    foreach leaf {mt_shunt1 mt_shunt2} {
+        lassign [extent $leaf] x0 y0 x1 y1
+        foreach {from to} [list $y1 $oy1 $y0 $oy0] {
+            rect metal4 [expr {$x0 + 8.0}] $from [expr {$x1 - 8.0}] $to
+            set ring [expr {$to > 0 ? $to - $ring_width : $to + $ring_width}]
+            foreach layer {metal2 metal3} {
+                rect $layer [expr {$x0 + 8.0}] $ring [expr {$x1 - 8.0}] $to
+            }
+            via via1 [expr {$x0 + 8.0}] $ring [expr {$x1 - 8.0}] $to 0.3
+            via via2 [expr {$x0 + 8.0}] $ring [expr {$x1 - 8.0}] $to 0.3
+            via via3 [expr {$x0 + 8.0}] $ring [expr {$x1 - 8.0}] $to 0.3
+        }
+    }
+    lassign [leaf_label mt_term VSST] x0 y0 x1 y1
+    rect metal4 $ox0 $y0 $x0 $y1
+    pin VSST metal4 $ox0 $y0 [expr {$ox0 + 1.0}] $y1
+    lassign [extent mt_shunt1] x0 y0 x1 y1
+    pin VSS metal4 [expr {$x0 + 8.0}] [expr {$oy1 - 1.0}] [expr {$x1 - 8.0}] $oy1
+}
+
+# CORE
+set saved_snap [snap]
+snap internal
+mt_core::draw_leaves
+mt_core::place_leaves
+mt_core::frame
+mt_core::join_wells
+mt_core::draw_ring
+mt_core::draw_line
+mt_core::draw_buses
+mt_core::draw_returns
+select top cell
+snap $saved_snap
+
+writeall force
+gds write mt_core.gds
+puts "mt_core layout written"
+quit -noprompt

@@ -12,7 +12,7 @@ The first cut placed the kit's sky130_fd_pr__model__parasitic__diode_pw2dn from 
 
 The cause is the diode's series resistance. The model divides rs (9e-10 in its units) by an area given in um2, so a 60 um2 well gets about 1e-11 ohm in series with its junction. Against a p-well fed through 300 kohm to 1 Mohm, that conductance leaves the matrix short of precision, and ngspice finds a wrong solution or none (a lone diode behind 458 kohm gives a singular matrix). Removing the diodes, or starting from a nodeset at 0 V, gives the right point.
 
-The junction is reverse-biased by VDD in every state, so we stand a fixed capacitor in for it, with the kit's capacitance at 1.8 V of reverse bias: 0.237 fF/um2 and 0.265 fF/um of perimeter at tt. The deep n-well to substrate junction in mt_core is a fixed 0.5 pF for the same reason. Both leave out junction leakage, which is a few pA here, and forward bias, which the wells never reach. The capacitors are plain elements in the leaves, so LVS of the drawn core must treat them as estimated parasitics, as it does the wire loads.
+The junction is reverse-biased by VDD at small signal, so we stand a fixed capacitor in for it, with the kit's capacitance at 1.8 V of reverse bias: 0.237 fF/um2 and 0.265 fF/um of perimeter at tt. It leaves out junction leakage, which is a few pA here, and forward bias, which the wells reach near +19 dBm at 1 GHz (see below). LVS refuses plain capacitors, so the stand-ins sit outside the core in mt_pwell.
 
 ## Enable pull-down at the ss corner
 
@@ -22,7 +22,23 @@ The pull-down draws 0.77 uA from the EN driver at tt and 1.38 uA at ff_cold. It 
 
 ## Compression bench range
 
-The compression bench first stepped from -3 to +12 dBm and found only 0.03 dB of gain drop at tt, so it gave no figure. The gates and p-wells follow the swing at 1 GHz, and the two-high off stacks split it, so compression sets in near +21 dBm. The bench now steps from 0 to +24 dBm in 1 dB steps of 160 ns, about two p-well time constants, which is 160k time points per corner. At those powers the port swing exceeds the devices' 1.8 V rating, so the datasheet rates the maximum input power from gate-oxide stress, not from compression.
+The compression bench first stepped from -3 to +12 dBm and found only 0.03 dB of gain drop at tt, so it gave no figure. The gates and p-wells follow the swing at 1 GHz, and the two-high off stacks split it, so compression sets in near +21 dBm. The bench then stepped from 0 to +24 dBm in 1 dB steps of 160 ns, which is only 1.5 p-well time constants at ss_hot.
+
+The bench now holds a reference level at 0 dBm for 120 ns and then steps from +12 to +24 dBm in 1 dB steps of 370 ns. The slowest p-well time constant at ss_hot is 123 ns on the schematic (tau_well_max_ns of the time-constant bench; the shortest there is 100 ns, and the slowest at ff_cold is 72 ns), so each step lasts three of them. The run is 4930 ns at 25 ps, about 197k time points against the budget of 200k. The p-wells hardly move at 0 dBm, so the reference level is shorter. The bench prints how far the gain moved over the last third of each level (gain_settle_db, the worst level), which is 0.0002 dB at tt. The new timing leaves P1dB where it was (21.64 dBm at tt with the old loads in place). At these powers the port swing exceeds the devices' 1.8 V rating, so the datasheet rates the maximum input power from gate-oxide stress and junction forward bias, not from compression.
+
+## Forward bias of the p-wells at 1 GHz
+
+The stand-ins cannot conduct, so the compression bench watches each p-well against its own junction. It runs the kit's sky130_fd_pr__model__parasitic__diode_pw2dn of every well, at the well's area and perimeter, in a voltage-driven DC sweep in the same deck and at the corner's temperature. The current is read from the diode itself (@d[id]), because the current of a source in series with it is resolved only to several uA against its series resistance of about 1e-11 ohm. The threshold is the voltage where the junction passes 1 uA, 0.577 V for the series well at tt. The bench then prints the highest p-well-to-VDNW voltage of each level and the forward-bias power, the lowest input power at which any p-well passes its threshold, interpolated between levels. When no level gets there it prints the top level and says so in a note.
+
+| Figure (compression bench, tt, schematic) | Value |
+|---|---|
+| P1dB | +21.72 dBm |
+| Forward-bias power | +19.25 dBm |
+| Lowest 1 uA threshold | 0.577 V |
+| Highest p-well over VDNW at +18, +20, +24 dBm | 0.29 V, 0.76 V, 1.70 V |
+| Gain settling, worst level | 0.0002 dB |
+
+The forward-bias power lies 2.5 dB under P1dB, so P1dB is not a physical rating and the datasheet must rate the input power below the forward-bias power of the worst corner. Over the five corners that is ss_hot, at +17.8 dBm against a P1dB of +21.5 dBm, because the threshold falls to 0.44 V at 85 C. ff_hot follows at +18.1 dBm (P1dB +20.7 dBm). The schematic reads it about 0.5 dB low because it lacks Magic's share of the junction (19.78 dBm with the whole junction in the stand-ins).
 
 ## Oxide stress below 100 MHz
 
@@ -33,3 +49,44 @@ This is not fixed here. Longer gate time constants would cure it but break the 5
 ## Shared ground return
 
 The rated return was first taken from the plan's resistance alone. The recorded run with inductance (`make returns`, tt) shows that 0.5 ohm and 40 pH shared already misses 35 dB at 3 GHz (34.7 dB), and 0.1 ohm with 100 pH gives 28.8 dB. The rating is now 0.1 ohm and 40 pH shared, which a project row holds at every corner (35.6 dB worst, at ff_hot).
+
+## P-well ports and the stand-in cell
+
+Each p-well is a port of mt_core, and mt_pwell beside it in the top cell holds one capacitor a well to VDNW. Once the core is drawn, Magic extracts 0.12 fF/um2 of each p-well to the deep n-well itself, so each stand-in carries only the rest of the kit's junction: 0.117 fF/um2 of the drawn p-well's area plus 0.265 fF/um of its perimeter. The areas and perimeters are parameters at the top of mt_pwell, where the compression bench also reads them. Until the layout exists they are the estimate the leaves used, the device plus 0.5 um a side, so runs of the schematic lack Magic's share.
+
+| Stand-in | Device | Area (um2) | Perimeter (um) | Stand-in (fF) | Earlier leaf capacitor (fF) |
+|---|---|---|---|---|---|
+| PWS, PWT1, PWT2 | 160 um, 32 fingers | 90.48 | 42.16 | 21.8 | 32.6 |
+| PW1A1 to PW1B2 | 60 um, 12 fingers | 37.68 | 24.56 | 10.9 | 15.4 |
+| PW2A1 to PW2B2 | 120 um, 24 fingers | 69.36 | 35.12 | 17.4 | 25.7 |
+
+The estimated loads of the GS, GT, VDNW and VPW buses between the core's edge and the driver and well bias moved to the top cell, since those blocks are not drawn. The core's own RF wire loads and its 0.5 pF deep n-well junction are gone, because extraction of the drawn core supplies them. The rows at tt before and after the change, on the schematic:
+
+| Row | Before | After | Change |
+|---|---|---|---|
+| Insertion loss (dB) | 0.646 | 0.672 | +0.025 |
+| Isolation (dB) | 53.76 | 53.49 | -0.27 |
+| Isolation at 1 GHz (dB) | 61.31 | 61.04 | -0.27 |
+| S11, on (dB) | -18.95 | -17.44 | +1.51 |
+| S22, on (dB) | -20.00 | -17.68 | +2.32 |
+| S11, off (dB) | -25.99 | -27.45 | -1.47 |
+| P1dB (dBm) | 21.64 | 21.72 | +0.09 |
+| Switching, EN rising (ns) | 8.24 | 8.24 | 0.00 |
+| Switching, EN falling (ns) | 6.17 | 6.17 | 0.00 |
+| Loss at 1 GHz, transient (dB) | 0.599 | 0.603 | +0.004 |
+| Isolation at 1 GHz, transient (dB) | 61.45 | 61.16 | -0.30 |
+| Static supply current (nA) | 0.67 | 0.67 | 0.00 |
+| Isolation with the rated shared return (dB) | 36.11 | 36.08 | -0.035 |
+| Series gate after release (V) | 0.0 | 0.0 | 0.0 |
+| Shortest off-state gate time constant (ns) | 3.04 | 3.01 | -0.03 |
+| Longest on-state gate time constant (ns) | 6.90 | 6.90 | 0.00 |
+| Shortest p-well time constant (ns) | 82.6 | 78.9 | -3.7 |
+
+We put the old wire loads and the whole junction back in a scratch copy of the top cell, which gives the earlier figures to 0.002 dB, to find the cause of each move.
+
+- Isolation, in both benches, falls by 0.24 dB with the smaller stand-ins. The p-well of the off series device then follows its drain more closely, so more signal crosses it. Dropping the wire loads costs another 0.03 dB.
+- S11 and S22 on get worse because the line sections lose shunt capacitance, so their impedance rises above 50 ohm. The wire loads (15 fF at RFA, 20 fF at RFB) account for 1.2 dB of S11 and 1.8 dB of S22, and the smaller stand-ins behind the off shunt devices for the rest.
+- S11 off improves by 1.35 dB without the 20 fF at RFI, and by 0.1 dB more with the smaller stand-ins.
+- P1dB rises by 0.09 dB from the smaller loads. The new timing of the compression bench alone leaves it at 21.64 dBm.
+
+Extraction restores the wire loads and Magic's share, so these moves are expected to come back on the drawn core.
