@@ -2,12 +2,12 @@
 # Run from build/layout with the kit's magicrc; writes mt_core.mag, the leaves and mt_core.gds.
 
 set layout_dir [file dirname [file normalize [info script]]]
-foreach part {mt_term mt_series mt_shunt} {
+foreach part {draw mt_term mt_series mt_shunt} {
     source [file join $layout_dir $part.tcl]
 }
 
 namespace eval mt_core {
-    variable grid 0.005
+    namespace import ::draw::*
     variable leaves {mt_term mt_series mt_shunt1 mt_shunt2}
     variable gaps {2.0 2.0 8.0}   ;# after each leaf but the last; RFA and RFB part in the third
     variable ring_clear 3.0       ;# deep n-well's n-well edge to the VSS tap ring
@@ -27,27 +27,10 @@ namespace eval mt_core {
 
 # DRAWING
 
-proc mt_core::um {value} {
-    variable grid
-    return [format %.3fum [expr {round($value / $grid) * $grid}]]
-}
-
-proc mt_core::rect {layer x0 y0 x1 y1} {
-    box values [um [expr {min($x0, $x1)}]] [um [expr {min($y0, $y1)}]] \
-        [um [expr {max($x0, $x1)}]] [um [expr {max($y0, $y1)}]]
-    paint $layer
-}
-
-proc mt_core::via {layer x0 y0 x1 y1 inset} {
-    rect $layer [expr {min($x0, $x1) + $inset}] [expr {min($y0, $y1) + $inset}] \
-        [expr {max($x0, $x1) - $inset}] [expr {max($y0, $y1) - $inset}]
-}
-
 # Port label on a rectangle of metal in the top cell
 proc mt_core::pin {name layer x0 y0 x1 y1} {
     rect $layer $x0 $y0 $x1 $y1
-    label $name c $layer
-    port make
+    label_port $name $layer $x0 $y0 $x1 $y1
 }
 
 # Label rectangle of a leaf, in the core's um. Magic finds the first label of a name; the shunt
@@ -76,7 +59,6 @@ proc mt_core::draw_leaves {} {
 }
 
 proc mt_core::place_leaves {} {
-    variable grid
     variable leaves
     variable gaps
     variable leaf_box
@@ -92,16 +74,15 @@ proc mt_core::place_leaves {} {
     foreach leaf $leaves {
         load $leaf
         select top cell
-        lassign [box values] x0 y0 x1 y1
-        dict set leaf_box $leaf [list [expr {$x0 * $grid}] [expr {$y0 * $grid}] [expr {$x1 * $grid}] [expr {$y1 * $grid}]]
+        dict set leaf_box $leaf [current_box]
         foreach name [dict get $ports $leaf] {
             box 0 0 0 0
             findlabel $name
-            lassign [box values] x0 y0 x1 y1
+            lassign [current_box] x0 y0 x1 y1
             if {$x0 == $x1} {
                 error "$leaf has no label $name"
             }
-            dict set leaf_labels $leaf $name [list [expr {$x0 * $grid}] [expr {$y0 * $grid}] [expr {$x1 * $grid}] [expr {$y1 * $grid}]]
+            dict set leaf_labels $leaf $name [list $x0 $y0 $x1 $y1]
         }
     }
 
@@ -109,11 +90,7 @@ proc mt_core::place_leaves {} {
     set x 0.0
     foreach leaf $leaves gap [concat $gaps 0] {
         dict set leaf_x $leaf $x
-        box values [um $x] 0 [um $x] 0
-        set placed [getcell $leaf child 0 0 parent [um $x] 0]
-        select cell $placed
-        identify X[string toupper [string range $leaf 3 end]]
-        select clear
+        place $leaf X[string toupper [string range $leaf 3 end]] $x 0
         set x [expr {$x + [lindex [dict get $leaf_box $leaf] 2] + $gap}]
     }
 }
@@ -295,12 +272,7 @@ proc mt_core::draw_returns {} {
         foreach {from to} [list $y1 $oy1 $y0 $oy0] {
             rect metal4 [expr {$x0 + 8.0}] $from [expr {$x1 - 8.0}] $to
             set ring [expr {$to > 0 ? $to - $ring_width : $to + $ring_width}]
-            foreach layer {metal2 metal3} {
-                rect $layer [expr {$x0 + 8.0}] $ring [expr {$x1 - 8.0}] $to
-            }
-            via via1 [expr {$x0 + 8.0}] $ring [expr {$x1 - 8.0}] $to 0.3
-            via via2 [expr {$x0 + 8.0}] $ring [expr {$x1 - 8.0}] $to 0.3
-            via via3 [expr {$x0 + 8.0}] $ring [expr {$x1 - 8.0}] $to 0.3
+            stack [expr {$x0 + 8.0}] $ring [expr {$x1 - 8.0}] $to 1 4 0.3
         }
     }
     lassign [leaf_label mt_term VSST] x0 y0 x1 y1

@@ -1,7 +1,6 @@
 namespace eval mt_shunt {
+    namespace import ::draw::grid ::draw::um ::draw::device
     variable side 1
-    variable layers {locali metal1 metal2 metal3 metal4}
-    variable cuts {mcon via1 via2 via3}
     variable gap 1.8    ;# between resistors, so their rpm markers are 0.84 um apart
 }
 
@@ -9,16 +8,9 @@ namespace eval mt_shunt {
 
 # Arm coordinates: x across the leaf, v away from the line. Arm B is arm A
 # mirrored about y = 0, so every shape goes through the current side.
-proc mt_shunt::grid {value} {
-    return [format %.3f [expr {round($value / 0.005) * 0.005}]]
-}
-
 proc mt_shunt::area {x0 v0 x1 v1} {
     variable side
-    set y0 [expr {$side * $v0}]
-    set y1 [expr {$side * $v1}]
-    box [grid [expr {min($x0, $x1)}]]um [grid [expr {min($y0, $y1)}]]um \
-        [grid [expr {max($x0, $x1)}]]um [grid [expr {max($y0, $y1)}]]um
+    ::draw::area $x0 [expr {$side * $v0}] $x1 [expr {$side * $v1}]
 }
 
 proc mt_shunt::rect {layer x0 v0 x1 v1} {
@@ -26,18 +18,10 @@ proc mt_shunt::rect {layer x0 v0 x1 v1} {
     paint $layer
 }
 
-# Metal from level "from" to level "to" (0 li ... 4 met4) on one rectangle,
-# with via areas 0.1 um inside it
+# Cuts 0.1 um inside the metal on every level
 proc mt_shunt::stack {x0 v0 x1 v1 from to} {
-    variable layers
-    variable cuts
-    for {set level $from} {$level <= $to} {incr level} {
-        rect [lindex $layers $level] $x0 $v0 $x1 $v1
-    }
-    for {set level $from} {$level < $to} {incr level} {
-        rect [lindex $cuts $level] [expr {$x0 + 0.1}] [expr {$v0 + 0.1}] \
-            [expr {$x1 - 0.1}] [expr {$v1 - 0.1}]
-    }
+    variable side
+    ::draw::stack $x0 [expr {$side * $v0}] $x1 [expr {$side * $v1}] $from $to 0.1
 }
 
 proc mt_shunt::pad {x v from to} {
@@ -51,20 +35,11 @@ proc mt_shunt::label_rect {name layer x0 v0 x1 v1} {
 
 # DEVICES
 
-proc mt_shunt::generate {cell device args} {
-    box 0 0 0 0
-    magic::gencell sky130::$device ${cell}_tmp {*}$args
-    set def [instance list celldef ${cell}_tmp]
-    select cell ${cell}_tmp
-    delete
-    cellname rename $def $cell
-}
-
 proc mt_shunt::place {cell name x v flip} {
     variable side
     set y [expr {$side * $v}]
     select clear
-    getcell $cell child 0 0 parent [grid $x]um [grid $y]um
+    getcell $cell child 0 0 parent [um $x] [um $y]
     if {$flip != ($side < 0)} {
         upsidedown
     }
@@ -80,7 +55,8 @@ proc mt_shunt::segment {length nx} {
 }
 
 proc mt_shunt::snake_width {nx} {
-    return [expr {0.83 * $nx - 0.48}]
+    variable ::draw::pitch
+    return [expr {$pitch * $nx - 0.48}]
 }
 
 # End contact of a snake centred at (x, v): "first" or "last", flipped or not
@@ -258,10 +234,10 @@ proc mt_shunt::draw {leaf node nf rg_length rg_nx rd_length rd_nx rb_length rb_n
     set rb_l [segment $rb_length $rb_nx]
 
     load $leaf -silent
-    generate ${leaf}_nfet sky130_fd_pr__nfet_01v8 w 5 l 0.15 nf $nf guard 1 viagate 0
-    generate ${leaf}_rg sky130_fd_pr__res_high_po_0p35 l $rg_l nx $rg_nx snake 1 guard 0
-    generate ${leaf}_rd sky130_fd_pr__res_high_po_0p35 l $rd_l nx $rd_nx snake 1 guard 0
-    generate ${leaf}_rb sky130_fd_pr__res_high_po_0p35 l $rb_l nx $rb_nx snake 1 guard 0
+    device ${leaf}_nfet sky130_fd_pr__nfet_01v8 w 5 l 0.15 nf $nf guard 1 viagate 0
+    device ${leaf}_rg sky130_fd_pr__res_high_po_0p35 l $rg_l nx $rg_nx snake 1 guard 0
+    device ${leaf}_rd sky130_fd_pr__res_high_po_0p35 l $rd_l nx $rd_nx snake 1 guard 0
+    device ${leaf}_rb sky130_fd_pr__res_high_po_0p35 l $rb_l nx $rb_nx snake 1 guard 0
 
     # floor plan in arm coordinates
     set hx [expr {0.24 * $nf + 0.835}]

@@ -26,6 +26,10 @@ XDUT RF_IN RF_OUT EN VDD 0 0 mikro_throw
 
 * DEVICE TERMINALS
 * Gates are probed after their gate resistors. Sources on VSS and VSST are ground here.
+* Inner nets of the core are saved as the schematic names them and as the flat extracted
+* netlist does (XTERM.G1 becomes XTERM_G1), because signoff does not rename probes through
+* XCORE inside mikro_throw. ngspice drops the spelling that does not exist without a word,
+* so review/peaks.py fails the run unless exactly one of the two was written.
 .save v(RF_IN) v(RF_OUT) v(XDUT.RFA) v(XDUT.RFB)
 .save v(XDUT.XCORE.XTERM.T) v(XDUT.XCORE.XTERM.MID) v(XDUT.XCORE.XTERM.G1) v(XDUT.XCORE.XTERM.G2)
 .save v(XDUT.XCORE.XSERIES.G1)
@@ -33,6 +37,12 @@ XDUT RF_IN RF_OUT EN VDD 0 0 mikro_throw
 + v(XDUT.XCORE.XSHUNT1.GA1) v(XDUT.XCORE.XSHUNT1.GA2) v(XDUT.XCORE.XSHUNT1.GB1) v(XDUT.XCORE.XSHUNT1.GB2)
 .save v(XDUT.XCORE.XSHUNT2.MIDA) v(XDUT.XCORE.XSHUNT2.MIDB)
 + v(XDUT.XCORE.XSHUNT2.GA1) v(XDUT.XCORE.XSHUNT2.GA2) v(XDUT.XCORE.XSHUNT2.GB1) v(XDUT.XCORE.XSHUNT2.GB2)
+.save v(XDUT.XCORE.XTERM_T) v(XDUT.XCORE.XTERM_MID) v(XDUT.XCORE.XTERM_G1) v(XDUT.XCORE.XTERM_G2)
+.save v(XDUT.XCORE.XSERIES_G1)
+.save v(XDUT.XCORE.XSHUNT1_MIDA) v(XDUT.XCORE.XSHUNT1_MIDB)
++ v(XDUT.XCORE.XSHUNT1_GA1) v(XDUT.XCORE.XSHUNT1_GA2) v(XDUT.XCORE.XSHUNT1_GB1) v(XDUT.XCORE.XSHUNT1_GB2)
+.save v(XDUT.XCORE.XSHUNT2_MIDA) v(XDUT.XCORE.XSHUNT2_MIDB)
++ v(XDUT.XCORE.XSHUNT2_GA1) v(XDUT.XCORE.XSHUNT2_GA2) v(XDUT.XCORE.XSHUNT2_GB1) v(XDUT.XCORE.XSHUNT2_GB2)
 * P-WELLS
 * Probed at the top level, where mt_core's p-well ports meet mt_pwell.
 .save v(XDUT.PWS) v(XDUT.PWT1) v(XDUT.PWT2)

@@ -6,6 +6,7 @@ from measure.compression import through_gain_db
 from measure.waveform import Waveform
 
 GROUND = "0"
+CORE = "xdut.xcore."
 
 
 # RF DEVICES
@@ -13,7 +14,7 @@ GROUND = "0"
 # the gate taken after its gate resistor and VSS and VSST on the bench ground. P-wells
 # are the top-level nets between mt_core and mt_pwell.
 def _shunt(name, instance, line, section):
-    prefix = f"xdut.xcore.{instance}."
+    prefix = f"{CORE}{instance}."
     devices = {}
     for arm in "ab":
         middle = f"{prefix}mid{arm}"
@@ -29,6 +30,26 @@ DEVICES = {
     **_shunt("shunt1", "xshunt1", "xdut.rfa", 1),
     **_shunt("shunt2", "xshunt2", "xdut.rfb", 2),
 }
+
+
+# PROBES
+# The extracted core is flat, so xdut.xcore.xterm.g1 of the schematic is xdut.xcore.xterm_g1
+# there. signoff renames probes only through a cell that the deck instantiates itself, not
+# through XCORE inside mikro_throw, so the deck saves both spellings and exactly one must exist.
+def extracted_name(name):
+    if not name.startswith(CORE):
+        return name
+    return CORE + name[len(CORE):].replace(".", "_")
+
+
+def probe(vectors, name, source="raw file"):
+    spellings = list(dict.fromkeys([name, extracted_name(name)]))
+    found = [spelling for spelling in spellings if spelling in vectors or f"v({spelling})" in vectors]
+    if not found:
+        raise MeasureError(f"no vector {' or '.join(spellings)} in {source}")
+    if len(found) > 1:
+        raise MeasureError(f"both {' and '.join(found)} in {source}, so the netlist is unclear")
+    return rawfile.vector(vectors, found[0], source)
 
 
 # PEAKS OVER A WINDOW
@@ -93,7 +114,7 @@ def lowfreq(vectors, freq, pin_dbm, periods, settled, source="raw file"):
     def node(name):
         if name == GROUND:
             return np.zeros_like(time)
-        return rawfile.vector(vectors, name, source)
+        return probe(vectors, name, source)
 
     start, stop = measured_window(time, freq, periods, settled)
     gate_channel, forward_bias = device_peaks(time, node, start, stop)

@@ -23,6 +23,12 @@ FORWARD_LIMIT_V = 0.4
 DROP_LIMIT_DB = 1.0
 
 FIGURE_LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S.*?)\s*$")
+SCHEMATIC_LINE = re.compile(r"^Not a sign-off\. Schematic of ([^;]*);", re.MULTILINE)
+EXTRACTED_CELL = "mt_core"
+NETLIST_TEXT = (
+    "the extracted core, whose extraction holds capacitance only and so leaves out substrate coupling,"
+    " with the driver and well bias from the schematic"
+)
 
 
 class RecordError(Exception):
@@ -78,6 +84,11 @@ def check_figures(figures, expected):
         raise RecordError(f"no figure {shown}")
 
 
+def schematic_cells(text):
+    match = SCHEMATIC_LINE.search(text)
+    return re.findall(r"\w+", match[1]) if match else []
+
+
 def failure_text(result):
     # Keep the line that carries the error, without the folder it points to, since a
     # record must not name this machine's paths.
@@ -92,7 +103,7 @@ def failure_text(result):
 def simulate(case):
     folder = RUNS / case.bench / case.tag
     command = [
-        "signoff", "sim", CONFIG, case.bench, "--corner", case.corner, "--schematic",
+        "signoff", "sim", CONFIG, case.bench, "--corner", case.corner,
         "--samples", "0", "-j", "1", "--out", str(folder),
     ]
     for name, value in case.params.items():
@@ -105,6 +116,10 @@ def simulate(case):
         return case
     if result.returncode != 0:
         case.error = failure_text(result)
+        return case
+    # A configuration that lost the layout key would fall back to the schematic without a word.
+    if EXTRACTED_CELL in schematic_cells(result.stdout):
+        case.error = f"{EXTRACTED_CELL} ran from its schematic, not from its layout"
         return case
 
     try:
@@ -161,9 +176,9 @@ def returns_record(cases):
         "",
         "## Results",
         "",
-        f"All figures come from the schematic at corner tt, run by `make returns`. The limit is {ISOLATION_LIMIT_DB:g} dB",
-        "of isolation over the band. The estimate column is 20 log(50/|R_ret + j 2 pi 3 GHz L_ret|), which",
-        "applies to the shared wiring only.",
+        f"All figures come from {NETLIST_TEXT}, at corner tt, run by `make returns`.",
+        f"The limit is {ISOLATION_LIMIT_DB:g} dB of isolation over the band. The estimate column is",
+        "20 log(50/|R_ret + j 2 pi 3 GHz L_ret|), which applies to the shared wiring only.",
         "",
         "| Wiring | R_ret (ohm) | L_ret (pH) | Isolation, worst (dB) | At 1 GHz (dB) | At 3 GHz (dB) | Estimate at 3 GHz (dB) | S11, worst (dB) | 35 dB |",
         "|---|---|---|---|---|---|---|---|---|",
@@ -332,7 +347,8 @@ def lowfreq_record(cases):
         "",
         "## Results",
         "",
-        "All figures come from the schematic, run by `make lowfreq`. Powers are available source power.",
+        f"All figures come from {NETLIST_TEXT}, run by `make lowfreq`.",
+        "Powers are available source power.",
         f"Values over {GATE_RATING_V:g} V of gate-channel voltage, {FORWARD_LIMIT_V:g} V of forward bias or"
         f" {DROP_LIMIT_DB:g} dB of gain drop are in bold.",
         "",

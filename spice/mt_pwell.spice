@@ -1,24 +1,23 @@
 * mt_pwell: p-well to deep n-well junction stand-ins of mt_core
 
 * P-WELL OUTLINES
-* Estimates until the core is drawn: the device plus 0.5 um a side, so 6 um across the 5 um
-* fingers by 0.44 um a finger plus 1 um. The drawn p-well's own area (um2) and perimeter (um)
-* go here once the layout exists. The compression bench reads them too.
-* series, 32 fingers
-.param area_pws=90.48 perimeter_pws=42.16
+* Area (um2) and perimeter (um) of each drawn p-well, the deep n-well less its n-well, as
+* layout/pwells.py reads them from build/layout/mt_core.gds. The compression bench reads them too.
+* series, 24 fingers
+.param area_pws=93.649 perimeter_pws=40.58
 * termination, 32 fingers each
-.param area_pwt1=90.48 perimeter_pwt1=42.16
-.param area_pwt2=90.48 perimeter_pwt2=42.16
+.param area_pwt1=120.913 perimeter_pwt1=48.26
+.param area_pwt2=120.913 perimeter_pwt2=48.26
 * shunt section 1, 12 fingers each
-.param area_pw1a1=37.68 perimeter_pw1a1=24.56
-.param area_pw1a2=37.68 perimeter_pw1a2=24.56
-.param area_pw1b1=37.68 perimeter_pw1b1=24.56
-.param area_pw1b2=37.68 perimeter_pw1b2=24.56
+.param area_pw1a1=52.753 perimeter_pw1a1=29.06
+.param area_pw1a2=52.753 perimeter_pw1a2=29.06
+.param area_pw1b1=52.753 perimeter_pw1b1=29.06
+.param area_pw1b2=52.753 perimeter_pw1b2=29.06
 * shunt section 2, 24 fingers each
-.param area_pw2a1=69.36 perimeter_pw2a1=35.12
-.param area_pw2a2=69.36 perimeter_pw2a2=35.12
-.param area_pw2b1=69.36 perimeter_pw2b1=35.12
-.param area_pw2b2=69.36 perimeter_pw2b2=35.12
+.param area_pw2a1=93.649 perimeter_pw2a1=40.58
+.param area_pw2a2=93.649 perimeter_pw2a2=40.58
+.param area_pw2b1=93.649 perimeter_pw2b1=40.58
+.param area_pw2b2=93.649 perimeter_pw2b2=40.58
 
 * JUNCTION LEFT TO THE STAND-IN
 * The kit's pw2dn junction at 1.8 V of reverse bias is 0.237 fF/um2 and 0.265 fF/um. Magic

@@ -1,0 +1,146 @@
+namespace eval draw {
+    namespace export *
+    variable grid 0.005   ;# internal unit under "snap internal", in um
+    variable pitch 0.83   ;# res_high_po_0p35 segment pitch drawn by the generator
+    variable metals {locali metal1 metal2 metal3 metal4}
+    variable cuts {mcon via1 via2 via3}
+    variable margins {1 0.06 2 0.07 3 0.09}   ;# via1 to via3 inside their metals
+}
+
+# SHAPES
+
+proc draw::grid {value} {
+    variable grid
+    return [format %.3f [expr {round($value / $grid) * $grid}]]
+}
+
+proc draw::um {value} {
+    return [grid $value]um
+}
+
+# The edit box in um
+proc draw::current_box {} {
+    variable grid
+    return [lmap value [box values] {expr {$value * $grid}}]
+}
+
+proc draw::area {x0 y0 x1 y1} {
+    box values [um [expr {min($x0, $x1)}]] [um [expr {min($y0, $y1)}]] \
+        [um [expr {max($x0, $x1)}]] [um [expr {max($y0, $y1)}]]
+}
+
+proc draw::rect {layer x0 y0 x1 y1} {
+    area $x0 $y0 $x1 $y1
+    paint $layer
+}
+
+proc draw::via {layer x0 y0 x1 y1 inset} {
+    rect $layer [expr {min($x0, $x1) + $inset}] [expr {min($y0, $y1) + $inset}] \
+        [expr {max($x0, $x1) - $inset}] [expr {max($y0, $y1) - $inset}]
+}
+
+# P-well opening in the n-well over one device
+proc draw::hole {x0 y0 x1 y1} {
+    area $x0 $y0 $x1 $y1
+    erase nwell
+    paint pwell
+}
+
+# Metal levels lo..hi (0 li, 1 met1 ... 4 met4) on one rectangle. The cuts between them
+# are inset by "inset" when it is given, otherwise by the margin of each via.
+proc draw::stack {x0 y0 x1 y1 lo hi {inset ""}} {
+    variable metals
+    variable cuts
+    variable margins
+    for {set level $lo} {$level <= $hi} {incr level} {
+        rect [lindex $metals $level] $x0 $y0 $x1 $y1
+    }
+    for {set level $lo} {$level < $hi} {incr level} {
+        set margin [expr {$inset eq "" ? [dict get $margins $level] : $inset}]
+        via [lindex $cuts $level] $x0 $y0 $x1 $y1 $margin
+    }
+}
+
+proc draw::label_port {name layer x0 y0 x1 y1} {
+    area $x0 $y0 $x1 $y1
+    label $name c $layer
+    port make
+}
+
+# CELLS
+
+# Kit generator cell, renamed so that every leaf owns its devices
+proc draw::device {cell type args} {
+    box values 0 0 0 0
+    magic::gencell sky130::$type mt_generated {*}$args
+    set generated [instance list celldef mt_generated]
+    select cell mt_generated
+    delete
+    cellname rename $generated $cell
+}
+
+# Instance with its origin on (x, y), upside down for orientation "v"
+proc draw::place {cell inst x y {orientation ""}} {
+    box values [um $x] [um $y] [um $x] [um $y]
+    set placed [getcell $cell {*}$orientation child 0 0 parent [um $x] [um $y]]
+    select cell $placed
+    identify $inst
+    select clear
+}
+
+# Generator serpentine of nx segments, l tall each, centred on (x, y).
+# Terminal A is the bottom head of the left segment, B the top head of
+# the right one, and "v" flips them. Puts met1 on both heads and returns them.
+proc draw::snake {cell inst x y nx l {flip ""}} {
+    variable pitch
+    place $cell $inst $x $y $flip
+    set xa [expr {$x - ($nx - 1) / 2.0 * $pitch}]
+    set xb [expr {$x + ($nx - 1) / 2.0 * $pitch}]
+    set low [expr {$y - $l / 2.0}]
+    set high [expr {$y + $l / 2.0 - 2.16}]
+    if {$flip eq "v"} {
+        lassign [list $high $low] low high
+    }
+    set heads {}
+    foreach xc [list $xa $xb] y0 [list $low $high] {
+        rect mcon [expr {$xc - 0.095}] [expr {$y0 + 0.085}] [expr {$xc + 0.095}] [expr {$y0 + 2.07}]
+        rect metal1 [expr {$xc - 0.125}] [expr {$y0 + 0.025}] [expr {$xc + 0.125}] [expr {$y0 + 2.13}]
+        lappend heads [list [expr {$xc - 0.125}] [expr {$y0 + 0.025}] [expr {$xc + 0.125}] [expr {$y0 + 2.13}]]
+    }
+    return $heads
+}
+
+# DEEP N-WELL AND PADS
+
+# Deep n-well with its n-well ring, n-taps and met1 ring on VDNW
+proc draw::well_ring {width ybot ytop} {
+    rect nwell 0 $ybot $width $ytop
+    rect dnwell 0.4 [expr {$ybot + 0.4}] [expr {$width - 0.4}] [expr {$ytop - 0.4}]
+    foreach {layer a b} {nsd 0.55 1.25 nsc 0.7 1.1 locali 0.6 1.2 mcon 0.7 1.1 metal1 0.55 1.25} {
+        rect $layer $a [expr {$ybot + $a}] [expr {$width - $a}] [expr {$ybot + $b}]
+        rect $layer $a [expr {$ytop - $b}] [expr {$width - $a}] [expr {$ytop - $a}]
+        rect $layer $a [expr {$ybot + $a}] $b [expr {$ytop - $a}]
+        rect $layer [expr {$width - $b}] [expr {$ybot + $a}] [expr {$width - $a}] [expr {$ytop - $a}]
+    }
+}
+
+# Met3 port pad on the top or bottom edge, with a met1-met3 stack just
+# inside the met1 ring. Returns the stack box for the route to reach.
+proc draw::edge_pad {name x edge side} {
+    set s [expr {$side eq "top" ? -1 : 1}]
+    set inner [expr {$edge + $s * 2.9}]
+    set via [expr {$edge + $s * 2.0}]
+    rect metal3 $x $edge [expr {$x + 1.6}] $inner
+    stack $x $via [expr {$x + 1.6}] $inner 1 3
+    label_port $name metal3 $x $edge [expr {$x + 1.6}] $via
+    return [list $x [expr {min($via, $inner)}] [expr {$x + 1.6}] [expr {max($via, $inner)}]]
+}
+
+# Met3 pad on the VDNW met1 ring itself
+proc draw::ring_pad {name x edge side} {
+    set s [expr {$side eq "top" ? -1 : 1}]
+    set inner [expr {$edge + $s * 1.6}]
+    rect metal3 $x $edge [expr {$x + 1.6}] $inner
+    stack $x [expr {$edge + $s * 0.55}] [expr {$x + 1.6}] [expr {$edge + $s * 1.25}] 1 3
+    label_port $name metal3 $x $edge [expr {$x + 1.6}] $inner
+}

@@ -14,44 +14,44 @@ with 150 fF on RF_OUT, EN low through 1 kohm, and a linear sweep of 400 points f
 
 ## Results
 
-All figures come from the schematic at corner tt, run by `make returns`. The limit is 35 dB
-of isolation over the band. The estimate column is 20 log(50/|R_ret + j 2 pi 3 GHz L_ret|), which
-applies to the shared wiring only.
+All figures come from the extracted core, whose extraction holds capacitance only and so leaves out substrate coupling, with the driver and well bias from the schematic, at corner tt, run by `make returns`.
+The limit is 35 dB of isolation over the band. The estimate column is
+20 log(50/|R_ret + j 2 pi 3 GHz L_ret|), which applies to the shared wiring only.
 
 | Wiring | R_ret (ohm) | L_ret (pH) | Isolation, worst (dB) | At 1 GHz (dB) | At 3 GHz (dB) | Estimate at 3 GHz (dB) | S11, worst (dB) | 35 dB |
 |---|---|---|---|---|---|---|---|---|
-| shared | 0.1 | 0 | 48.89 | 52.95 | 48.89 | 54.0 | -26.12 | met |
-| shared | 0.5 | 0 | 39.47 | 40.49 | 39.47 | 40.0 | -26.60 | met |
-| shared | 1 | 0 | 34.24 | 34.72 | 34.24 | 34.0 | -27.14 | **missed** |
-| shared | 0.1 | 40 | 36.11 | 44.62 | 36.11 | 36.4 | -27.22 | met |
-| shared | 0.5 | 40 | 34.69 | 39.28 | 34.69 | 34.8 | -27.80 | **missed** |
-| shared | 1 | 40 | 32.24 | 34.38 | 32.24 | 32.0 | -28.49 | **missed** |
-| shared | 0.1 | 100 | 28.83 | 37.95 | 28.83 | 28.5 | -28.92 | **missed** |
-| shared | 0.5 | 100 | 28.60 | 36.18 | 28.60 | 28.2 | -29.75 | **missed** |
-| shared | 1 | 100 | 27.94 | 33.15 | 27.94 | 27.4 | -30.80 | **missed** |
-| apart | 0.1 | 0 | 53.26 | 60.81 | 53.26 |  | -26.08 | met |
-| apart | 0.5 | 0 | 51.38 | 59.04 | 51.38 |  | -26.44 | met |
-| apart | 1 | 0 | 49.35 | 57.21 | 49.35 |  | -26.82 | met |
-| apart | 0.1 | 40 | 55.25 | 61.01 | 55.25 |  | -27.32 | met |
-| apart | 0.5 | 40 | 52.56 | 59.16 | 52.56 |  | -27.79 | met |
-| apart | 1 | 40 | 50.04 | 57.29 | 50.04 |  | -28.31 | met |
-| apart | 0.1 | 100 | 52.54 | 60.96 | 52.54 |  | -29.37 | met |
-| apart | 0.5 | 100 | 50.87 | 59.13 | 50.87 |  | -30.13 | met |
-| apart | 1 | 100 | 49.00 | 57.27 | 49.00 |  | -31.02 | met |
+| shared | 0.1 | 0 | 47.76 | 52.73 | 47.76 | 54.0 | -26.95 | met |
+| shared | 0.5 | 0 | 39.36 | 40.69 | 39.36 | 40.0 | -27.19 | met |
+| shared | 1 | 0 | 34.31 | 34.96 | 34.31 | 34.0 | -27.40 | **missed** |
+| shared | 0.1 | 40 | 35.97 | 44.53 | 35.97 | 36.4 | -28.45 | met |
+| shared | 0.5 | 40 | 34.60 | 39.41 | 34.60 | 34.8 | -28.76 | **missed** |
+| shared | 1 | 40 | 32.26 | 34.58 | 32.26 | 32.0 | -29.01 | **missed** |
+| shared | 0.1 | 100 | 28.92 | 38.04 | 28.92 | 28.5 | -31.28 | **missed** |
+| shared | 0.5 | 100 | 28.68 | 36.31 | 28.68 | 28.2 | -31.78 | **missed** |
+| shared | 1 | 100 | 28.03 | 33.34 | 28.03 | 27.4 | -32.17 | **missed** |
+| apart | 0.1 | 0 | 50.93 | 58.98 | 50.93 |  | -26.90 | met |
+| apart | 0.5 | 0 | 49.35 | 57.45 | 49.35 |  | -27.00 | met |
+| apart | 1 | 0 | 47.61 | 55.81 | 47.61 |  | -27.03 | met |
+| apart | 0.1 | 40 | 52.48 | 59.13 | 52.48 |  | -28.47 | met |
+| apart | 0.5 | 40 | 50.37 | 57.55 | 50.37 |  | -28.60 | met |
+| apart | 1 | 40 | 48.26 | 55.88 | 48.26 |  | -28.62 | met |
+| apart | 0.1 | 100 | 51.23 | 59.12 | 51.23 |  | -31.54 | met |
+| apart | 0.5 | 100 | 49.53 | 57.54 | 49.53 |  | -31.77 | met |
+| apart | 1 | 100 | 47.69 | 55.87 | 47.69 |  | -31.76 | met |
 
 ## Findings
 
 These combinations miss the 35 dB isolation limit.
 
-- shared, 1 ohm, 0 pH, 34.24 dB
-- shared, 0.5 ohm, 40 pH, 34.69 dB
-- shared, 1 ohm, 40 pH, 32.24 dB
-- shared, 0.1 ohm, 100 pH, 28.83 dB
-- shared, 0.5 ohm, 100 pH, 28.60 dB
-- shared, 1 ohm, 100 pH, 27.94 dB
+- shared, 1 ohm, 0 pH, 34.31 dB
+- shared, 0.5 ohm, 40 pH, 34.60 dB
+- shared, 1 ohm, 40 pH, 32.26 dB
+- shared, 0.1 ohm, 100 pH, 28.92 dB
+- shared, 0.5 ohm, 100 pH, 28.68 dB
+- shared, 1 ohm, 100 pH, 28.03 dB
 
 By hand, 40 pH is the largest shared inductance that keeps 35 dB at 3 GHz. With 40 pH shared the
-bench gives 36.11 dB with 0.1 ohm, 34.69 dB with 0.5 ohm and 32.24 dB with 1 ohm at 3 GHz. The estimate holds with 0.1 ohm in series.
+bench gives 35.97 dB with 0.1 ohm, 34.60 dB with 0.5 ohm and 32.26 dB with 1 ohm at 3 GHz. The estimate holds with 0.1 ohm in series.
 
 With the returns apart, every combination that ran keeps the limit, so it is the impedance that
 VSST and VSS share, not the impedance of each return, that sets the floor.
