@@ -11,7 +11,7 @@ include Makefile.xschem
 include Makefile.review
 include Makefile.layout
 
-.PHONY: all results test pytest signoff pending touchstone plots crossings clean
+.PHONY: all results test pytest signoff pending touchstone plots clean
 
 # PYTHON PACKAGES
 # The measurement code and the sign-off post scripts run in build/venv, so a new machine
@@ -57,11 +57,3 @@ clean:
 plots: netlist $(VENV_STAMP)
 	signoff sim signoff/mikro_throw.toml sparam_on sparam_off compression switching --corner tt --samples 0 --out build/plots
 	PYTHONPATH=. $(PYTHON) doc/plots/plot.py build/plots/spec
-
-# CORNER CROSSINGS
-crossings: netlist $(VENV_STAMP)
-	signoff sim review/crossings.toml sparam_on sparam_off switching idle time_constants \
-	  --corner ss_reslow_hot,ss_reslow_cold,ff_reshigh_hot,ff_reshigh_cold,ff_hot --samples 0 \
-	  --out build/crossings -j 3 > build/crossings.log || { cat build/crossings.log; exit 1; }
-	cat build/crossings.log
-	$(PYTHON) review/crossings.py build/crossings/spec/values.csv build/crossings.log doc/review_crossings.md

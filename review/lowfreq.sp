@@ -7,8 +7,9 @@ mikro_throw large signal below 100 MHz, device stress and compression
 .param freq=10e6 pin=7 enable=1
 
 * TIMING
-* Settle for 300 ns, three p-well time constants, and three periods more, then measure four.
-.param settle={300n + 3/freq}
+* Settle for 400 ns, over three times the slowest p-well time constant of the extracted core at tt
+* (about 130 ns), and three periods more, then measure four.
+.param settle={400n + 3/freq}
 .param tstep={1/(200*freq)}
 .param tstop={settle + 4/freq}
 

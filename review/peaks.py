@@ -46,9 +46,9 @@ def probe(vectors, name, source="raw file"):
     spellings = list(dict.fromkeys([name, extracted_name(name)]))
     found = [spelling for spelling in spellings if spelling in vectors or f"v({spelling})" in vectors]
     if not found:
-        raise MeasureError(f"no vector {' or '.join(spellings)} in {source}")
+        raise MeasureError(f"no vector {' or '.join(repr(each) for each in spellings)} in {source}")
     if len(found) > 1:
-        raise MeasureError(f"both {' and '.join(found)} in {source}, so the netlist is unclear")
+        raise MeasureError(f"both {' and '.join(repr(each) for each in found)} in {source}")
     return rawfile.vector(vectors, found[0], source)
 
 

@@ -25,10 +25,10 @@ DROP_LIMIT_DB = 1.0
 FIGURE_LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S.*?)\s*$")
 SCHEMATIC_LINE = re.compile(r"^Not a sign-off\. Schematic of ([^;]*);", re.MULTILINE)
 EXTRACTED_CELL = "mt_core"
-NETLIST_TEXT = (
-    "the extracted core, whose extraction holds capacitance only and so leaves out substrate coupling,"
-    " with the driver and well bias from the schematic"
-)
+NETLIST_LINES = [
+    "The core is simulated from its extracted netlist, which holds capacitance only and so leaves out substrate",
+    "coupling. The driver and well bias are simulated from the schematic.",
+]
 
 
 class RecordError(Exception):
@@ -176,7 +176,8 @@ def returns_record(cases):
         "",
         "## Results",
         "",
-        f"All figures come from {NETLIST_TEXT}, at corner tt, run by `make returns`.",
+        "All figures are at corner tt and come from `make returns`.",
+        *NETLIST_LINES,
         f"The limit is {ISOLATION_LIMIT_DB:g} dB of isolation over the band. The estimate column is",
         "20 log(50/|R_ret + j 2 pi 3 GHz L_ret|), which applies to the shared wiring only.",
         "",
@@ -324,17 +325,18 @@ def lowfreq_record(cases):
         "# Large signals below 100 MHz",
         "",
         "At 1 GHz the gates and p-wells of the RF devices ride on the signal, because their resistors isolate",
-        "them from the bias. The gate time constants are 3 to 8 ns and the p-well time constants 50 to 100 ns,",
-        "so below about 100 MHz both stop following. The full RF swing then lands across the gate oxide and",
-        "the p-well junctions of each device. Here we find how much input power the switch can take there.",
+        "them from the bias. At the corners below, the gate time constants are 3 to 8 ns and the p-well time",
+        "constants 75 to 130 ns, so below about 100 MHz both stop following. The full RF swing then lands",
+        "across the gate oxide and the p-well junctions of each device. Here we find how much input power the",
+        "switch can take there.",
         "",
         "## Bench",
         "",
         "The bench follows the compression bench. A sine EMF drives RF_IN through 50 ohm, RF_OUT is loaded by",
         "50 ohm in parallel with 150 fF, and EN is driven high (on) or low (off) through 1 kohm. Each run settles",
-        "for 300 ns, three p-well time constants, and three more periods. The next four periods are measured,",
-        "with 200 time points a period. We compare the peaks of the two halves of that window to show the wells",
-        "had settled.",
+        "for 400 ns, over three times the slowest p-well time constant at tt, and three periods more. The next",
+        "four periods are measured, with 200 time points a period. We compare the peaks of the two halves of",
+        "that window to show the wells had settled.",
         "",
         "For each RF device we take, over the measured periods, these peaks.",
         "",
@@ -347,7 +349,8 @@ def lowfreq_record(cases):
         "",
         "## Results",
         "",
-        f"All figures come from {NETLIST_TEXT}, run by `make lowfreq`.",
+        "All figures come from `make lowfreq`.",
+        *NETLIST_LINES,
         "Powers are available source power.",
         f"Values over {GATE_RATING_V:g} V of gate-channel voltage, {FORWARD_LIMIT_V:g} V of forward bias or"
         f" {DROP_LIMIT_DB:g} dB of gain drop are in bold.",

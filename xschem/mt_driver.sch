@@ -210,7 +210,7 @@ N 890 -20 930 -20 {lab=ENB}
 C {devices/lab_pin.sym} 890 -100 0 0 {name=l24 sig_type=std_logic lab=ENB}
 T {2 um, twice MN2} 1150 -190 0 0 0.25 0.25 {}
 T {1 um: output resistance
-small against the 28 kohm
+small against the 37.5 kohm
 gate resistors} 1150 -30 0 0 0.25 0.25 {}
 T {GT PATH, INVERTED} 350 120 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8.sym} 400 240 0 0 {name=MP3

@@ -3,45 +3,74 @@
 
 We ran the shortest bench of each block once at the corners that the specification's ranges allow but the
 sign-off set does not hold: slow transistors with low resistors and capacitors, fast transistors with high ones,
-and fast at 85 C and 1.62 V (ff_hot). The run is `make crossings` on the schematic, with the benches sparam_on,
-sparam_off, switching, idle and time_constants, and no mismatch samples. The corners are in review/crossings.toml.
+and fast at 85 C and 1.62 V (ff_hot). The corners are in review/crossings.toml, and no mismatch samples run.
+The benches are sparam_on, sparam_off, sparam_off_return, switching, idle and time_constants.
 
-| Row | Unit | ss_reslow_hot | ss_reslow_cold | ff_reshigh_hot | ff_reshigh_cold | ff_hot |
-|---|---|---|---|---|---|---|
-| function_off | dB | 56.99 | 60.76 | 57.96 | 68.26 | 58.82 |
-| function_off_typical | dB | 56.99 | 60.76 | 57.96 | 68.26 | 58.82 |
-| function_on | dB | 0.7566 | 0.6279 | 0.7391 | 0.4546 | 0.7461 |
-| function_on_typical | dB | 0.7566 | 0.6279 | 0.7391 | 0.4546 | 0.7461 |
-| gate_time_constant_off | ns | 2.619 | 2.388 | 3.897 | 3.495 | 2.707 |
-| gate_time_constant_on | ns | 5.763 | 5.494 | 8.468 | 8.113 | 6.309 |
-| insertion_loss | dB | 0.7989 | 0.6744 | 0.7807 | 0.5049 | 0.7884 |
-| isolation | dB | 48.38 | 53.03 | 49.36 | 62.61 | 50.19 |
-| isolation_1g_stretch | dB | 56.83 | 60.77 | 57.77 | 68.3 | 58.61 |
-| released_enable_opens | V | -1.122e-06 | -1.499e-06 | 3.116e-05 | 2.78e-07 | 3.158e-05 |
-| s11_off | dB | -24.31 | -20.16 | -21.93 | -27.64 | -24.75 |
-| s11_on | dB | -18.4 | -18.91 | -18.23 | -19.44 | -18.05 |
-| s22_on | dB | -19.95 | -20.01 | -19.67 | -19.99 | -19.24 |
-| supply_current | uA | 0.001601 | 7.336e-06 | 0.06605 | 0.000701 | 0.06605 |
-| switching_off | ns | 5.317 | 4.866 | 7.311 | 6.75 | 5.735 |
-| switching_on | ns | 7.78 | 6.269 | 9.736 | 9.694 | 7.755 |
-| well_time_constant | ns | 77.07 | 71.7 | 92.09 | 85.89 | 68.26 |
+All figures come from `make crossings`.
+The core is simulated from its extracted netlist, which holds capacitance only and so leaves out substrate
+coupling. The driver and well bias are simulated from the schematic.
 
-The sign-off tool's verdict on each row over these corners, as it printed it:
+## Rows
 
-- row insertion_loss, met on the schematic: 0.798895 dB (at most 1.8) at ss_reslow_hot; 5 values from 0.5049 to 0.7989
-- row isolation, met on the schematic: 48.3794 dB (at least 35) at ss_reslow_hot; 5 values from 48.379 to 62.605
-- row s11_on, met on the schematic: -18.0488 dB (at most -10) at ff_hot; 5 values from -19.438 to -18.049
-- row s22_on, met on the schematic: -19.2354 dB (at most -10) at ff_hot; 5 values from -20.01 to -19.235
-- row s11_off, met on the schematic: -20.1588 dB (at most -10) at ss_reslow_cold; 5 values from -27.639 to -20.159
-- row switching_on, met on the schematic: 9.73636 ns (at most 50) at ff_reshigh_hot; 5 values from 6.2693 to 9.7364
-- row switching_off, met on the schematic: 7.31115 ns (at most 50) at ff_reshigh_hot; 5 values from 4.8663 to 7.3111
-- row function_on_typical, met on the schematic: 0.756622 dB (at most 1.8) at ss_reslow_hot; 5 values from 0.4546 to 0.75662
-- row function_off_typical, met on the schematic: 56.9863 dB (at least 35) at ss_reslow_hot; 5 values from 56.986 to 68.257
-- row function_on, met on the schematic: 0.756622 dB (at most 1.8) at ss_reslow_hot; 5 values from 0.4546 to 0.75662
-- row function_off, met on the schematic: 56.9863 dB (at least 35) at ss_reslow_hot; 5 values from 56.986 to 68.257
+| Row | Unit | Limit | ss_reslow_hot | ss_reslow_cold | ff_reshigh_hot | ff_reshigh_cold | ff_hot |
+|---|---|---|---|---|---|---|---|
+| function_off | dB | at least 35 | 55.83 | 59.01 | 56.52 | 64.58 | 57.33 |
+| function_off_typical | dB | at least 35 | 55.83 | 59.01 | 56.52 | 64.58 | 57.33 |
+| function_on | dB | at most 1.8 | 0.9919 | 0.8229 | 0.969 | 0.5984 | 0.9744 |
+| function_on_typical | dB | at most 1.8 | 0.9919 | 0.8229 | 0.969 | 0.5984 | 0.9744 |
+| gate_time_constant_off | ns | at least 1.6 | 2.89 | 2.772 | 4.433 | 4.052 | 3.152 |
+| gate_time_constant_on | ns | at most 10 | 6.195 | 5.903 | 9.083 | 8.694 | 6.769 |
+| insertion_loss | dB | at most 1.8 | 1.013 | 0.847 | 0.9957 | 0.6322 | 0.9935 |
+| isolation | dB | at least 35 | 47.06 | 50.84 | 47.8 | 57.79 | 48.15 |
+| isolation_1g_stretch | dB | at least 45 | 55.79 | 59.04 | 56.48 | 64.57 | 56.84 |
+| isolation_rated_return | dB | at least 35 | 35.12 | 35.49 | 35.94 | 36.62 | 35.41 |
+| released_enable_opens | V | at most 0.1 | 2.485e-06 | 1.525e-06 | 3.923e-05 | 1.906e-07 | 3.939e-05 |
+| s11_off | dB | at most -10 | -25.5 | -21.73 | -20.58 | -27.59 | -26.2 |
+| s11_on | dB | at most -10 | -17.63 | -18.76 | -17.67 | -20.42 | -17.65 |
+| s22_on | dB | at most -10 | -19.7 | -21.31 | -19.81 | -23.98 | -19.82 |
+| supply_current | uA | at most 2 | 0.001601 | 7.336e-06 | 0.06605 | 0.000701 | 0.06605 |
+| switching_off | ns | at most 50 | 5.765 | 5.273 | 7.81 | 7.316 | 6.188 |
+| switching_on | ns | at most 50 | 8.765 | 7.166 | 10.76 | 10.52 | 8.694 |
+| well_time_constant | ns | at least 50 | 91.52 | 84.84 | 110.1 | 102.7 | 82.07 |
+
+## Margins
+
+The two smallest margins of each crossing, each taken against the size of its limit so that rows in
+different units compare. Stretch rows gate nothing and are left out.
+
+| Corner | Row | Value | Limit | Margin | Margin of the limit |
+|---|---|---|---|---|---|
+| ss_reslow_hot | isolation_rated_return | 35.12 dB | at least 35 | 0.115 dB | 0.3% |
+| ss_reslow_hot | isolation | 47.06 dB | at least 35 | 12.1 dB | 34.5% |
+| ss_reslow_cold | isolation_rated_return | 35.49 dB | at least 35 | 0.492 dB | 1.4% |
+| ss_reslow_cold | gate_time_constant_on | 5.903 ns | at most 10 | 4.1 ns | 41.0% |
+| ff_reshigh_hot | isolation_rated_return | 35.94 dB | at least 35 | 0.935 dB | 2.7% |
+| ff_reshigh_hot | gate_time_constant_on | 9.083 ns | at most 10 | 0.917 ns | 9.2% |
+| ff_reshigh_cold | isolation_rated_return | 36.62 dB | at least 35 | 1.62 dB | 4.6% |
+| ff_reshigh_cold | gate_time_constant_on | 8.694 ns | at most 10 | 1.31 ns | 13.1% |
+| ff_hot | isolation_rated_return | 35.41 dB | at least 35 | 0.409 dB | 1.2% |
+| ff_hot | gate_time_constant_on | 6.769 ns | at most 10 | 3.23 ns | 32.3% |
+
+## Verdicts
+
+The sign-off tool's verdict on each row over these corners, as it printed it. It says a row is met on the
+schematic whenever any cell of its bench ran from its schematic, which here means the driver and well bias.
+
+- row insertion_loss, met on the schematic: 1.01342 dB (at most 1.8) at ss_reslow_hot; 5 values from 0.6322 to 1.0134
+- row isolation, met on the schematic: 47.0621 dB (at least 35) at ss_reslow_hot; 5 values from 47.062 to 57.791
+- row s11_on, met on the schematic: -17.6342 dB (at most -10) at ss_reslow_hot; 5 values from -20.416 to -17.634
+- row s22_on, met on the schematic: -19.6954 dB (at most -10) at ss_reslow_hot; 5 values from -23.981 to -19.695
+- row s11_off, met on the schematic: -20.5838 dB (at most -10) at ff_reshigh_hot; 5 values from -27.59 to -20.584
+- row switching_on, met on the schematic: 10.7552 ns (at most 50) at ff_reshigh_hot; 5 values from 7.1665 to 10.755
+- row switching_off, met on the schematic: 7.80962 ns (at most 50) at ff_reshigh_hot; 5 values from 5.2729 to 7.8096
+- row function_on_typical, met on the schematic: 0.991941 dB (at most 1.8) at ss_reslow_hot; 5 values from 0.59837 to 0.99194
+- row function_off_typical, met on the schematic: 55.834 dB (at least 35) at ss_reslow_hot; 5 values from 55.834 to 64.576
+- row function_on, met on the schematic: 0.991941 dB (at most 1.8) at ss_reslow_hot; 5 values from 0.59837 to 0.99194
+- row function_off, met on the schematic: 55.834 dB (at least 35) at ss_reslow_hot; 5 values from 55.834 to 64.576
 - row supply_current, met on the schematic: 0.06604885 uA (at most 2) at ff_reshigh_hot; 5 values from 7.3362e-06 to 0.066049
-- row isolation_1g_stretch, met on the schematic: 56.8304 dB (at least 45) at ss_reslow_hot; 5 values from 56.83 to 68.3
-- row released_enable_opens, met on the schematic: 3.157822e-05 V (at most 0.1) at ff_hot; 5 values from -1.4989e-06 to 3.1578e-05
-- row gate_time_constant_off, met on the schematic: 2.387822 ns (at least 1.6) at ss_reslow_cold; 5 values from 2.3878 to 3.897
-- row gate_time_constant_on, met on the schematic: 8.468206 ns (at most 10) at ff_reshigh_hot; 5 values from 5.4937 to 8.4682
-- row well_time_constant, met on the schematic: 68.25848 ns (at least 50) at ff_hot; 5 values from 68.258 to 92.09
+- row isolation_1g_stretch, met on the schematic: 55.7898 dB (at least 45) at ss_reslow_hot; 5 values from 55.79 to 64.571
+- row isolation_rated_return, met on the schematic: 35.1153 dB (at least 35) at ss_reslow_hot; 5 values from 35.115 to 36.624
+- row released_enable_opens, met on the schematic: 3.93944e-05 V (at most 0.1) at ff_hot; 5 values from 1.9064e-07 to 3.9394e-05
+- row gate_time_constant_off, met: 2.771865 ns (at least 1.6) at ss_reslow_cold; 5 values from 2.7719 to 4.4327
+- row gate_time_constant_on, met: 9.082517 ns (at most 10) at ff_reshigh_hot; 5 values from 5.9025 to 9.0825
+- row well_time_constant, met: 82.07023 ns (at least 50) at ff_hot; 5 values from 82.07 to 110.08

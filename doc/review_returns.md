@@ -14,7 +14,9 @@ with 150 fF on RF_OUT, EN low through 1 kohm, and a linear sweep of 400 points f
 
 ## Results
 
-All figures come from the extracted core, whose extraction holds capacitance only and so leaves out substrate coupling, with the driver and well bias from the schematic, at corner tt, run by `make returns`.
+All figures are at corner tt and come from `make returns`.
+The core is simulated from its extracted netlist, which holds capacitance only and so leaves out substrate
+coupling. The driver and well bias are simulated from the schematic.
 The limit is 35 dB of isolation over the band. The estimate column is
 20 log(50/|R_ret + j 2 pi 3 GHz L_ret|), which applies to the shared wiring only.
 
