@@ -23,7 +23,7 @@ $(VENV_STAMP): requirements.txt
 	touch $@
 
 # RESULTS AT TT
-results: netlist $(VENV_STAMP)
+results: netlist layout $(VENV_STAMP)
 	signoff sim signoff/mikro_throw.toml $(BENCHES) --corner tt --samples 0 --out build/results
 	@cat build/results/spec/table.md
 
@@ -33,7 +33,7 @@ test: netlist pytest signoff pending
 pytest: $(VENV_STAMP)
 	$(PYTHON) -m pytest -q
 
-signoff: netlist $(VENV_STAMP)
+signoff: netlist layout $(VENV_STAMP)
 	@for config in $(CONFIGS); do \
 	  echo "signoff run $$config"; \
 	  signoff run $$config || exit 1; \
@@ -44,7 +44,7 @@ pending:
 	@cat signoff/pending
 
 # TOUCHSTONE
-touchstone: netlist $(VENV_STAMP)
+touchstone: netlist layout $(VENV_STAMP)
 	signoff sim signoff/mikro_throw.toml sparam_on sparam_off --corner tt --samples 0 --out build/touchstone/runs
 	@mkdir -p build/touchstone
 	$(PYTHON) -m measure.sparam touchstone build/touchstone/runs/spec/sparam_on/tt/sparam.raw build/touchstone/mikro_throw_on_tt.s2p
@@ -54,6 +54,6 @@ clean:
 	rm -rf build
 
 # PLOTS
-plots: netlist $(VENV_STAMP)
+plots: netlist layout $(VENV_STAMP)
 	signoff sim signoff/mikro_throw.toml sparam_on sparam_off compression switching --corner tt --samples 0 --out build/plots
 	PYTHONPATH=. $(PYTHON) doc/plots/plot.py build/plots/spec

@@ -6,11 +6,11 @@ mikro_throw input compression at 1 GHz, stepped power
 .param vdd=1.8
 
 * POWER LEVELS
-* A reference level at 0 dBm, then 1 dB steps from +12 to +24 dBm. Each step is held for 370 ns,
-* three times the slowest p-well time constant at ss_hot (123 ns), so its gain is read settled.
-* The reference level is shorter because the p-wells hardly move at 0 dBm. 4930 ns at 25 ps
-* keeps the run under 200k time points.
-.param pref=0 tref=120n pstart=12 pstep=1 dwell=370n
+* A reference level at 0 dBm, then 1 dB steps from +12 to +24 dBm. Each step is held for 470 ns,
+* three times the slowest p-well time constant of the extracted core (156 ns at ss_hot), so its
+* gain is read settled. The reference level is shorter because the p-wells hardly move at 0 dBm.
+* 6230 ns at 32 ps, 31 points a period, keeps the run under 200k time points.
+.param pref=0 tref=120n pstart=12 pstep=1 dwell=470n
 .param emfref={sqrt(8*50*1e-3*10**(pref/10))}
 .param emf0={sqrt(8*50*1e-3*10**(pstart/10))}
 .param ratio={10**(pstep/20)}
@@ -70,7 +70,7 @@ let id_pw2a2 = @d.xdpw2a2.dsky130_fd_pr__model__parasitic__diode_pw2dn[id]
 let id_pw2b1 = @d.xdpw2b1.dsky130_fd_pr__model__parasitic__diode_pw2dn[id]
 let id_pw2b2 = @d.xdpw2b2.dsky130_fd_pr__model__parasitic__diode_pw2dn[id]
 write pw2dn.raw v(fwd) id_pws id_pwt1 id_pwt2 id_pw1a1 id_pw1a2 id_pw1b1 id_pw1b2 id_pw2a1 id_pw2a2 id_pw2b1 id_pw2b2
-tran 25p 4930n 0 25p
+tran 32p 6230n 0 32p
 write compression.raw v(rf_out) v(xdut.vdnw) v(xdut.pws) v(xdut.pwt1) v(xdut.pwt2) v(xdut.pw1a1) v(xdut.pw1a2) v(xdut.pw1b1) v(xdut.pw1b2) v(xdut.pw2a1) v(xdut.pw2a2) v(xdut.pw2b1) v(xdut.pw2b2)
 .endc
 .end

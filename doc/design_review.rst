@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed twice by reading, against the specification and its locked limits, before any circuit was built. Each finding below keeps its failing case, its severity, the fix or the reason for none, and the test or run that covers it. The second reading's cases are R1 and R2. Figures are from the schematic, and each names its run.
+The plan was reviewed twice by reading, against the specification and its locked limits, before any circuit was built. Each finding below keeps its failing case, its severity, the fix or the reason for none, and the test or run that covers it. The second reading's cases are R1 and R2. Figures in this table are from the schematic, and each names its run.
 
 .. list-table::
    :header-rows: 1
@@ -72,3 +72,63 @@ The plan was reviewed twice by reading, against the specification and its locked
      - serious
      - The keeper was built from the start as an always-on pull-down of five nfet_01v8 0.42 / 15 um in series with their gates at VDD, so the plan's switched keeper was never simulated. A released EN with 2 pF on the pin falls below 0.04 V within 13 us at every corner, and the pull-down draws 0.42 to 1.38 uA from the EN driver when EN is high.
      - idle bench, released stretch (row released_enable_opens, every corner)
+
+Second round: the drawn core
+----------------------------
+
+After the first landing the plan gained the p-well ports, the layout, the model and the datasheet, and it was read again against the specification, the built schematic and the sign-off tool's rules. The cases D1 to D5 are that reading's, and D6 to D9 are its minor findings. Figures here come from the extracted core (capacitance only, no substrate coupling) with the driver and well bias from the schematic, from ``signoff run signoff/mikro_throw.toml`` unless another run is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix or reason
+     - Covered by
+   * - D1
+     - The rated-return row had 0.58 dB of margin at ff_hot on the schematic, and 20 fF of layout coupling from RFI to RFA alone takes it under 35 dB.
+     - serious
+     - The case held. The first drawn core, with 160 um of series device and its straps leaving on opposite sides, had 15.0 fF from RFI to RFA and read 34.75 dB at ss_hot. Finger-by-finger extraction also raises the off series device's capacitance, and removing every extracted capacitor only brought it to 35.35 dB. The series device is now 120 um in 24 fingers, with met1 on half of each finger. RFI to RFA is 11.2 fF, RFI to RFB has no extracted coupling, and the row reads 35.41 dB at ff_hot, the worst of the five corners. The recorded crossing ss_reslow_hot reads 35.12 dB.
+     - row isolation_rated_return, every corner, ``make returns`` and ``make crossings`` (doc/review_returns.md, doc/review_crossings.md)
+   * - D2
+     - The time-constant bench instantiated the leaves, which sign-off no longer supplies once mt_core is drawn, and the low-frequency run probed p-wells by schematic names.
+     - serious
+     - The case held. The time-constant bench instantiates mt_core and mt_pwell and probes p-wells by their ports. The low-frequency run probes the p-well nets of the top cell. Its gate probes pass through XCORE inside mikro_throw, which sign-off does not rename onto the extracted netlist, so the deck saves both spellings and the measurement fails unless exactly one exists.
+     - rows gate_time_constant_off, gate_time_constant_on and well_time_constant, every corner, and ``make lowfreq``
+   * - D3
+     - Magic extracts 0.12 fF/um2 from each p-well to the deep n-well, so a stand-in holding the whole junction counts that share twice.
+     - moderate
+     - Each stand-in in mt_pwell carries 0.117 fF/um2 of its drawn p-well's area and 0.265 fF/um of its perimeter. layout/pwells.py reads the areas and perimeters from the GDS.
+     - row well_time_constant, and the compression bench's forward-bias power
+   * - D4
+     - A fixed forward-bias threshold of 0.4 V rates about 0.5 dB high at 85 C, where the kit's junction passes at 0.29 V what it passes at 0.50 V at 27 C.
+     - moderate
+     - The threshold of each well is the voltage where the kit's pw2dn junction of that well passes 1 uA, from a voltage-driven DC sweep at the corner's temperature in the compression deck. The threshold is 0.570 V at tt and 0.433 V at 85 C. No p-well passes its threshold below +23.0 dBm (ss_cold), above the worst P1dB of +19.2 dBm (ff_hot).
+     - compression bench, every corner (forward_threshold_v, forward_bias_dbm)
+   * - D5
+     - The compression bench held each level for 160 ns, 1.5 p-well time constants at ss_hot, and extraction lengthens the time constant.
+     - moderate
+     - The case held. The slowest p-well time constant of the extracted core is 156 ns at ss_hot. The bench takes 120 ns at 0 dBm and then 1 dB steps from +12 to +24 dBm of 470 ns each, 6230 ns at 32 ps (195k points), and prints the gain's movement over the last third of each level, 0.0008 dB at most (ss_cold).
+     - compression bench, every corner (gain_settle_db, points)
+   * - D6
+     - The res_high_po generator's default guard ring leaves each resistor on a floating p-well island, which LVS does not see.
+     - minor
+     - Every resistor is drawn with guard 0 over n-well tied to VDNW, and extracts with VDNW as its body.
+     - LVS of mt_core (``signoff run signoff/mt_core.toml``)
+   * - D7
+     - The estimated GS, GT, VDNW and VPW bus loads cannot stay in the drawn cell's schematic.
+     - minor
+     - They sit in the top cell, mikro_throw, because the driver and well bias are not drawn.
+     - every row of signoff/mikro_throw.toml
+   * - D8
+     - The on-state gate time-constant row of 10 ns stops making sense once the gate-resistor bypass exists.
+     - minor
+     - No change now. The row is restated as the bypassed time constant when that mode lands.
+     - row gate_time_constant_on
+   * - D9
+     - The plan budgeted 50 mismatch runs where the tool runs 10.
+     - minor
+     - The row s11_off_mismatch draws 10 fixed-seed samples at tt. The worst sample reads -26.6 dB.
+     - row s11_off_mismatch

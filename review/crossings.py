@@ -1,4 +1,5 @@
 import csv
+import math
 import re
 import sys
 import tomllib
@@ -30,9 +31,12 @@ def load_rows(path=CONFIG):
 
 
 def margin(spec, value):
+    sides = []
     if "min" in spec:
-        return value - spec["min"], spec["min"]
-    return spec["max"] - value, spec["max"]
+        sides.append((value - spec["min"], spec["min"]))
+    if "max" in spec:
+        sides.append((spec["max"] - value, spec["max"]))
+    return min(sides)
 
 
 def relative(spec, value):
@@ -55,15 +59,23 @@ def read_values(path):
     if not path.exists():
         return values, units
     with open(path) as table:
-        for row in csv.DictReader(table):
-            values[row["row"]][row["where"]] = float(row["value"])
+        for number, row in enumerate(csv.DictReader(table), 2):
+            if any(row.get(column) is None for column in ("row", "where", "value", "unit")):
+                raise ValueError(f"{path} line {number}: no row, where, value or unit")
+            value = float(row["value"])
+            if not math.isfinite(value):
+                raise ValueError(f"{path} line {number}: {row['row']} is {row['value']}")
+            values[row["row"]][row["where"]] = value
             units[row["row"]] = row["unit"]
     return values, units
 
 
 def schematic_cells(log):
-    match = re.search(r"^Not a sign-off\. Schematic of ([^;]*);", log, re.MULTILINE)
-    return re.findall(r"\w+", match[1]) if match else []
+    # None when signoff printed no closing line, as then the netlists it ran are unknown
+    match = re.search(r"^Not a sign-off\. (?:Schematic of ([^;]*)|Extracted netlists);", log, re.MULTILINE)
+    if not match:
+        return None
+    return re.findall(r"\w+", match[1] or "")
 
 
 def failed_runs(log):
@@ -160,7 +172,10 @@ def main(argv):
     problems = ["no value for " + ", ".join(problems)] if problems else []
     if not values:
         problems.append(f"no figures in {table}")
-    if EXTRACTED_CELL in schematic_cells(log):
+    cells = schematic_cells(log)
+    if cells is None:
+        problems.append(f"no closing line from signoff in {log_path}")
+    elif EXTRACTED_CELL in cells:
         problems.append(f"{EXTRACTED_CELL} ran from its schematic, not from its layout")
     if failed_runs(log):
         problems.append("runs failed")

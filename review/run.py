@@ -23,7 +23,7 @@ FORWARD_LIMIT_V = 0.4
 DROP_LIMIT_DB = 1.0
 
 FIGURE_LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S.*?)\s*$")
-SCHEMATIC_LINE = re.compile(r"^Not a sign-off\. Schematic of ([^;]*);", re.MULTILINE)
+CLOSING_LINE = re.compile(r"^Not a sign-off\. (?:Schematic of ([^;]*)|Extracted netlists);", re.MULTILINE)
 EXTRACTED_CELL = "mt_core"
 NETLIST_LINES = [
     "The core is simulated from its extracted netlist, which holds capacitance only and so leaves out substrate",
@@ -85,8 +85,11 @@ def check_figures(figures, expected):
 
 
 def schematic_cells(text):
-    match = SCHEMATIC_LINE.search(text)
-    return re.findall(r"\w+", match[1]) if match else []
+    # None when signoff printed no closing line, as then the netlists it ran are unknown
+    match = CLOSING_LINE.search(text)
+    if not match:
+        return None
+    return re.findall(r"\w+", match[1] or "")
 
 
 def failure_text(result):
@@ -118,7 +121,11 @@ def simulate(case):
         case.error = failure_text(result)
         return case
     # A configuration that lost the layout key would fall back to the schematic without a word.
-    if EXTRACTED_CELL in schematic_cells(result.stdout):
+    cells = schematic_cells(result.stdout)
+    if cells is None:
+        case.error = "signoff printed no closing line"
+        return case
+    if EXTRACTED_CELL in cells:
         case.error = f"{EXTRACTED_CELL} ran from its schematic, not from its layout"
         return case
 

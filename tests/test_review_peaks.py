@@ -12,11 +12,13 @@ from measure.waveform import emf_for_dbm
 from review.peaks import (
     DEVICES,
     GROUND,
+    extracted_name,
     forward_bias_peak,
     gain_db,
     gate_channel_peak,
     lowfreq,
     measured_window,
+    probe,
     worst,
 )
 
@@ -26,15 +28,52 @@ PERIODS = 4
 SETTLED = 300e-9
 
 
-def quiet_run(stop=1e-6, points_per_period=200):
+def quiet_run(stop=1e-6, points_per_period=200, spelling=str):
     time = np.linspace(0, stop, round(stop * FREQ * points_per_period) + 1)
     vectors = {"time": time}
     for terminals in DEVICES.values():
         for node in terminals:
             if node != GROUND:
-                vectors[f"v({node})"] = np.zeros_like(time)
+                vectors[f"v({spelling(node)})"] = np.zeros_like(time)
     vectors["v(rf_out)"] = 0.1 * np.sin(2 * np.pi * FREQ * time)
     return vectors
+
+
+# PROBES
+@pytest.mark.parametrize("name, extracted", [
+    ("xdut.xcore.xterm.g1", "xdut.xcore.xterm_g1"),
+    ("xdut.xcore.xshunt2.mida", "xdut.xcore.xshunt2_mida"),
+    ("xdut.pw1a2", "xdut.pw1a2"),
+    ("rf_in", "rf_in"),
+])
+def test_extracted_name(name, extracted):
+    assert extracted_name(name) == extracted
+
+
+def test_probe_reads_either_spelling():
+    vectors = {
+        "v(xdut.xcore.xterm.g1)": np.array([1.0, 1.1]),
+        "xdut.xcore.xterm_g2": np.array([2.0, 2.2]),
+        "v(xdut.pwt1)": np.array([-0.3, -0.2]),
+    }
+    assert probe(vectors, "xdut.xcore.xterm.g1") == pytest.approx([1.0, 1.1])
+    assert probe(vectors, "xdut.xcore.xterm.g2") == pytest.approx([2.0, 2.2])
+    assert probe(vectors, "xdut.pwt1") == pytest.approx([-0.3, -0.2])
+
+
+def test_probe_without_either_spelling():
+    vectors = {"v(xdut.xcore.xterm.g2)": np.zeros(2)}
+    with pytest.raises(MeasureError, match=re.escape("no vector 'xdut.xcore.xterm.g1' or 'xdut.xcore.xterm_g1' in run.raw")):
+        probe(vectors, "xdut.xcore.xterm.g1", "run.raw")
+    with pytest.raises(MeasureError, match=re.escape("no vector 'xdut.pwt1' in run.raw")):
+        probe(vectors, "xdut.pwt1", "run.raw")
+
+
+@pytest.mark.parametrize("extracted", ["v(xdut.xcore.xterm_g1)", "xdut.xcore.xterm_g1"])
+def test_probe_with_both_spellings(extracted):
+    vectors = {"v(xdut.xcore.xterm.g1)": np.zeros(2), extracted: np.ones(2)}
+    with pytest.raises(MeasureError, match=re.escape("both 'xdut.xcore.xterm.g1' and 'xdut.xcore.xterm_g1' in run.raw")):
+        probe(vectors, "xdut.xcore.xterm.g1", "run.raw")
 
 
 # PEAKS
@@ -137,10 +176,29 @@ def test_early_window_shows_as_drift():
     assert figures["forward_bias_shunt2_b2_v"] == pytest.approx(0.1)
 
 
+def test_extracted_run_reads_the_flat_names():
+    vectors = quiet_run(spelling=extracted_name)
+    time = vectors["time"]
+    vectors["v(xdut.xcore.xterm_g1)"] = np.full_like(time, 1.8)
+    vectors["v(xdut.xcore.xterm_mid)"] = 0.4 * np.sin(2 * np.pi * FREQ * time)
+    figures = lowfreq(vectors, FREQ, 7, PERIODS, SETTLED)
+    assert figures["gate_channel_term_m1_v"] == pytest.approx(2.2, abs=1e-6)
+    assert figures["gate_channel_term_m2_v"] == pytest.approx(0.4, abs=1e-6)
+    assert figures["forward_bias_term_m2_v"] == pytest.approx(0.4, abs=1e-6)
+    assert figures["gate_channel_series_m1_v"] == pytest.approx(0.0)
+
+
 def test_missing_node_is_named():
     vectors = quiet_run()
     del vectors["v(xdut.xcore.xshunt1.gb1)"]
-    with pytest.raises(MeasureError, match=re.escape("no vector 'xdut.xcore.xshunt1.gb1'")):
+    with pytest.raises(MeasureError, match=re.escape("no vector 'xdut.xcore.xshunt1.gb1' or 'xdut.xcore.xshunt1_gb1'")):
+        lowfreq(vectors, FREQ, 7, PERIODS, SETTLED)
+
+
+def test_node_saved_under_both_names():
+    vectors = quiet_run()
+    vectors["v(xdut.xcore.xseries_g1)"] = vectors["v(xdut.xcore.xseries.g1)"]
+    with pytest.raises(MeasureError, match=re.escape("both 'xdut.xcore.xseries.g1' and 'xdut.xcore.xseries_g1'")):
         lowfreq(vectors, FREQ, 7, PERIODS, SETTLED)
 
 
@@ -149,6 +207,7 @@ def test_deck_saves_every_terminal():
     lines = re.findall(r"^(?:\.save|\+)(.*)$", deck, flags=re.MULTILINE)
     saved = set(re.findall(r"v\(([^)]+)\)", " ".join(lines)))
     needed = {node for terminals in DEVICES.values() for node in terminals if node != GROUND} | {"rf_out"}
+    needed |= {extracted_name(node) for node in needed}
     assert needed <= saved, sorted(needed - saved)
 
 

@@ -58,6 +58,45 @@ def test_failure_text_drops_the_folder():
     assert run.failure_text(silent) == "signoff exited with 2 and printed nothing"
 
 
+def test_schematic_cells_from_the_closing_line():
+    assert run.schematic_cells("Not a sign-off. Schematic of mt_driver, mt_well_bias; runs in x\n") == [
+        "mt_driver", "mt_well_bias",
+    ]
+    assert run.schematic_cells("Not a sign-off. Extracted netlists; runs in x\n") == []
+    assert run.schematic_cells("returns tt: iso_db=48.9\n") is None
+
+
+# SIMULATION
+def simulated(tmp_path, monkeypatch, stdout):
+    case = run.returns_cases()[0]
+    log = tmp_path / run.RUNS / case.bench / case.tag / "spec" / case.bench / case.corner / "post.log"
+    log.parent.mkdir(parents=True)
+    log.write_text("iso_db = 48.9\niso_1g_db = 55.2\niso_3g_db = 48.9\ns11_db = -26.1\n")
+    monkeypatch.setattr(run, "ROOT", tmp_path)
+    monkeypatch.setattr(subprocess, "run", lambda command, **options: subprocess.CompletedProcess(command, 0, stdout, ""))
+    return run.simulate(case)
+
+
+@pytest.mark.parametrize("closing", ["Schematic of mt_driver, mt_well_bias", "Extracted netlists"])
+def test_simulate_reads_a_run_on_the_layout(tmp_path, monkeypatch, closing):
+    case = simulated(tmp_path, monkeypatch, f"returns tt: iso_db=48.9\nNot a sign-off. {closing}; runs in x\n")
+    assert case.error == ""
+    assert case.figures == {"iso_db": 48.9, "iso_1g_db": 55.2, "iso_3g_db": 48.9, "s11_db": -26.1}
+
+
+@pytest.mark.parametrize("schematic", ["mt_core", "mt_core, mt_driver, mt_well_bias", "mt_driver, mt_well_bias, mt_core"])
+def test_simulate_fails_a_schematic_core(tmp_path, monkeypatch, schematic):
+    case = simulated(tmp_path, monkeypatch, f"returns tt: iso_db=48.9\nNot a sign-off. Schematic of {schematic}; runs in x\n")
+    assert case.error == "mt_core ran from its schematic, not from its layout"
+    assert case.figures == {}
+
+
+def test_simulate_fails_without_a_closing_line(tmp_path, monkeypatch):
+    case = simulated(tmp_path, monkeypatch, "returns tt: iso_db=48.9\n")
+    assert case.error == "signoff printed no closing line"
+    assert case.figures == {}
+
+
 # SHARED RETURN
 def test_return_estimate():
     assert run.return_estimate_db(1.0, 0.0) == pytest.approx(33.979, abs=1e-3)

@@ -14,7 +14,7 @@ from measure.waveform import Waveform
 
 RUNS = Path(sys.argv[1])
 OUT = Path(__file__).parent
-NOTE = "schematic, tt, make plots"
+NOTE = "extracted core, tt, make plots"
 
 
 def save(figure, name):
@@ -47,7 +47,7 @@ save(figure, "sparam_tt.png")
 # COMPRESSION
 vectors = rawfile.read(RUNS / "compression/tt/compression.raw")
 # levels as in benches/compression.sp
-levels, dwells = stepped_levels(12, 1, 13, 370e-9, 0, 120e-9)
+levels, dwells = stepped_levels(12, 1, 13, 470e-9, 0, 120e-9)
 power, gain = level_gains(vectors["time"], vectors["v(rf_out)"], 1e9, levels, dwells, 10e-9)
 figure, axis = plt.subplots(figsize=(5, 3.6))
 axis.plot(power, gain - gain[0], marker="o")

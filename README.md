@@ -28,43 +28,44 @@ mikro-throw is a nonreflective single-pole single-throw RF switch for 10 MHz to 
 | VSS | ground | shunt returns, driver and well bias |
 | VSST | ground | termination return only, joined to VSS off the IP |
 
-VSS and VSST must be joined off the IP through a shared return of at most 0.1 ohm and 40 pH. A larger shared impedance carries the termination current and lifts the shunt return, so isolation falls to about 20 log(50 ohm / |Z|). With 0.1 ohm and 100 pH shared it reads 28.8 dB, and with the pins returned apart it stays above 49 dB for up to 1 ohm and 100 pH each (`make returns`, tt, schematic, doc/review_returns.md).
+VSS and VSST must be joined off the IP through a shared return of at most 0.1 ohm and 40 pH. A larger shared impedance carries the termination current and lifts the shunt return, so isolation falls to about 20 log(50 ohm / |Z|). With 0.1 ohm and 100 pH shared it reads 28.9 dB, and with the pins returned apart it stays above 47.6 dB for up to 1 ohm and 100 pH each (`make returns`, tt, extracted core, doc/review_returns.md).
 
 ## Results
 
-Every figure below comes from the schematic (xschem leaves with junction areas and estimated wire loads, hand-written SPICE above them), run by `signoff run signoff/mikro_throw.toml` over the five corners of the specification. Nothing is extracted from a layout yet, and there is no model yet.
+The RF core (termination, series switch and both shunt pairs with their gate and p-well resistors) is drawn in Magic and extracted with capacitance only. Every figure below comes from `signoff run signoff/mikro_throw.toml` over the five corners of the specification, with the core extracted and the driver and well bias from their xschem schematics. The sign-off tool marks these rows 'met on the schematic' and notes that mt_driver and mt_well_bias were simulated from their SPICE netlists with no layout extracted, while each run's cells hold the extracted mt_core. Isolation figures leave out substrate coupling, since Magic extracts capacitance to one substrate node. There is no model yet.
 
-| Figure | Limit | tt | Worst | Worst corner |
-|---|---|---|---|---|
-| Insertion loss, 10 MHz to 3 GHz | at most 1.8 dB | 0.65 dB | 0.79 dB | ss_hot |
-| Isolation, 10 MHz to 3 GHz | at least 35 dB | 53.8 dB | 47.3 dB | ss_hot |
-| Isolation at 1 GHz (stretch) | at least 45 dB | 61.3 dB | 55.7 dB | ss_hot |
-| S11, on | at most -10 dB | -18.9 dB | -18.0 dB | ff_hot |
-| S22, on | at most -10 dB | -20.0 dB | -19.2 dB | ff_hot |
-| S11, off | at most -10 dB | -26.0 dB | -17.0 dB | ff_cold |
-| S11, off, 10 mismatch samples | at most -10 dB | -25.6 dB (worst sample) | | tt |
-| Input 1 dB compression at 1 GHz | at least +3 dBm (stretch +7) | +21.6 dBm | +20.6 dBm | ff_hot |
-| Switching time, EN rising | at most 50 ns | 8.2 ns | 9.3 ns | ss_hot |
-| Switching time, EN falling | at most 50 ns | 6.2 ns | 6.8 ns | ss_hot |
-| Loss at 1 GHz, whole circuit, transient | at most 1.8 dB | 0.60 dB | 0.75 dB | ss_hot |
-| Isolation at 1 GHz, whole circuit, transient | at least 35 dB | 61.5 dB | 56.1 dB | ss_hot |
-| Static supply current | at most 2 uA | 0.7 nA | | tt only |
-| Isolation with the rated shared return | at least 35 dB | 36.1 dB | 35.6 dB | ff_hot |
-| IIP3 at 1 GHz (model) | at least +12 dBm | not built | | |
-| Model loss against the extracted core | within 0.2 dB | not built | | |
+| Figure | Limit | tt | Worst | Worst corner | Margin |
+|---|---|---|---|---|---|
+| Insertion loss, 10 MHz to 3 GHz | at most 1.8 dB | 0.81 dB | 1.02 dB | ss_hot | 0.78 dB |
+| Isolation, 10 MHz to 3 GHz | at least 35 dB | 51.3 dB | 46.0 dB | ss_hot | 11.0 dB |
+| Isolation at 1 GHz (stretch) | at least 45 dB | 59.4 dB | 54.7 dB | ss_hot | 9.7 dB |
+| S11, on | at most -10 dB | -19.0 dB | -17.6 dB | ss_hot | 7.6 dB |
+| S22, on | at most -10 dB | -21.6 dB | -19.7 dB | ss_hot | 9.7 dB |
+| S11, off | at most -10 dB | -26.9 dB | -18.3 dB | ff_cold | 8.3 dB |
+| S11, off, 10 mismatch samples | at most -10 dB | -26.6 dB (worst sample) | | tt | 16.6 dB |
+| Input 1 dB compression at 1 GHz | at least +3 dBm (stretch +7) | +20.3 dBm | +19.2 dBm | ff_hot | 16.2 dB |
+| Switching time, EN rising | at most 50 ns | 9.2 ns | 10.4 ns | ss_hot | 39.6 ns |
+| Switching time, EN falling | at most 50 ns | 6.6 ns | 7.3 ns | ss_hot | 42.7 ns |
+| Loss at 1 GHz, whole circuit, transient | at most 1.8 dB | 0.79 dB | 0.99 dB | ss_hot | 0.81 dB |
+| Isolation at 1 GHz, whole circuit, transient | at least 35 dB | 59.5 dB | 55.0 dB | ss_hot | 20.0 dB |
+| Static supply current | at most 2 uA | 0.7 nA | | tt only | 2.0 uA |
+| Isolation with the rated shared return | at least 35 dB | 36.0 dB | 35.4 dB | ff_hot | 0.41 dB |
+| IIP3 at 1 GHz (model) | at least +12 dBm | not built | | | |
+| Model loss against the extracted core | within 0.2 dB | not built | | | |
 
-The project's own rows hold what the design review asked of the circuit, in the same run.
+The static supply current is the one row that the specification judges on the schematic. The project's own rows hold what the design review asked of the circuit, in the same run, and `signoff run signoff/mt_core.toml` holds the drawn core alone.
 
-| Figure | Limit | tt | Worst | Worst corner |
-|---|---|---|---|---|
-| Shortest off-state gate time constant | at least 1.6 ns | 3.0 ns | 2.6 ns | ff_cold |
-| Longest on-state gate time constant | at most 10 ns | 6.9 ns | 7.7 ns | ss_hot |
-| Shortest p-well time constant | at least 50 ns | 83 ns | 64 ns | ff_cold |
-| Series gate 13 us after EN is released from high | at most 0.1 V | 0.0 V | 0.0 V | every corner |
+| Figure | Limit | tt | Worst | Worst corner | Margin |
+|---|---|---|---|---|---|
+| Shortest off-state gate time constant | at least 1.6 ns | 3.4 ns | 3.0 ns | ff_cold | 1.4 ns |
+| Longest on-state gate time constant | at most 10 ns | 7.4 ns | 8.3 ns | ss_hot | 1.7 ns |
+| Shortest p-well time constant | at least 50 ns | 98 ns | 76 ns | ff_cold | 26 ns |
+| Series gate 13 us after EN is released from high | at most 0.1 V | 0.0 V | 0.0 V | every corner | 0.1 V |
+| Core alone, isolation between the line inductors (mt_core) | at least 35 dB | 51.8 dB | 46.6 dB | ss_hot | 11.6 dB |
 
-The compression point lies far above the rows because the gates and p-wells follow the swing at 1 GHz. Below 100 MHz they do not. At 10 MHz and +3 dBm the on series device then sees 2.23 V between gate and channel at tt and 2.42 V at ff_cold, against the 1.8 V rating of nfet_01v8, and 2.66 V at +7 dBm (`make lowfreq`, schematic, doc/review_lowfreq.md). Compression stays under 0.4 dB there. Until a gate-resistor bypass mode exists, the input power below 100 MHz is limited by this oxide stress, not by compression. What is not built yet, and every row not yet met, is listed in signoff/pending, which CI prints.
+The compression point lies far above the rows because the gates and p-wells follow the swing at 1 GHz. The p-well junction stand-ins cannot conduct, so the compression bench also watches every p-well against the voltage at which the kit's junction of that well passes 1 uA. No p-well gets there below +23.0 dBm (ss_cold, the forward-bias power), so the compression figures above stand. Below 100 MHz the gates and p-wells no longer follow. At 10 MHz and +3 dBm the on series device then sees 2.24 V between gate and channel at tt and 2.42 V at ff_cold, against the 1.8 V rating of nfet_01v8, and 2.66 V at +7 dBm (`make lowfreq`, extracted core, doc/review_lowfreq.md). Gain drops by 0.5 dB at most there. Until a gate-resistor bypass mode exists, the input power below 100 MHz is limited by this oxide stress, not by compression. What is not built yet, and every row not yet met, is listed in signoff/pending, which CI prints.
 
-The plots in doc/plots are made by `make plots` from the tt runs of the schematic.
+The plots in doc/plots are made by `make plots` from the tt runs of the extracted core, and `make layout-png` draws the layout from build/layout/mt_core.gds.
 
 ![S-parameters at tt](doc/plots/sparam_tt.png)
 
@@ -72,27 +73,35 @@ The plots in doc/plots are made by `make plots` from the tt runs of the schemati
 
 ![Switching at 1 GHz, tt](doc/plots/switching_tt.png)
 
+## Layout
+
+mt_core is drawn by layout/mt_core.tcl from the kit's own nfet_01v8 and res_high_po generators, with painted wiring, and covers 29,641 um2 (about 175 by 169 um, `signoff run signoff/mt_core.toml`). The four leaves sit in a row along the RF line on met4, from RFI at the left edge past the termination and the series device to the two shunt sections, with the arms of each section mirrored about the line. RFA leaves on met5 to the top edge and RFB at the right edge, where the off-core inductors attach. One deep n-well holds every RF device in its own p-well and every resistor on n-well tied to VDNW. A p-tap ring on VSS outside it is the core's only substrate contact, and VSST is its own met4 strap to its own pin. The extracted coupling from RFI is 11.2 fF to RFA and none to RFB. The tall p-well resistors of shunt section 1 set the core's height.
+
+![Layout of mt_core](doc/plots/layout.png)
+
 ## Use
 
 | Command | What it does |
 |---|---|
-| `make` | netlists the xschem leaves and runs every bench at tt, printing the results |
-| `make test` | the whole check: netlists from source, pytest, `signoff run` on each configuration in signoff/, then prints signoff/pending |
+| `make` | sets up build/venv, netlists the xschem leaves, draws the core and runs every bench at tt, printing the results |
+| `make test` | the whole check: netlists and layout from source, pytest, `signoff run` on each configuration in signoff/, then prints signoff/pending |
+| `make layout` | draws mt_core into build/layout/mt_core.gds and .mag |
 | `make touchstone` | writes build/touchstone/mikro_throw_on_tt.s2p and _off_tt.s2p |
-| `make returns`, `make lowfreq` | the recorded review runs in doc/ |
-| `make plots` | the PNG plots in doc/plots from the tt runs |
+| `make returns`, `make lowfreq`, `make crossings` | the recorded review runs in doc/ |
+| `make plots`, `make layout-png` | the PNG plots in doc/plots |
 
-The project needs the `signoff` command, the sign-off tool installed on this machine (`signoff help`). Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that all that failed is on the pending list. The tools are ngspice, xschem and the SKY130 kit under PDK_ROOT, and the measurement code uses numpy, scipy and scikit-rf.
+The project needs the `signoff` command, the sign-off tool installed on this machine (`signoff help`). Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that all that failed is on the pending list. The tools are ngspice, xschem, Magic, KLayout (for the layout picture) and the SKY130 kit under PDK_ROOT. The measurement code uses numpy, scipy and scikit-rf, which `make` installs from requirements.txt into build/venv.
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | xschem/ | the six leaf cells, a schematic and a symbol each |
-| spice/ | mt_core, mt_inductor and the top cell mikro_throw |
+| spice/ | mt_core (the LVS schematic of the drawn core), mt_pwell, mt_inductor and the top cell mikro_throw |
+| layout/ | the Magic scripts that draw mt_core, and the scripts for its picture and p-well sizes |
 | benches/ | the ngspice decks that the sign-off runs |
 | measure/ | S-parameter, compression, switching and two-tone measurements |
 | review/ | the recorded review runs |
-| signoff/ | the configuration, the locked limits and the open items |
+| signoff/ | the two configurations, the locked limits and the open items |
 | doc/ | design notes, the review table and the review records |
 | tests/ | pytest tests, test decks in tests/cases and planted faults in tests/faults |

@@ -4,7 +4,7 @@ These notes keep each failure met while building the switch, with its cause and 
 
 ## Series device wider than planned
 
-The plan put 8 ohms at ss_hot in about 120 um of series device. A DC run of nfet_01v8 at L = 0.15 um gives 790 ohm um at tt (1.8 V of gate drive) and 1120 ohm um at ss_hot (1.62 V, 85 C), so 120 um would be 9.3 ohm there. We took 160 um, which is about 5 ohm at tt and 7 ohm at ss_hot. The off capacitance grows with it, but isolation still reads 47.3 dB at ss_hot and the worst loss is 0.79 dB (`signoff run`, schematic).
+The plan put 8 ohms at ss_hot in about 120 um of series device. A DC run of nfet_01v8 at L = 0.15 um gives 790 ohm um at tt (1.8 V of gate drive) and 1120 ohm um at ss_hot (1.62 V, 85 C), so 120 um would be 9.3 ohm there. We took 160 um, which is about 5 ohm at tt and 7 ohm at ss_hot. The off capacitance grows with it, but isolation still reads 47.3 dB at ss_hot and the worst loss is 0.79 dB (`signoff run`, schematic). The drawn core took it back to 120 um (see below).
 
 ## False operating point from the p-well junction diode
 
@@ -24,7 +24,7 @@ The pull-down draws 0.77 uA from the EN driver at tt and 1.38 uA at ff_cold. It 
 
 The compression bench first stepped from -3 to +12 dBm and found only 0.03 dB of gain drop at tt, so it gave no figure. The gates and p-wells follow the swing at 1 GHz, and the two-high off stacks split it, so compression sets in near +21 dBm. The bench then stepped from 0 to +24 dBm in 1 dB steps of 160 ns, which is only 1.5 p-well time constants at ss_hot.
 
-The bench now holds a reference level at 0 dBm for 120 ns and then steps from +12 to +24 dBm in 1 dB steps of 370 ns. The slowest p-well time constant at ss_hot is 123 ns on the schematic (tau_well_max_ns of the time-constant bench; the shortest there is 100 ns, and the slowest at ff_cold is 72 ns), so each step lasts three of them. The run is 4930 ns at 25 ps, about 197k time points against the budget of 200k. The p-wells hardly move at 0 dBm, so the reference level is shorter. The bench prints how far the gain moved over the last third of each level (gain_settle_db, the worst level), which is 0.0002 dB at tt. The new timing leaves P1dB where it was (21.64 dBm at tt with the old loads in place). At these powers the port swing exceeds the devices' 1.8 V rating, so the datasheet rates the maximum input power from gate-oxide stress and junction forward bias, not from compression.
+The bench now holds a reference level at 0 dBm for 120 ns and then steps from +12 to +24 dBm in 1 dB steps. On the schematic the slowest p-well time constant was 123 ns at ss_hot, so the steps were first 370 ns long. The drawn core's p-wells are slower, because Magic adds its share of the junction and the wiring, and the slowest is 156 ns at ss_hot (tau_well_max_ns of the time-constant bench, extracted core). Each step now lasts 470 ns, three of those. The run is 6230 ns at 32 ps, 31 points a period and about 195k time points against the budget of 200k. The p-wells hardly move at 0 dBm, so the reference level is shorter. The bench prints how far the gain moved over the last third of each level (gain_settle_db, the worst level), which is 0.0008 dB at most (ss_cold, extracted core). At these powers the port swing exceeds the devices' 1.8 V rating, so the datasheet rates the maximum input power from gate-oxide stress and junction forward bias, not from compression.
 
 ## Forward bias of the p-wells at 1 GHz
 
@@ -38,27 +38,38 @@ The stand-ins cannot conduct, so the compression bench watches each p-well again
 | Highest p-well over VDNW at +18, +20, +24 dBm | 0.29 V, 0.76 V, 1.70 V |
 | Gain settling, worst level | 0.0002 dB |
 
+On the extracted core the p-wells rise much less (`signoff run`, compression bench). The series device is narrower, its p-well resistor is longer, and Magic's share of the junction sits on each well, so no p-well reaches its threshold below +23.0 dBm. P1dB is now reached first at every corner.
+
+| Corner | P1dB | Forward-bias power | 1 uA threshold |
+|---|---|---|---|
+| tt | +20.3 dBm | not reached by +24 dBm | 0.570 V |
+| ss_hot | +19.5 dBm | +23.8 dBm | 0.433 V |
+| ss_cold | +19.7 dBm | +23.0 dBm | 0.677 V |
+| ff_hot | +19.2 dBm | not reached by +24 dBm | 0.433 V |
+| ff_cold | +20.3 dBm | not reached by +24 dBm | 0.677 V |
+
 The forward-bias power lies 2.5 dB under P1dB, so P1dB is not a physical rating and the datasheet must rate the input power below the forward-bias power of the worst corner. Over the five corners that is ss_hot, at +17.8 dBm against a P1dB of +21.5 dBm, because the threshold falls to 0.44 V at 85 C. ff_hot follows at +18.1 dBm (P1dB +20.7 dBm). The schematic reads it about 0.5 dB low because it lacks Magic's share of the junction (19.78 dBm with the whole junction in the stand-ins).
 
 ## Oxide stress below 100 MHz
 
-The low-frequency run (`make lowfreq`, schematic) shows the plan's concern in full. At 10 MHz the series gate no longer follows, so the on series device sees VDD plus most of the peak swing between gate and channel: 2.23 V at tt and +3 dBm, 2.42 V at ff_cold, and 2.66 V at ff_cold and +7 dBm. In the open state the on termination device reaches 2.05 V at ff_cold. Junction forward bias reaches 0.44 V at +7 dBm. Gain drops by 0.4 dB at most, so compression gives no warning.
+The low-frequency run (`make lowfreq`, extracted core) shows the plan's concern in full. At 10 MHz the series gate no longer follows, so the on series device sees VDD plus most of the peak swing between gate and channel: 2.24 V at tt and +3 dBm, 2.42 V at ff_cold, and 2.66 V at ff_cold and +7 dBm. In the open state the on termination device reaches 2.07 V at ff_cold. Junction forward bias reaches 0.44 V at +7 dBm. Gain drops by 0.47 dB at most, so compression gives no warning. The schematic gave the same picture within 0.03 V.
 
 This is not fixed here. Longer gate time constants would cure it but break the 50 ns switching limit, so the cure is the gate-resistor bypass during each EN edge, which is a later mode. Until then the input power below 100 MHz is limited by oxide stress, and the README says so.
 
 ## Shared ground return
 
-The rated return was first taken from the plan's resistance alone. The recorded run with inductance (`make returns`, tt) shows that 0.5 ohm and 40 pH shared already misses 35 dB at 3 GHz (34.7 dB), and 0.1 ohm with 100 pH gives 28.8 dB. The rating is now 0.1 ohm and 40 pH shared, which a project row holds at every corner (35.6 dB worst, at ff_hot).
+The rated return was first taken from the plan's resistance alone. The recorded run with inductance (`make returns`, tt) shows that 0.5 ohm and 40 pH shared already misses 35 dB at 3 GHz (34.7 dB on the schematic, 34.6 dB on the extracted core), and 0.1 ohm with 100 pH gives 28.8 dB (28.9 dB extracted). The rating is now 0.1 ohm and 40 pH shared, which a project row holds at every corner (35.4 dB worst on the extracted core, at ff_hot, see below).
 
 ## P-well ports and the stand-in cell
 
-Each p-well is a port of mt_core, and mt_pwell beside it in the top cell holds one capacitor a well to VDNW. Once the core is drawn, Magic extracts 0.12 fF/um2 of each p-well to the deep n-well itself, so each stand-in carries only the rest of the kit's junction: 0.117 fF/um2 of the drawn p-well's area plus 0.265 fF/um of its perimeter. The areas and perimeters are parameters at the top of mt_pwell, where the compression bench also reads them. Until the layout exists they are the estimate the leaves used, the device plus 0.5 um a side, so runs of the schematic lack Magic's share.
+Each p-well is a port of mt_core, and mt_pwell beside it in the top cell holds one capacitor a well to VDNW. Once the core is drawn, Magic extracts 0.12 fF/um2 of each p-well to the deep n-well itself, so each stand-in carries only the rest of the kit's junction: 0.117 fF/um2 of the drawn p-well's area plus 0.265 fF/um of its perimeter. The areas and perimeters are parameters at the top of mt_pwell, where the compression bench also reads them. They were first the estimate the leaves used, the device plus 0.5 um a side, and are now the drawn p-wells as layout/pwells.py reads them from the GDS. Runs of the schematic lack Magic's share.
 
-| Stand-in | Device | Area (um2) | Perimeter (um) | Stand-in (fF) | Earlier leaf capacitor (fF) |
+| Stand-in | Device | Estimate, area (um2) / perimeter (um) | Drawn, area (um2) / perimeter (um) | Drawn stand-in (fF) | Earlier leaf capacitor (fF) |
 |---|---|---|---|---|---|
-| PWS, PWT1, PWT2 | 160 um, 32 fingers | 90.48 | 42.16 | 21.8 | 32.6 |
-| PW1A1 to PW1B2 | 60 um, 12 fingers | 37.68 | 24.56 | 10.9 | 15.4 |
-| PW2A1 to PW2B2 | 120 um, 24 fingers | 69.36 | 35.12 | 17.4 | 25.7 |
+| PWS | 160 um then 120 um, 24 fingers | 90.48 / 42.16 | 93.65 / 40.58 | 21.7 | 32.6 |
+| PWT1, PWT2 | 160 um, 32 fingers | 90.48 / 42.16 | 120.91 / 48.26 | 26.9 | 32.6 |
+| PW1A1 to PW1B2 | 60 um, 12 fingers | 37.68 / 24.56 | 52.75 / 29.06 | 13.9 | 15.4 |
+| PW2A1 to PW2B2 | 120 um, 24 fingers | 69.36 / 35.12 | 93.65 / 40.58 | 21.7 | 25.7 |
 
 The estimated loads of the GS, GT, VDNW and VPW buses between the core's edge and the driver and well bias moved to the top cell, since those blocks are not drawn. The core's own RF wire loads and its 0.5 pF deep n-well junction are gone, because extraction of the drawn core supplies them. The rows at tt before and after the change, on the schematic:
 
@@ -89,4 +100,20 @@ We put the old wire loads and the whole junction back in a scratch copy of the t
 - S11 off improves by 1.35 dB without the 20 fF at RFI, and by 0.1 dB more with the smaller stand-ins.
 - P1dB rises by 0.09 dB from the smaller loads. The new timing of the compression bench alone leaves it at 21.64 dBm.
 
-Extraction restores the wire loads and Magic's share, so these moves are expected to come back on the drawn core.
+Extraction restores the wire loads and Magic's share. On the drawn core S11 on reads -19.0 dB and S22 on -21.6 dB at tt.
+
+## Drawn core
+
+The core is drawn by layout/mt_core.tcl as four leaf cells in a row along the line, each in its own deep n-well, and the gaps between them are filled with deep n-well and n-well so the four form one. The leaves keep to the schematic's devices and resistor lengths, and `signoff extract` matches them. Long resistors are the generator's serpentines, which Magic extracts as one device of nx (l + 0.13) - 4.29 um, so each segment length was chosen for the schematic's total within 0.1%. The extracted RF nodes carry more than the schematic's estimates: 95 fF of wiring and device-edge capacitance on RFA, 65 fF on RFB and 37 fF on RFI, most of it between the li strips of each device's source and drain fingers. The extracted coupling from RFI is 11.2 fF to RFA and none to RFB, against the review's allowance of about 12 fF and 3 fF.
+
+Magic's findlabel leaves the box where it was once the leaves are placed in mt_core, so the script reads every leaf's outline and port labels before it creates mt_core.
+
+## Series device narrowed for the rated return
+
+The first drawn core kept the 160 um series device, with met1 on half of each finger and the source and drain straps leaving on opposite sides. It missed the rated-return row at two corners, 34.75 dB at ss_hot (`signoff sim`, extracted core). Its RFI-RFA coupling was 15.0 fF, but removing every extracted capacitor from the netlist only brought the row to 35.35 dB. The rest comes from the finger-by-finger netlist, in which the off device carries more capacitance than the schematic's single device. The intrinsic isolation at ss_hot fell from 47.1 dB on the schematic to 43.5 dB.
+
+The rated return alone allows about 36.4 dB, 20 log(50 ohm / |Z|) with |Z| = 0.76 ohm at 3 GHz. The intrinsic path adds to it nearly in phase, which the figures above imply, so the row needs about 46 dB of intrinsic isolation at its worst corner. The series device is now 120 um in 24 fingers, the plan's own figure, with its gate resistor at 37.5 kohm and its p-well resistor at 458 kohm so both time constants stay as they were. It is 9.3 ohm on at ss_hot, and insertion loss rises to 1.02 dB there, against 1.8 dB. Isolation at ss_hot rises to 46.0 dB and the rated-return row to 35.41 dB at its worst corner (ff_hot, `signoff run`). The recorded crossing ss_reslow_hot reads 35.12 dB (`make crossings`), which is the thinnest margin of the design.
+
+## Termination fault after the core was drawn
+
+The planted fault that builds the termination from res_high_po_0p35 in the schematic was caught by s11_off while the leaves were simulated. With the core drawn, every row simulates the drawn resistors, and the sign-off LVS, which does not compare resistor bodies, matched the 0.35 um schematic resistor to the drawn 5.73 um one. S11 off stayed at -26.9 dB at tt, so the fault is no longer caught. It stays as a listed miss in signoff/pending with a 'tool:' reason. A fault in the driver, which is still simulated from its schematic, now stands as the caught circuit fault (gt_from_enb: the GT branch's last inverter driven from ENB, caught by insertion_loss), and the layout fault joins VSST to the VSS ring (vsst_on_ring, caught by LVS).
