@@ -1,6 +1,3 @@
-# Drawn RF core: the four leaves on one deep n-well, the line, the buses and the VSS ring.
-# Run from build/layout with the kit's magicrc; writes mt_core.mag, the leaves and mt_core.gds.
-
 set layout_dir [file dirname [file normalize [info script]]]
 foreach part {draw mt_term mt_series mt_shunt} {
     source [file join $layout_dir $part.tcl]

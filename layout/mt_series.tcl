@@ -1,5 +1,3 @@
-# Series switch of the RF core: one interdigitated nfet on the line, drawn in um.
-
 namespace eval mt_series {
     namespace import ::draw::*
 }

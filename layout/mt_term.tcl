@@ -1,5 +1,3 @@
-# Input termination of the RF core: four resistors into a two-high nfet stack, drawn in um.
-
 namespace eval mt_term {
     namespace import ::draw::*
 }
