@@ -136,8 +136,6 @@ proc mt_core::frame {} {
     # two bus tracks above and below the leaves, then the ring
     set margin [expr {2 * $bus_pitch + $ring_clear}]
     dict set frame leaves [list $x0 $y0 $x1 $y1]
-    dict set frame ring [list [expr {$x0 - $ring_clear}] [expr {$y0 - $margin}] \
-        [expr {$x1 + $ring_clear}] [expr {$y1 + $margin}]]
     dict set frame outer [list [expr {$x0 - $ring_clear - $ring_width}] [expr {$y0 - $margin - $ring_width}] \
         [expr {$x1 + $ring_clear + $ring_width}] [expr {$y1 + $margin + $ring_width}]]
 }
@@ -208,11 +206,13 @@ proc mt_core::riser {leaf name side y {pin ""}} {
     return [list $x0 $x1]
 }
 
-proc mt_core::bus {name side track users} {
+# A bus with "pin" set runs on to the core's right edge and is labelled there.
+proc mt_core::bus {name side track users {pin 0}} {
     variable frame
     variable bus_width
     variable bus_pitch
     lassign [dict get $frame leaves] lx0 ly0 lx1 ly1
+    lassign [dict get $frame outer] ox0 oy0 ox1 oy1
     if {$side eq "top"} {
         set y [expr {$ly1 + 1.0 + $track * $bus_pitch}]
     } else {
@@ -223,25 +223,18 @@ proc mt_core::bus {name side track users} {
         lappend xs {*}[riser $leaf $name $side $y]
     }
     set x0 [tcl::mathfunc::min {*}$xs]
-    set x1 [tcl::mathfunc::max {*}$xs]
+    set x1 [expr {$pin ? $ox1 : [tcl::mathfunc::max {*}$xs]}]
     rect metal2 $x0 $y $x1 [expr {$y + $bus_width}]
-    return [list $x0 $y $x1 [expr {$y + $bus_width}]]
+    if {$pin} {
+        pin $name metal2 [expr {$ox1 - 1.0}] $y $ox1 [expr {$y + $bus_width}]
+    }
 }
 
 proc mt_core::draw_buses {} {
-    variable frame
-    lassign [dict get $frame outer] ox0 oy0 ox1 oy1
-
     # GT and VDNW above, VPW and VDNW below; the shunt leaves join the two VDNW buses
-    lassign [bus GT top 0 {mt_term mt_shunt1 mt_shunt2}] x0 y0 x1 y1
-    rect metal2 $x1 $y0 $ox1 $y1
-    pin GT metal2 [expr {$ox1 - 1.0}] $y0 $ox1 $y1
-    lassign [bus VDNW top 1 {mt_term mt_shunt1 mt_shunt2}] x0 y0 x1 y1
-    rect metal2 $x1 $y0 $ox1 $y1
-    pin VDNW metal2 [expr {$ox1 - 1.0}] $y0 $ox1 $y1
-    lassign [bus VPW bottom 0 {mt_term mt_series mt_shunt1 mt_shunt2}] x0 y0 x1 y1
-    rect metal2 $x1 $y0 $ox1 $y1
-    pin VPW metal2 [expr {$ox1 - 1.0}] $y0 $ox1 $y1
+    bus GT top 0 {mt_term mt_shunt1 mt_shunt2} 1
+    bus VDNW top 1 {mt_term mt_shunt1 mt_shunt2} 1
+    bus VPW bottom 0 {mt_term mt_series mt_shunt1 mt_shunt2} 1
     bus VDNW bottom 1 {mt_series mt_shunt1 mt_shunt2}
 
     # ports of one leaf

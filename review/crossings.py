@@ -6,15 +6,11 @@ import tomllib
 from collections import defaultdict
 from pathlib import Path
 
-ROOT = Path(__file__).resolve().parents[1]
+from review.run import EXTRACTED_CELL, NETLIST_LINES, ROOT, schematic_cells
+
 CONFIG = ROOT / "review" / "crossings.toml"
 CORNERS = ["ss_reslow_hot", "ss_reslow_cold", "ff_reshigh_hot", "ff_reshigh_cold", "ff_hot"]
 BENCHES = ["sparam_on", "sparam_off", "sparam_off_return", "switching", "idle", "time_constants"]
-EXTRACTED_CELL = "mt_core"
-NETLIST_LINES = [
-    "The core is simulated from its extracted netlist, which holds capacitance only and so leaves out substrate",
-    "coupling. The driver and well bias are simulated from the schematic.",
-]
 
 
 # LIMITS
@@ -68,14 +64,6 @@ def read_values(path):
             values[row["row"]][row["where"]] = value
             units[row["row"]] = row["unit"]
     return values, units
-
-
-def schematic_cells(log):
-    # None when signoff printed no closing line, as then the netlists it ran are unknown
-    match = re.search(r"^Not a sign-off\. (?:Schematic of ([^;]*)|Extracted netlists);", log, re.MULTILINE)
-    if not match:
-        return None
-    return re.findall(r"\w+", match[1] or "")
 
 
 def failed_runs(log):

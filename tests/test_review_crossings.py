@@ -212,7 +212,7 @@ def test_script_fails_on_a_schematic_core(tmp_path):
     table = values_table(tmp_path / "values.csv", every_corner(isolation=50.0))
     (tmp_path / "crossings.log").write_text(signoff_log(schematic="mt_driver, mt_core"))
     result = subprocess.run(
-        [sys.executable, "review/crossings.py", table, tmp_path / "crossings.log", tmp_path / "review_crossings.md"],
+        [sys.executable, "-m", "review.crossings", table, tmp_path / "crossings.log", tmp_path / "review_crossings.md"],
         cwd=ROOT, capture_output=True, text=True, timeout=60,
     )
     assert result.returncode == 1
