@@ -67,11 +67,6 @@ def level_gains(time, out, freq, power_dbm, durations, window):
     return power_dbm, gain_db
 
 
-def gain_steps(time, out, freq, start_dbm, step_db, steps, dwell, window):
-    power_dbm, durations = stepped_levels(start_dbm, step_db, steps, dwell)
-    return level_gains(time, out, freq, power_dbm, durations, window)
-
-
 def settling_db(time, out, freq, power_dbm, durations, window):
     # Gain in windows that end where the last third of a level begins, and then every
     # window on to its end. Their spread is how far the level was still moving.
@@ -167,14 +162,6 @@ def forward_bias_dbm(power_dbm, peaks, thresholds):
 
 
 # FIGURES
-def compression(time, out, freq, start_dbm, step_db, steps, dwell, window):
-    power_dbm, gain_db = gain_steps(time, out, freq, start_dbm, step_db, steps, dwell, window)
-    return {
-        "p1db_dbm": input_p1db(power_dbm, gain_db),
-        "gain_ss_db": float(gain_db[0]),
-    }
-
-
 def level_label(dbm):
     text = f"{dbm:g}".replace("-", "minus").replace(".", "p")
     return f"{text}dbm"

@@ -10,11 +10,9 @@ from scipy.optimize import brentq
 
 from measure import rawfile
 from measure.compression import (
-    compression,
     compression_levels,
     diode_threshold,
     forward_bias_dbm,
-    gain_steps,
     input_p1db,
     level_bounds,
     level_gains,
@@ -40,6 +38,15 @@ def uneven_time(stop, step=30e-12, seed=2):
     return np.append(time[time < stop], stop)
 
 
+def even_steps(time, out):
+    figures, _ = compression_levels(time, out, FREQ, *stepped_levels(START_DBM, STEP_DB, STEPS, DWELL), WINDOW)
+    return figures
+
+
+def even_gains(time, out, steps, window):
+    return level_gains(time, out, FREQ, *stepped_levels(START_DBM, STEP_DB, steps, DWELL), window)
+
+
 def stepped_through(shape, steps=STEPS):
     # What a matched through would put on the output, bent by shape.
     time = uneven_time(steps * DWELL)
@@ -59,7 +66,7 @@ def test_cubic_compression_matches_closed_form():
     target = small_gain * 10 ** (-1 / 20)
     compressed = math.sqrt((1 - target) / (0.75 * cubic))
 
-    figures = compression(time, out, FREQ, START_DBM, STEP_DB, STEPS, DWELL, WINDOW)
+    figures = even_steps(time, out)
     assert figures["p1db_dbm"] == pytest.approx(available_dbm(2 * compressed), abs=0.02)
     assert figures["gain_ss_db"] == pytest.approx(20 * math.log10(gain * small_gain), abs=0.002)
 
@@ -78,7 +85,7 @@ def test_tanh_compression_matches_quadrature():
     target = tanh_gain(small) * 10 ** (-1 / 20)
     compressed = limit * brentq(lambda drive: tanh_gain(drive) - target, small, 10)
 
-    figures = compression(time, out, FREQ, START_DBM, STEP_DB, STEPS, DWELL, WINDOW)
+    figures = even_steps(time, out)
     assert figures["p1db_dbm"] == pytest.approx(available_dbm(2 * compressed), abs=0.02)
     assert figures["gain_ss_db"] == pytest.approx(20 * math.log10(tanh_gain(small)), abs=0.002)
 
@@ -99,21 +106,21 @@ def test_first_crossing_counts():
 def test_no_compression_within_the_steps():
     time, out = stepped_through(lambda x: 0.9 * x)
     with pytest.raises(MeasureError, match="no 1 dB compression"):
-        compression(time, out, FREQ, START_DBM, STEP_DB, STEPS, DWELL, WINDOW)
+        even_steps(time, out)
 
 
 def test_run_shorter_than_the_steps():
     time, out = stepped_through(lambda x: x, steps=10)
     with pytest.raises(MeasureError, match="does not cover"):
-        gain_steps(time, out, FREQ, START_DBM, STEP_DB, 12, DWELL, WINDOW)
+        even_gains(time, out, 12, WINDOW)
 
 
 def test_window_of_part_periods():
     time, out = stepped_through(lambda x: x, steps=10)
     with pytest.raises(MeasureError, match="not a whole number"):
-        gain_steps(time, out, FREQ, START_DBM, STEP_DB, 10, DWELL, 2.5e-9)
+        even_gains(time, out, 10, 2.5e-9)
     with pytest.raises(MeasureError, match="does not fit"):
-        gain_steps(time, out, FREQ, START_DBM, STEP_DB, 10, DWELL, 6e-9)
+        even_gains(time, out, 10, 6e-9)
 
 
 # COMMAND LINE
@@ -141,7 +148,7 @@ def test_cli(tmp_path):
     assert [line.split(" = ")[0] for line in lines] == ["p1db_dbm", "gain_ss_db", "gain_settle_db", "points"]
     figures = {name: value for name, value in (line.split(" = ") for line in lines)}
     assert figures["points"] == str(time.size)
-    direct = compression(time, out, FREQ, START_DBM, STEP_DB, STEPS, DWELL, WINDOW)
+    direct = even_steps(time, out)
     assert float(figures["p1db_dbm"]) == pytest.approx(direct["p1db_dbm"], abs=1e-4)
 
 
