@@ -104,9 +104,13 @@ Extraction restores the wire loads and Magic's share. On the drawn core S11 on r
 
 ## Drawn core
 
-The core is drawn by layout/mt_core.tcl as four leaf cells in a row along the line, each in its own deep n-well, and the gaps between them are filled with deep n-well and n-well so the four form one. The leaves keep to the schematic's devices and resistor lengths, and `signoff extract` matches them. Long resistors are the generator's serpentines, which Magic extracts as one device of nx (l + 0.13) - 4.29 um, so each segment length was chosen for the schematic's total within 0.1%. The extracted RF nodes carry more than the schematic's estimates: 95 fF of wiring and device-edge capacitance on RFA, 65 fF on RFB and 37 fF on RFI, most of it between the li strips of each device's source and drain fingers. The extracted coupling from RFI is 11.2 fF to RFA and none to RFB, against the review's allowance of about 12 fF and 3 fF.
+The core is drawn by layout/mt_core.tcl as four leaf cells in a row along the line, each in its own deep n-well, and the gaps between them are filled with deep n-well and n-well so the four form one. The leaves keep to the schematic's devices and resistor lengths, and `signoff extract` matches them. Long resistors are the generator's serpentines, which Magic extracts as one device of nx (l + 0.13) - 4.29 um, so each segment length was chosen for the schematic's total within 0.1%. The extracted netlist (`signoff extract signoff/mt_core.toml mt_core`, capacitance only) shows the RF nodes carrying more than the schematic's estimates: 95 fF of wiring and device-edge capacitance on RFA, 65 fF on RFB and 37 fF on RFI, most of it between the li strips of each device's source and drain fingers. The extracted coupling from RFI is 11.2 fF to RFA and none to RFB, against the review's allowance of about 12 fF and 3 fF.
 
-Magic's findlabel leaves the box where it was once the leaves are placed in mt_core, so the script reads every leaf's outline and port labels before it creates mt_core.
+The first assembly shorted GS, GT, VDNW and several p-well ports in LVS. Magic's findlabel leaves the box where it was once the leaves are placed in mt_core, so every riser was drawn on the last pin's rectangle. The script now reads every leaf's outline and port labels before it creates mt_core, and stops when a label is not found.
+
+## Low-frequency probes on the extracted core
+
+The first `make lowfreq` on the extracted core lost every gate and inner net without an ngspice error. signoff renames schematic probes onto the flat extracted names only through a cell that the deck instantiates itself, and the low-frequency deck reaches the core as XCORE inside mikro_throw, so v(XDUT.XCORE.XTERM.G1) stayed unrenamed and ngspice dropped the .save. The run failed only because the measurement then found no vector. The deck now saves both spellings, and review/peaks.py takes the one that exists and fails when neither or both do. The review runs also fail when signoff's closing line lists mt_core among the cells it ran from the schematic.
 
 ## Series device narrowed for the rated return
 
