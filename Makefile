@@ -1,5 +1,5 @@
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES := sparam_on sparam_off sparam_off_return compression switching idle time_constants
+BENCHES := sparam_on sparam_off sparam_off_return compression switching idle time_constants model
 PYTHON3 ?= python3
 VENV := build/venv
 VENV_STAMP := $(VENV)/installed
@@ -10,8 +10,9 @@ all: results
 include Makefile.xschem
 include Makefile.review
 include Makefile.layout
+include Makefile.datasheet
 
-.PHONY: all results test pytest signoff pending touchstone plots clean
+.PHONY: all results test pytest signoff pending touchstone plots clean model
 
 # PYTHON PACKAGES
 # The measurement code and the sign-off post scripts run in build/venv, so a new machine
@@ -22,8 +23,17 @@ $(VENV_STAMP): requirements.txt
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 	touch $@
 
+# VERILOG-A MODEL
+MODEL_OSDI := build/model/mt_switch.osdi
+
+model: $(MODEL_OSDI)
+
+$(MODEL_OSDI): model/mt_switch.va
+	@mkdir -p $(dir $@)
+	openvaf $< -o $@
+
 # RESULTS AT TT
-results: netlist layout $(VENV_STAMP)
+results: netlist layout model $(VENV_STAMP)
 	signoff sim signoff/mikro_throw.toml $(BENCHES) --corner tt --samples 0 --out build/results
 	@cat build/results/spec/table.md
 
@@ -33,7 +43,7 @@ test: netlist pytest signoff pending
 pytest: $(VENV_STAMP)
 	$(PYTHON) -m pytest -q
 
-signoff: netlist layout $(VENV_STAMP)
+signoff: netlist layout model $(VENV_STAMP)
 	@for config in $(CONFIGS); do \
 	  echo "signoff run $$config"; \
 	  signoff run $$config || exit 1; \
@@ -44,16 +54,25 @@ pending:
 	@cat signoff/pending
 
 # TOUCHSTONE
-touchstone: netlist layout $(VENV_STAMP)
-	signoff sim signoff/mikro_throw.toml sparam_on sparam_off --corner tt --samples 0 --out build/touchstone/runs
-	@mkdir -p build/touchstone
-	$(PYTHON) -m measure.sparam touchstone build/touchstone/runs/spec/sparam_on/tt/sparam.raw build/touchstone/mikro_throw_on_tt.s2p
-	$(PYTHON) -m measure.sparam touchstone build/touchstone/runs/spec/sparam_off/tt/sparam.raw build/touchstone/mikro_throw_off_tt.s2p
+# The corners of signoff/mikro_throw.limits.toml. The old .s2p files go first, so that a
+# corner whose raw is missing leaves no file behind and fails the target.
+TOUCHSTONE_CORNERS := tt ss_hot ss_cold ff_hot ff_cold
+
+touchstone: netlist layout model $(VENV_STAMP)
+	rm -rf build/touchstone
+	signoff sim signoff/mikro_throw.toml sparam_on sparam_off --corner $$(echo $(TOUCHSTONE_CORNERS) | tr ' ' ,) \
+	  --samples 0 --out build/touchstone/runs -j 2
+	@for corner in $(TOUCHSTONE_CORNERS); do \
+	  for state in on off; do \
+	    $(PYTHON) -m measure.sparam touchstone build/touchstone/runs/spec/sparam_$$state/$$corner/sparam.raw \
+	      build/touchstone/mikro_throw_$${state}_$$corner.s2p || exit 1; \
+	  done; \
+	done
 
 clean:
 	rm -rf build
 
 # PLOTS
-plots: netlist layout $(VENV_STAMP)
+plots: netlist layout model $(VENV_STAMP)
 	signoff sim signoff/mikro_throw.toml sparam_on sparam_off compression switching --corner tt --samples 0 --out build/plots
 	PYTHONPATH=. $(PYTHON) doc/plots/plot.py build/plots/spec
