@@ -1,0 +1,578 @@
+import argparse
+import csv
+import json
+import math
+import re
+import shlex
+import sys
+import tomllib
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt
+import numpy as np
+
+from measure import rawfile
+from measure.compression import level_gains, level_label, stepped_levels
+from measure.report import MeasureError
+from measure.sparam import network_from_raw
+from measure.switching import enable_edges
+from measure.waveform import Waveform, delivered_dbm
+
+ROOT = Path(__file__).resolve().parents[1]
+DATASHEET = ROOT / "doc/datasheet.md"
+PLOTS = ROOT / "doc/plots"
+LAYOUT_PNG = PLOTS / "layout.png"
+DPI = 90
+MAKER = "make datasheet"
+
+SOURCES = {
+    "sparam_on": "extracted core",
+    "sparam_off": "extracted core",
+    "sparam_off_return": "extracted core",
+    "compression": "extracted core",
+    "time_constants": "extracted core",
+    "switching": "whole circuit",
+    "idle": "schematic",
+    "model": "model",
+    "core_off": "extracted core alone",
+}
+COLORS = {"tt": "black", "ss_hot": "tab:red", "ss_cold": "tab:blue", "ff_hot": "tab:orange", "ff_cold": "tab:cyan"}
+
+# Tones and products of the model bench
+TONES = (995e6, 1005e6)
+PRODUCTS = (985e6, 1015e6)
+TONE_PERIOD = 200e-9                    # both tones repeat together every 1 / 5 MHz
+SPECTRUM_RATE = 8e9
+
+
+# RUN FILES
+def shown(path):
+    return path.relative_to(ROOT) if path.is_relative_to(ROOT) else path
+
+
+def need(path):
+    if not path.is_file():
+        raise MeasureError(f"no {shown(path)}")
+    return path
+
+
+def load_config(path):
+    data = tomllib.loads(need(ROOT / path).read_text())
+    merged = {"corner": [], "spec": [], "bench": []}
+    includes = data.get("include", [])
+    for include in [includes] if isinstance(includes, str) else includes:
+        for key, entries in load_config(include).items():
+            merged[key] += entries
+    for key in merged:
+        merged[key] += data.get(key, [])
+    return merged
+
+
+def read_values(run):
+    values = {}
+    with open(need(run / "spec/values.csv"), newline="") as handle:
+        for row in csv.DictReader(handle):
+            values.setdefault(row["row"], []).append((row["where"], float(row["value"]), row["unit"]))
+    return values
+
+
+def printed(path):
+    # Figures as a bench prints them, "name = number", whether from .meas or echo
+    figures = {}
+    pattern = r"^([a-z_][a-z0-9_]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)"
+    for name, value in re.findall(pattern, need(path).read_text(errors="replace"), re.M | re.I):
+        figures[name.lower()] = float(value)
+    return figures
+
+
+def figure(figures, name, path):
+    if name not in figures:
+        raise MeasureError(f"{shown(path)} prints no {name}")
+    return figures[name]
+
+
+def post_options(folder, *names):
+    # The options that the run's own post command was given, so the plots read the raw
+    # exactly as the bench's figures were read.
+    words = shlex.split(need(folder / "post.log.cmd").read_text())
+    command = shlex.split(words[words.index("-c") + 1])
+    parser = argparse.ArgumentParser(add_help=False, allow_abbrev=False)
+    for name in names:
+        parser.add_argument(f"--{name}")
+    options, _ = parser.parse_known_args(command)
+    missing = [name for name in names if getattr(options, name.replace("-", "_")) is None]
+    if missing:
+        raise MeasureError(f"{shown(folder)}/post.log.cmd lacks --{', --'.join(missing)}")
+    return {name.replace("-", "_"): getattr(options, name.replace("-", "_")) for name in names}
+
+
+def check_core_extracted(report, run):
+    for note in report["checks"]["spec"].get("notes", []):
+        cells, colon, text = note.partition(":")
+        if colon and "simulated from the SPICE netlist" in text and "mt_core" in cells.replace(",", " ").split():
+            raise MeasureError(f"{shown(run)} simulated mt_core from its schematic, not its layout")
+
+
+# NUMBERS
+SCALES = {"uA": [(1, "uA"), (1e3, "nA"), (1e6, "pA")], "V": [(1, "V"), (1e3, "mV"), (1e6, "uV")]}
+
+
+def scaled(unit, values):
+    largest = max((abs(value) for value in values if value is not None), default=0)
+    for factor, name in SCALES.get(unit, [(1, unit)]):
+        if largest * factor >= 0.1:
+            return factor, name
+    return SCALES[unit][-1] if unit in SCALES else (1, unit)
+
+
+def number(value, unit):
+    if value is None:
+        return ""
+    if unit in ("dB", "dBm"):
+        text = f"{value:.2f}"
+        return f"+{text}" if unit == "dBm" and value > 0 else text
+    if unit == "um2":
+        return f"{value:,.0f}"
+    return np.format_float_positional(value, precision=3, unique=False, fractional=False, trim="-")
+
+
+def limit_text(spec):
+    unit = spec.get("unit", "")
+    low, high = spec.get("min"), spec.get("max")
+    sign = "+" if unit == "dBm" else ""
+    if low is not None and high is not None:
+        text = f"{low:{sign}g} to {high:{sign}g} {unit}"
+    elif low is not None:
+        text = f"at least {low:{sign}g} {unit}"
+    else:
+        text = f"at most {high:{sign}g} {unit}"
+    return text + (" (stretch)" if spec.get("stretch") else "")
+
+
+def table(header, rows):
+    lines = ["| " + " | ".join(header) + " |", "|" + "---|" * len(header)]
+    lines += ["| " + " | ".join(str(cell) for cell in row) + " |" for row in rows]
+    return "\n".join(lines)
+
+
+# ROWS
+def row_status(name, report):
+    for item in report["checks"]["spec"]["items"]:
+        if item["name"] == name:
+            if item["status"] == "pass":
+                return "met"
+            return "pending" if item.get("pending") else "missed"
+    for note in report["checks"]["spec"].get("notes", []):
+        if note.startswith(f"stretch row {name}, "):
+            verdict = note[len(f"stretch row {name}, "):].split(":")[0]
+            return "met (stretch)" if verdict.startswith("met") else "missed (stretch)"
+    raise MeasureError(f"report.json has no status for row {name}")
+
+
+def summarize(spec, values, corners, report, missing):
+    name = spec["name"]
+    bench = spec["figure"].split(".")[0]
+    if bench not in SOURCES:
+        raise MeasureError(f"no source is known for bench {bench} (row {name})")
+    entries = values.get(name, [])
+    parameter = spec.get("about", name)
+    status = row_status(name, report)
+
+    if not entries:
+        if bench != "model":
+            raise MeasureError(f"values.csv has no row {name}")
+        missing.append(f"values.csv row {name} (bench model)")
+        return [name, parameter, "", "not yet filled", "", spec.get("unit", ""), limit_text(spec), "model", status]
+
+    unit = spec.get("unit", "")
+    units = sorted({unit for _, _, unit in entries})
+    if units != [unit]:
+        raise MeasureError(f"row {name} has values in {', '.join(units)}, not {unit}")
+
+    if spec.get("samples"):
+        samples = [value for where, value, _ in entries if " sample " in where]
+        if len(samples) < spec["samples"]:
+            raise MeasureError(f"row {name} has {len(samples)} samples, not {spec['samples']}")
+        low, typical, high = min(samples), None, max(samples)
+        at = sorted({where.split(" sample ")[0] for where, _, _ in entries if " sample " in where})
+        parameter += f", {len(samples)} mismatch samples at {', '.join(at)}"
+    else:
+        expected = spec.get("corners", corners)
+        found = {where: value for where, value, _ in entries}
+        absent = [corner for corner in expected if corner not in found]
+        if absent:
+            raise MeasureError(f"row {name} has no value at {', '.join(absent)}")
+        typical = found["tt"] if "tt" in expected else None
+        if len(expected) > 1:
+            low, high = min(found[c] for c in expected), max(found[c] for c in expected)
+        else:
+            low = high = None
+            parameter += f", {', '.join(expected)} only"
+
+    factor, display = scaled(unit, [low, typical, high])
+    cells = [number(None if value is None else value * factor, display) for value in (low, typical, high)]
+    return [name, parameter, *cells, display, limit_text(spec), SOURCES[bench], status]
+
+
+def characteristics(run, core_run, corners, missing):
+    config = load_config(f"signoff/{run.name}.toml")
+    report = json.loads(need(run / "report.json").read_text())
+    check_core_extracted(report, run)
+    values = read_values(run)
+    header = ["Row", "Parameter", "Min", "Typ", "Max", "Unit", "Limit", "Source", "Status"]
+    rows = [summarize(spec, values, corners, report, missing) for spec in config["spec"]]
+
+    core_config = load_config(f"signoff/{core_run.name}.toml")
+    core_report = json.loads(need(core_run / "report.json").read_text())
+    core_values = read_values(core_run)
+    core_rows = [summarize(spec, core_values, corners, core_report, missing) for spec in core_config["spec"]]
+    area = core_report["figures"].get("mt_core.area_um2")
+    if area is None:
+        raise MeasureError(f"{shown(core_run)}/report.json has no mt_core.area_um2")
+    core_rows.append(["mt_core.area_um2", "Area of the drawn core", "", number(area, "um2"), "", "um2", "", "layout",
+                      "recorded"])
+
+    text = [
+        f"From `signoff run signoff/{run.name}.toml`, whose verdict is SIGNOFF {report['verdict']}."
+        " Min and max are taken over the five corners and typ is tt.",
+        "",
+        table(header, rows),
+    ]
+    if report.get("not_run"):
+        text += ["", f"That run left out: {', '.join(report['not_run'])}."]
+    unfilled = [row[0] for row in rows if row[3] == "not yet filled"]
+    if unfilled:
+        text += ["", f"The model rows ({', '.join(unfilled)}) are not yet filled, because the run holds no figures"
+                 " from a bench named model."]
+    text += [
+        "",
+        f"From `signoff run signoff/{core_run.name}.toml`, whose verdict is SIGNOFF {core_report['verdict']}:",
+        "",
+        table(header, core_rows),
+    ]
+    return "\n".join(text), core_report
+
+
+# FIGURES THAT NO ROW JUDGES
+def further_figures(run, corners):
+    idle = {corner: printed(run / f"spec/idle/{corner}/run.log") for corner in corners}
+    compression = {corner: printed(run / f"spec/compression/{corner}/post.log") for corner in corners}
+
+    def spread(figures, name, folder, log):
+        found = {corner: figure(figures[corner], name, run / f"spec/{folder}/{corner}/{log}") for corner in corners}
+        return min(found.values()), found["tt"], max(found.values())
+
+    rows = []
+    for label, figures, name, folder, log, unit, source in (
+        ("EN input current, EN high (pull-down)", idle, "ien_high_ua", "idle", "run.log", "uA", "schematic"),
+        ("Static supply current, either state, every corner", idle, "idd_ua", "idle", "run.log", "uA", "schematic"),
+        ("P-well junction voltage at 1 uA, lowest well", compression, "forward_threshold_v", "compression",
+         "post.log", "V", "extracted core"),
+    ):
+        low, typical, high = spread(figures, name, folder, log)
+        factor, display = scaled(unit, [low, typical, high])
+        cells = [number(value * factor, display) for value in (low, typical, high)]
+        rows.append([label, *cells, display, source, f"{folder}, {name}"])
+    return table(["Parameter", "Min", "Typ", "Max", "Unit", "Source", "Bench, figure"], rows)
+
+
+def input_power(run, corners):
+    rows, crossings, below = [], {}, True
+    for corner in corners:
+        log = run / f"spec/compression/{corner}/post.log"
+        figures = printed(log)
+        text = log.read_text(errors="replace")
+        power = figure(figures, "forward_bias_dbm", log)
+        p1db = figure(figures, "p1db_dbm", log)
+        reached = "forward_bias_dbm is the top level" not in text
+        if reached:
+            crossings[corner] = power
+        below = below and p1db < power
+        rows.append([
+            corner,
+            number(p1db, "dBm"),
+            number(power, "dBm") if reached else f"not reached by {number(power, 'dBm')}",
+            number(figure(figures, "forward_threshold_v", log), "V"),
+        ])
+    text = [table(["Corner", "P1dB (dBm)", "Forward-bias power (dBm)", "1 uA threshold (V)"], rows), ""]
+    if crossings:
+        corner = min(crossings, key=crossings.get)
+        rating = math.floor(crossings[corner] * 10) / 10
+        text.append(f"The lowest forward-bias power is {number(crossings[corner], 'dBm')} dBm at {corner}, so the"
+                    f" maximum input power at 1 GHz is {rating:+.1f} dBm.")
+        if below:
+            text[-1] += " P1dB lies below the forward-bias power at every corner, so compression sets in first."
+    else:
+        text.append("No p-well reaches its threshold at any corner within the steps, so the compression bench"
+                    " gives no forward-bias power and the input power at 1 GHz is not rated from it.")
+    return "\n".join(text)
+
+
+def conditions(corners):
+    rows = [[corner["name"], corner["process"], f"{corner['vdd']:.2f}", f"{corner['temp']:g}", corner.get("res", "typical")]
+            for corner in corners]
+    return table(["Corner", "Process", "VDD (V)", "Temperature (C)", "Resistors and capacitors"], rows)
+
+
+def layout_text(core_report):
+    checks = core_report["checks"]
+    lines = []
+    for check, label in (("drc", "DRC"), ("lvs", "LVS"), ("pex", "Extraction")):
+        items = [item for item in checks[check]["items"] if item["name"] == "mt_core"]
+        if not items:
+            raise MeasureError(f"the mt_core run has no {label} item for mt_core")
+        lines.append(f"- {label}: {items[0]['status']}, {items[0]['text']}")
+    area = number(core_report["figures"]["mt_core.area_um2"], "um2")
+    return "\n".join([f"mt_core covers {area} um2 (mt_core.area_um2 of `signoff run signoff/mt_core.toml`).", ""] + lines)
+
+
+# PLOTS
+def save(figure_, name):
+    figure_.tight_layout()
+    figure_.savefig(PLOTS / name, dpi=DPI)
+    plt.close(figure_)
+
+
+def sparam_plot(run, corners):
+    figure_, axes = plt.subplots(2, 3, figsize=(10, 5.6), sharex=True)
+    entries = [(0, "on", (1, 0), "S21"), (0, "on", (0, 0), "S11"), (0, "on", (1, 1), "S22"),
+               (1, "off", (1, 0), "S21"), (1, "off", (0, 0), "S11"), (1, "off", (1, 1), "S22")]
+    limits = {("on", "S21"): -1.8, ("off", "S21"): -35, ("on", "S11"): -10, ("on", "S22"): -10, ("off", "S11"): -10}
+    for corner in corners:
+        networks = {state: network_from_raw(need(run / f"spec/sparam_{state}/{corner}/sparam.raw"))
+                    for state in ("on", "off")}
+        for index, (row, state, (out, into), label) in enumerate(entries):
+            network = networks[state]
+            axis = axes[row, index % 3]
+            axis.plot(network.f / 1e9, network.s_db[:, out, into], color=COLORS[corner], label=corner,
+                      linewidth=1.6 if corner == "tt" else 0.9, zorder=3 if corner == "tt" else 2)
+    for index, (row, state, _, label) in enumerate(entries):
+        axis = axes[row, index % 3]
+        if (state, label) in limits:
+            axis.axhline(limits[(state, label)], color="grey", linestyle=":")
+        axis.set_title(f"{label}, {state}", fontsize=9)
+        axis.set_ylabel("dB")
+        if row == 1:
+            axis.set_xlabel("frequency (GHz)")
+    axes[0, 0].legend(fontsize=7)
+    figure_.suptitle(f"S-parameters, five corners (extracted core, {MAKER})", fontsize=10)
+    save(figure_, "sparam_corners.png")
+
+
+def compression_plot(run, corners):
+    figure_, (left, right) = plt.subplots(1, 2, figsize=(9, 3.6))
+    for corner in corners:
+        folder = run / f"spec/compression/{corner}"
+        options = post_options(folder, "node", "freq", "reference-dbm", "reference-dwell", "start-dbm", "step-db",
+                               "steps", "dwell", "window")
+        levels, dwells = stepped_levels(float(options["start_dbm"]), float(options["step_db"]), int(options["steps"]),
+                                        float(options["dwell"]), float(options["reference_dbm"]),
+                                        float(options["reference_dwell"]))
+        raw = need(folder / "compression.raw")
+        vectors = rawfile.read(raw)
+        time = rawfile.vector(vectors, "time", raw)
+        out = rawfile.vector(vectors, options["node"], raw)
+        power, gain = level_gains(time, out, float(options["freq"]), levels, dwells, float(options["window"]))
+        left.plot(power[1:], gain[1:] - gain[0], marker=".", color=COLORS[corner], label=corner)
+
+        # The bench prints the highest p-well over VDNW for every level
+        log = folder / "post.log"
+        figures = printed(log)
+        peaks = [figure(figures, f"well_peak_{level_label(dbm)}_v", log) for dbm in power[1:]]
+        right.plot(power[1:], peaks, marker=".", color=COLORS[corner], label=corner)
+        right.axhline(figure(figures, "forward_threshold_v", log), color=COLORS[corner], linestyle=":", linewidth=0.9)
+    left.axhline(-1, color="grey", linestyle=":")
+    left.set_xlabel("available input power (dBm)")
+    left.set_ylabel("gain change at 1 GHz (dB)")
+    left.legend(fontsize=7)
+    right.set_xlabel("available input power (dBm)")
+    right.set_ylabel("highest p-well over VDNW (V)")
+    right.set_title("dotted: 1 uA junction voltage", fontsize=8)
+    figure_.suptitle(f"Compression and p-well voltage at 1 GHz (extracted core, {MAKER})", fontsize=10)
+    save(figure_, "compression_corners.png")
+
+
+def switching_plot(run, corners):
+    figure_, axes = plt.subplots(1, 2, figsize=(9, 3.6), sharey=True)
+    for corner in corners:
+        folder = run / f"spec/switching/{corner}"
+        options = post_options(folder, "en", "out", "freq", "vemf")
+        raw = need(folder / "switching.raw")
+        vectors = rawfile.read(raw)
+        time = rawfile.vector(vectors, "time", raw)
+        rise, fall = enable_edges(time, rawfile.vector(vectors, options["en"], raw))
+        out = Waveform(time, rawfile.vector(vectors, options["out"], raw), "output")
+        centers, envelope = out.envelope(float(options["freq"]))
+        with np.errstate(divide="ignore"):
+            level = 20 * np.log10(2 * envelope / float(options["vemf"]))
+        for axis, edge in zip(axes, (rise, fall)):
+            axis.plot((centers - edge) * 1e9, level, color=COLORS[corner], label=corner,
+                      linewidth=1.6 if corner == "tt" else 0.9, zorder=3 if corner == "tt" else 2)
+    for axis, label in zip(axes, ("EN rising", "EN falling")):
+        axis.axvline(0, color="grey", linestyle=":")
+        axis.set_xlim(-10, 60)
+        axis.set_xlabel(f"time from the 50% point of {label} (ns)")
+        axis.set_title(label, fontsize=9)
+    axes[0].set_ylim(-80, 5)
+    axes[0].set_ylabel("RF_OUT envelope against the source (dB)")
+    axes[1].legend(fontsize=7)
+    figure_.suptitle(f"Switching at 1 GHz, -10 dBm (whole circuit, {MAKER})", fontsize=10)
+    save(figure_, "switching_corners.png")
+
+
+def twotone_table(folder):
+    path = need(folder / "twotone.csv")
+    with open(path, newline="") as handle:
+        reader = csv.DictReader(handle)
+        columns = {"pin_dbm", "fundamental_dbm", "im3_dbm"}
+        if not columns <= set(reader.fieldnames or []):
+            raise MeasureError(f"{shown(path)} lacks a column of {', '.join(sorted(columns))}")
+        rows = [{key: float(row[key]) for key in columns} for row in reader]
+    if len(rows) < 2 or not all(math.isfinite(value) for row in rows for value in row.values()):
+        raise MeasureError(f"{shown(path)} holds fewer than two runs or a value that is not finite")
+    return rows
+
+
+def spectrum(raw):
+    vectors = rawfile.read(raw)
+    wave = Waveform(rawfile.vector(vectors, "time", raw), rawfile.vector(vectors, "v(rf_out)", raw), "output")
+    periods = math.floor((wave.stop - wave.start) / 2 / TONE_PERIOD)
+    if periods < 1:
+        raise MeasureError(f"{shown(raw)} is shorter than two tone periods of {TONE_PERIOD:g} s")
+    window = periods * TONE_PERIOD
+    count = math.ceil(window * SPECTRUM_RATE)
+    _, samples = wave.sample(wave.stop - window, wave.stop, count)
+    amplitude = 2 * np.abs(np.fft.rfft(samples)) / count
+    return np.fft.rfftfreq(count, window / count), delivered_dbm(np.maximum(amplitude, 1e-12))
+
+
+def twotone_plot(run, corners, values, missing):
+    folders = {corner: run / f"spec/model/{corner}" for corner in corners}
+    absent = [str(shown(folder / "twotone.csv")) for folder in folders.values()
+              if not (folder / "twotone.csv").is_file()]
+    iip3 = {where: value for where, value, _ in values.get("iip3", [])}
+    if absent or "tt" not in iip3:
+        missing += absent
+        return False
+
+    figure_, (left, right) = plt.subplots(1, 2, figsize=(9, 3.6))
+    rows = twotone_table(folders["tt"])
+    top = max(range(len(rows)), key=lambda index: rows[index]["pin_dbm"])
+    freq, power = spectrum(need(folders["tt"] / f"twotone_{top}.raw"))
+    near = (freq > 0.95e9) & (freq < 1.05e9)
+    left.vlines(freq[near] / 1e6, -160, power[near], color="black", linewidth=0.8)
+    for tone in TONES + PRODUCTS:
+        index = int(np.argmin(np.abs(freq - tone)))
+        left.annotate(f"{power[index]:.1f}", (freq[index] / 1e6, power[index]), fontsize=7,
+                      textcoords="offset points", xytext=(0, 3), ha="center")
+    left.set_ylim(-160, None)
+    left.set_xlabel("frequency (MHz)")
+    left.set_ylabel("power into 50 ohm (dBm)")
+    left.set_title(f"Two tones at {number(rows[top]['pin_dbm'], 'dBm')} dBm each, tt", fontsize=9)
+
+    for corner in corners:
+        rows = twotone_table(folders[corner])
+        pin = np.array([row["pin_dbm"] for row in rows])
+        right.plot(pin, [row["fundamental_dbm"] for row in rows], "o", color=COLORS[corner], markersize=3, label=corner)
+        right.plot(pin, [row["im3_dbm"] for row in rows], "s", color=COLORS[corner], markersize=3)
+
+    # Slope 1 and slope 3 through the reported intercept at tt
+    rows = twotone_table(folders["tt"])
+    gain = float(np.mean([row["fundamental_dbm"] - row["pin_dbm"] for row in rows]))
+    span = np.linspace(min(row["pin_dbm"] for row in rows) - 5, iip3["tt"] + 3, 50)
+    right.plot(span, span + gain, color="grey", linewidth=0.8)
+    right.plot(span, 3 * (span - iip3["tt"]) + iip3["tt"] + gain, color="grey", linewidth=0.8)
+    right.plot([iip3["tt"]], [iip3["tt"] + gain], "x", color="black")
+    right.set_xlabel("input power per tone (dBm)")
+    right.set_ylabel("output power (dBm)")
+    right.set_title(f"IIP3 {number(iip3['tt'], 'dBm')} dBm at tt (circles tones, squares products)", fontsize=9)
+    right.legend(fontsize=7)
+    figure_.suptitle(f"Two-tone test at 995 and 1005 MHz (model, {MAKER})", fontsize=10)
+    save(figure_, "twotone_model.png")
+    return True
+
+
+def curves(has_model):
+    text = [
+        "![S-parameters at the five corners](plots/sparam_corners.png)",
+        "",
+        "S21, S11 and S22, on and off, from 10 MHz to 3 GHz at the five corners (extracted core, sparam_on and"
+        " sparam_off). The dotted lines are the limits.",
+        "",
+        "![Compression and p-well voltage at 1 GHz](plots/compression_corners.png)",
+        "",
+        "Gain change against the 0 dBm reference level and the highest p-well voltage over VDNW at each power"
+        " step, at the five corners (extracted core, compression bench). The dotted lines on the right are each"
+        " corner's 1 uA junction voltage.",
+        "",
+        "![Switching at 1 GHz](plots/switching_corners.png)",
+        "",
+        "Envelope of RF_OUT at 1 GHz and -10 dBm as EN rises and falls, at the five corners (whole circuit,"
+        " switching bench).",
+        "",
+    ]
+    if has_model:
+        text += [
+            "![Two-tone test of the model](plots/twotone_model.png)",
+            "",
+            "Output spectrum at tt for the highest input power of the run, and the tones and third-order products"
+            " against input power at the five corners (model bench).",
+        ]
+    else:
+        text.append("The two-tone spectrum and the IIP3 curves of the model are not yet made, because the run has no"
+                    " twotone.csv from a bench named model.")
+    return "\n".join(text)
+
+
+# DATASHEET TEXT
+def fill(text, name, body, runs):
+    begin = f"<!-- BEGIN GENERATED {name}: generated by {MAKER} from signoff run {runs}; do not edit -->"
+    pattern = re.compile(rf"<!-- BEGIN GENERATED {name}:[^\n]*-->\n.*?<!-- END GENERATED {name} -->", re.S)
+    if len(pattern.findall(text)) != 1:
+        raise MeasureError(f"doc/datasheet.md must hold exactly one marker pair for the generated block {name}")
+    return pattern.sub(lambda _: f"{begin}\n{body}\n<!-- END GENERATED {name} -->", text)
+
+
+def main():
+    if len(sys.argv) != 3:
+        raise MeasureError("usage: datasheet.py MIKRO_THROW_RUN MT_CORE_RUN")
+    run, core_run = (ROOT / argument for argument in sys.argv[1:])
+    for folder in (run, core_run):
+        if not (folder / "report.json").is_file():
+            raise MeasureError(f"no sign-off run in {shown(folder)}; make it with"
+                               f" `signoff run signoff/{folder.name}.toml`")
+    corner_list = load_config(f"signoff/{run.name}.toml")["corner"]
+    corners = [corner["name"] for corner in corner_list]
+    need(LAYOUT_PNG)
+    missing = []
+
+    sparam_plot(run, corners)
+    compression_plot(run, corners)
+    switching_plot(run, corners)
+    has_model = twotone_plot(run, corners, read_values(run), missing)
+
+    electrical, core_report = characteristics(run, core_run, corners, missing)
+    main_run = f"signoff/{run.name}.toml"
+    text = need(DATASHEET).read_text()
+    text = fill(text, "conditions", conditions(corner_list), main_run)
+    text = fill(text, "input-power", input_power(run, corners), main_run)
+    text = fill(text, "characteristics", electrical, f"{main_run} and signoff/{core_run.name}.toml")
+    text = fill(text, "further", further_figures(run, corners), main_run)
+    text = fill(text, "curves", curves(has_model), main_run)
+    text = fill(text, "layout", layout_text(core_report), f"signoff/{core_run.name}.toml")
+    DATASHEET.write_text(text)
+
+    if missing:
+        raise MeasureError("the run lacks the model, so doc/datasheet.md marks its rows and plots as not yet filled."
+                           " Missing: " + "; ".join(missing))
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (MeasureError, OSError) as error:
+        print(f"datasheet: error: {error}", file=sys.stderr)
+        sys.exit(1)
