@@ -1,6 +1,6 @@
 # mikro-throw
 
-mikro-throw is a nonreflective single-pole single-throw RF switch for 10 MHz to 3 GHz on SKY130. It sits between the stimulus source of a dielectric-spectroscopy sensor and its receive path, and opens during calibration. When it is open, its input stays terminated in 50 ohms, so the source sees no reflection. The signal path is a distributed series-shunt switch: a series NMOS behind an input termination, then two shunt NMOS pairs joined by lumped inductors into a two-section 50-ohm artificial line. Every RF device sits in its own p-well inside deep n-well, with res_high_po resistors on its gate and p-well, so gate and body follow the RF swing. Both RF ports are DC-coupled at 0 V.
+mikro-throw is a nonreflective single-pole single-throw RF switch for 10 MHz to 3 GHz on SKY130. It sits between the stimulus source of a dielectric-spectroscopy sensor and its receive path, and opens during calibration. When it is open, its input stays terminated in 50 ohms, so the source sees no reflection. The signal path is a distributed series-shunt switch: a series NMOS behind an input termination, then two shunt NMOS pairs joined by lumped inductors into a two-section 50-ohm artificial line. Every RF device sits in its own p-well inside deep n-well, with res_high_po resistors on its gate and p-well, so gate and body follow the RF swing. Both RF ports are DC-coupled at 0 V. A Verilog-A model of the switch, fitted at each corner to block runs of the extracted core, gives the two-tone intercept. doc/datasheet.md is the datasheet.
 
 ## Block diagram
 
@@ -32,7 +32,7 @@ VSS and VSST must be joined off the IP through a shared return of at most 0.1 oh
 
 ## Results
 
-The RF core (termination, series switch and both shunt pairs with their gate and p-well resistors) is drawn in Magic and extracted with capacitance only. Every figure below comes from `signoff run signoff/mikro_throw.toml` over the five corners of the specification, with the core extracted and the driver and well bias from their xschem schematics. The sign-off tool marks these rows 'met on the schematic' and notes that mt_driver and mt_well_bias were simulated from their SPICE netlists with no layout extracted, while each run's cells hold the extracted mt_core. Isolation figures leave out substrate coupling, since Magic extracts capacitance to one substrate node. There is no model yet.
+The RF core (termination, series switch and both shunt pairs with their gate and p-well resistors) is drawn in Magic and extracted with capacitance only. Every figure below comes from `signoff run signoff/mikro_throw.toml` over the five corners of the specification, with the core extracted and the driver and well bias from their xschem schematics. The sign-off tool marks these rows 'met on the schematic' and notes that mt_driver and mt_well_bias were simulated from their SPICE netlists with no layout extracted, while each run's cells hold the extracted mt_core. Isolation figures leave out substrate coupling, since Magic extracts capacitance to one substrate node. The IIP3 and the model's agreement come from the model bench of the same run, which fits the Verilog-A model to the extracted core at each corner.
 
 | Figure | Limit | tt | Worst | Worst corner | Margin |
 |---|---|---|---|---|---|
@@ -50,8 +50,8 @@ The RF core (termination, series switch and both shunt pairs with their gate and
 | Isolation at 1 GHz, whole circuit, transient | at least 35 dB | 59.5 dB | 55.0 dB | ss_hot | 20.0 dB |
 | Static supply current | at most 2 uA | 0.7 nA | | tt only | 2.0 uA |
 | Isolation with the rated shared return | at least 35 dB | 36.0 dB | 35.4 dB | ff_hot | 0.41 dB |
-| IIP3 at 1 GHz (model) | at least +12 dBm | not built | | | |
-| Model loss against the extracted core | within 0.2 dB | not built | | | |
+| IIP3 at 1 GHz (model) | at least +12 dBm | +38.9 dBm | +34.9 dBm | ss_cold | 22.9 dB |
+| Model loss at 1 GHz against the extracted core | within 0.2 dB | 0.00 dB | 0.07 dB | ss_cold | 0.13 dB |
 
 The static supply current is the one row that the specification judges on the schematic. The project's own rows hold what the design review asked of the circuit, in the same run, and `signoff run signoff/mt_core.toml` holds the drawn core alone.
 
@@ -63,7 +63,9 @@ The static supply current is the one row that the specification judges on the sc
 | Series gate 13 us after EN is released from high | at most 0.1 V | 0.0 V | 0.0 V | every corner | 0.1 V |
 | Core alone, isolation between the line inductors (mt_core) | at least 35 dB | 51.8 dB | 46.6 dB | ss_hot | 11.6 dB |
 
-The compression point lies far above the rows because the gates and p-wells follow the swing at 1 GHz. The p-well junction stand-ins cannot conduct, so the compression bench also watches every p-well against the voltage at which the kit's junction of that well passes 1 uA. No p-well gets there below +23.0 dBm (ss_cold, the forward-bias power), so the compression figures above stand. Below 100 MHz the gates and p-wells no longer follow. At 10 MHz and +3 dBm the on series device then sees 2.24 V between gate and channel at tt and 2.42 V at ff_cold, against the 1.8 V rating of nfet_01v8, and 2.66 V at +7 dBm (`make lowfreq`, extracted core, doc/review_lowfreq.md). Gain drops by 0.5 dB at most there. Until a gate-resistor bypass mode exists, the input power below 100 MHz is limited by this oxide stress, not by compression. What is not built yet, and every row not yet met, is listed in signoff/pending, which CI prints.
+The compression point lies far above the rows because the gates and p-wells follow the swing at 1 GHz. The p-well junction stand-ins cannot conduct, so the compression bench also watches every p-well against the voltage at which the kit's junction of that well passes 1 uA. No p-well gets there below +23.0 dBm (ss_cold, the forward-bias power), so the compression figures above stand. Below 100 MHz the gates and p-wells no longer follow. At 10 MHz and +3 dBm the on series device then sees 2.24 V between gate and channel at tt and 2.42 V at ff_cold, against the 1.8 V rating of nfet_01v8, and 2.66 V at +7 dBm (`make lowfreq`, extracted core, doc/review_lowfreq.md). Gain drops by 0.5 dB at most there. Until a gate-resistor bypass mode exists, the input power below 100 MHz is limited by this oxide stress, not by compression.
+
+The model's third-order products rise at 3 dB/dB from -16 dBm per tone, and its IIP3 is taken from the lowest powers on that slope. On the transistors the products rise at about 2 dB/dB, because the kit's BSIM4 current is not smooth through zero drain-source voltage, so the transistors have no IIP3 by the specification's measure. `make iip3-transistors` records both side by side at each power (Third-order intercept on transistors, Results). The planted fault term_resistor_width is no longer caught now that the termination is drawn, and stays as a listed miss with a 'tool:' reason, so the run ends SIGNOFF OPEN. It is the one item in signoff/pending, which CI prints.
 
 The plots in doc/plots are made by `make plots` from the tt runs of the extracted core, and `make layout-png` draws the layout from build/layout/mt_core.gds.
 
@@ -86,11 +88,13 @@ mt_core is drawn by layout/mt_core.tcl from the kit's own nfet_01v8 and res_high
 | `make` | sets up build/venv, netlists the xschem leaves, draws the core and runs every bench at tt, printing the results |
 | `make test` | the whole check: netlists and layout from source, pytest, `signoff run` on each configuration in signoff/, then prints signoff/pending |
 | `make layout` | draws mt_core into build/layout/mt_core.gds and .mag |
-| `make touchstone` | writes build/touchstone/mikro_throw_on_tt.s2p and _off_tt.s2p |
-| `make returns`, `make lowfreq`, `make crossings` | the recorded review runs in doc/ |
+| `make model` | compiles model/mt_switch.va with OpenVAF into build/model/mt_switch.osdi |
+| `make touchstone` | writes on and off .s2p files of the extracted core for each corner, build/touchstone/mikro_throw_{on,off}_CORNER.s2p |
+| `make datasheet` | the tables and plots of doc/datasheet.md, from the last `signoff run` of both configurations |
+| `make returns`, `make lowfreq`, `make crossings`, `make iip3-transistors` | the recorded review runs in doc/ |
 | `make plots`, `make layout-png` | the PNG plots in doc/plots |
 
-The project needs the `signoff` command, the sign-off tool installed on this machine (`signoff help`). Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that all that failed is on the pending list. The tools are ngspice, xschem, Magic, KLayout (for the layout picture) and the SKY130 kit under PDK_ROOT. The measurement code uses numpy, scipy and scikit-rf, which `make` installs from requirements.txt into build/venv.
+The project needs the `signoff` command, the sign-off tool installed on this machine (`signoff help`). Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that all that failed is on the pending list. The tools are ngspice, xschem, Magic, OpenVAF, KLayout (for the layout picture) and the SKY130 kit under PDK_ROOT. The measurement code uses numpy, scipy and scikit-rf, which `make` installs from requirements.txt into build/venv.
 
 ## Layout of the repository
 
@@ -100,8 +104,9 @@ The project needs the `signoff` command, the sign-off tool installed on this mac
 | spice/ | mt_core (the LVS schematic of the drawn core), mt_pwell, mt_inductor and the top cell mikro_throw |
 | layout/ | the Magic scripts that draw mt_core, and the scripts for its picture and p-well sizes |
 | benches/ | the ngspice decks that the sign-off runs |
+| model/ | the Verilog-A model and the bench that fits it to the extracted core |
 | measure/ | S-parameter, compression, switching and two-tone measurements |
 | review/ | the recorded review runs |
 | signoff/ | the two configurations, the locked limits and the open items |
-| doc/ | design notes, the review table and the review records |
+| doc/ | the datasheet, design notes, the review table and the review records |
 | tests/ | pytest tests, test decks in tests/cases and planted faults in tests/faults |

@@ -121,3 +121,30 @@ The rated return alone allows about 36.4 dB, 20 log(50 ohm / |Z|) with |Z| = 0.7
 ## Termination fault after the core was drawn
 
 The planted fault that builds the termination from res_high_po_0p35 in the schematic was caught by s11_off while the leaves were simulated. With the core drawn, every row simulates the drawn resistors, and the sign-off LVS, which does not compare resistor bodies, matched the 0.35 um schematic resistor to the drawn 5.73 um one. S11 off stayed at -26.9 dB at tt, so the fault is no longer caught. It stays as a listed miss in signoff/pending with a 'tool:' reason. A fault in the driver, which is still simulated from its schematic, now stands as the caught circuit fault (gt_from_enb: the GT branch's last inverter driven from ENB, caught by insertion_loss), and the layout fault joins VSST to the VSS ring (vsst_on_ring, caught by LVS).
+
+## Verilog-A model
+
+model/mt_switch.va holds the switch as the circuit joins it: the series device, the termination (its resistor and a stack of two devices) and both shunt sections (stacks of two, with legs A and B taken together), each device with its gate resistor to a static drive and its p-well resistor to ground, the drain-source resistors of the stacks and the two line inductors. EN is a parameter. Each device is a symmetric charge-sheet channel with a constant slope factor, DIBL on a rounded |vds|, mobility and velocity-saturation terms, a gate charge that turns on smoothly about threshold, two depletion junctions to its p-well and fixed body capacitances. The model bench (model/bench.py, a command bench with cell mt_core) fits it at each corner to block runs of the extracted core driven through its ports:
+
+- DC sweeps of each path over gate and port voltage, with the p-wells at 0 V and -0.5 V, give the channels, the drain-source resistors and the termination resistor. The series device alone shows its leakage (in a stack it hides under the drain-source resistors), so its threshold, slope factor and DIBL serve every path.
+- A DC run with each p-well 0.3 V below VPW gives the p-well resistors.
+- 100 kHz runs with one p-well driven at a time, over levels of the channel terminals from -0.3 V to 1.5 V, split each well's capacitance into what reaches the channel terminals, the gates and the rest. The channel share gives the junctions, the gate share the gate-to-body capacitance, and the rest goes to ground with the p-well stand-ins. One more run with every gate high gives the body-to-channel capacitance of an on device.
+- 100 kHz runs of the GS bus over its gate voltage give the gate charge per um, and sweeps of each gate bus from 1 MHz to 3 GHz give the gate time constants, and with them the gate resistors.
+- Wiring between the RF nodes and to the grounds is read from the extracted netlist's capacitors, and the device widths from its transistors.
+
+The line inductors are not fitted. The model carries them as the specification gives them (0.75 nH with a Q of 10 at 3 GHz), so the agreement row also holds mt_inductor to the specification.
+
+### First fits
+
+- The first channel followed the charge-sheet pinch-off with a body factor, which holds the pinch-off voltage at -phi below flat band. The fit set phi near 0.3 V, which put flat band at about 0 V, so an off device could not turn off any harder when its gate swung negative. At +4 dBm per tone the model's products were 24 dB above the transistors' (-37.4 against -61.8 dBm at tt). A constant slope factor has no such floor, and the fit now weighs the leakage in log terms down to 0.1 pA. The products then came within 3 dB at +4 dBm.
+- The junction fit first took each well's whole capacitance and placed its fixed part on ground. At 1 GHz the model's p-wells then followed their drains 15 to 25% less than the core's. Splitting each well's capacitance by where it goes, and placing the fixed channel share between body and channel, brought the off devices' p-wells within 2% but left the on series device's 11% short, because the gate drives only 3.6 fF into that well while the well drives 21 fF into the gate. Taking the gate-to-body capacitance from the well side brings it within 0.3%. In an AC run at 1 GHz and tt the lower devices' p-wells, which swing about a tenth of RF_IN, are within 0.004 V of the core's, and the off devices' gates follow 2 to 10% more than the core's.
+- At ff_hot the products first found no two neighbouring powers between -4 and +8 dBm that rise at 3 +- 0.3 dB/dB, because the off devices' leakage grows faster above -4 dBm there. The tones now start at -16 dBm. Down there the products are 110 dB under the tones and still clear of the solver's floor.
+- Holding the channel fit to within 0.2 V of the rails, in place of 0.4 V, cut its worst residual at ss_cold from 30% to 19%. It also put the products at +4 dBm 13 dB above the transistors' and raised the loss error at ss_hot from 0.05 dB to 0.09 dB, so the window stays at 0.4 V.
+
+### Against the transistors
+
+The kit's nfet_01v8 is a BSIM4 model, and its current is not smooth through vds = 0: in a sweep of one device about vds = 0 its third harmonic rises at 2 dB/dB (`make iip3-transistors`, doc/review_iip3.md). On the transistors the products of the switch therefore rise at about 2 dB/dB at low power, and no two powers meet the slope rule, so the transistors have no IIP3 by the specification's measure. The model is smooth there, and its products rise at 3 dB/dB. The record sets the two side by side at each power.
+
+### Model fault
+
+A well-fitted model follows a slip in the core, and the IIP3 of this design is far from its row: with every gate and p-well resistor of the model shorted, it is still about +23 dBm at tt. The planted model fault is therefore a slip in the inductor leaf, whose series loss is written as 2 pi f L times Q in place of over Q. The core's loss then moves away from the model's, and model_agreement catches it.
