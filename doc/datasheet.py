@@ -20,6 +20,7 @@ from measure.report import MeasureError
 from measure.sparam import network_from_raw
 from measure.switching import enable_edges
 from measure.waveform import Waveform, delivered_dbm
+from review.run import read_values as run_values
 
 ROOT = Path(__file__).resolve().parents[1]
 DATASHEET = ROOT / "doc/datasheet.md"
@@ -72,11 +73,10 @@ def load_config(path):
 
 
 def read_values(run):
-    values = {}
-    with open(need(run / "spec/values.csv"), newline="") as handle:
-        for row in csv.DictReader(handle):
-            values.setdefault(row["row"], []).append((row["where"], float(row["value"]), row["unit"]))
-    return values
+    try:
+        return run_values(need(run / "spec/values.csv"))
+    except ValueError as error:
+        raise MeasureError(str(error)) from None
 
 
 def printed(path):
@@ -172,12 +172,13 @@ def row_status(name, report):
     raise MeasureError(f"report.json has no status for row {name}")
 
 
-def summarize(spec, values, corners, report, missing):
+def summarize(spec, readings, corners, report, missing):
     name = spec["name"]
     bench = spec["figure"].split(".")[0]
     if bench not in SOURCES:
         raise MeasureError(f"no source is known for bench {bench} (row {name})")
-    entries = values.get(name, [])
+    values, units = readings
+    entries = values.get(name, {})
     parameter = spec.get("about", name)
     status = row_status(name, report)
 
@@ -188,20 +189,19 @@ def summarize(spec, values, corners, report, missing):
         return [name, parameter, "", "not yet filled", "", spec.get("unit", ""), limit_text(spec), "model", status]
 
     unit = spec.get("unit", "")
-    units = sorted({unit for _, _, unit in entries})
-    if units != [unit]:
-        raise MeasureError(f"row {name} has values in {', '.join(units)}, not {unit}")
+    if units[name] != unit:
+        raise MeasureError(f"row {name} has values in {units[name]}, not {unit}")
 
     if spec.get("samples"):
-        samples = [value for where, value, _ in entries if " sample " in where]
+        samples = [value for where, value in entries.items() if " sample " in where]
         if len(samples) < spec["samples"]:
             raise MeasureError(f"row {name} has {len(samples)} samples, not {spec['samples']}")
         low, typical, high = min(samples), None, max(samples)
-        at = sorted({where.split(" sample ")[0] for where, _, _ in entries if " sample " in where})
+        at = sorted({where.split(" sample ")[0] for where in entries if " sample " in where})
         parameter += f", {len(samples)} mismatch samples at {', '.join(at)}"
     else:
         expected = spec.get("corners", corners)
-        found = {where: value for where, value, _ in entries}
+        found = entries
         absent = [corner for corner in expected if corner not in found]
         if absent:
             raise MeasureError(f"row {name} has no value at {', '.join(absent)}")
@@ -217,13 +217,12 @@ def summarize(spec, values, corners, report, missing):
     return [name, parameter, *cells, display, limit_text(spec), SOURCES[bench], status]
 
 
-def characteristics(run, core_run, corners, missing):
+def characteristics(run, core_run, readings, corners, missing):
     config = load_config(f"signoff/{run.name}.toml")
     report = json.loads(need(run / "report.json").read_text())
     check_core_extracted(report, run)
-    values = read_values(run)
     header = ["Row", "Parameter", "Min", "Typ", "Max", "Unit", "Limit", "Source", "Status"]
-    rows = [summarize(spec, values, corners, report, missing) for spec in config["spec"]]
+    rows = [summarize(spec, readings, corners, report, missing) for spec in config["spec"]]
 
     core_config = load_config(f"signoff/{core_run.name}.toml")
     core_report = json.loads(need(core_run / "report.json").read_text())
@@ -453,7 +452,7 @@ def twotone_plot(run, corners, values, missing):
     folders = {corner: run / f"spec/model/{corner}" for corner in corners}
     absent = [str(shown(folder / "twotone.csv")) for folder in folders.values()
               if not (folder / "twotone.csv").is_file()]
-    iip3 = {where: value for where, value, _ in values.get("iip3", [])}
+    iip3 = values.get("iip3", {})
     if absent or "tt" not in iip3:
         missing += absent
         return False
@@ -552,9 +551,10 @@ def main():
     sparam_plot(run, corners)
     compression_plot(run, corners)
     switching_plot(run, corners)
-    has_model = twotone_plot(run, corners, read_values(run), missing)
+    values, units = read_values(run)
+    has_model = twotone_plot(run, corners, values, missing)
 
-    electrical, core_report = characteristics(run, core_run, corners, missing)
+    electrical, core_report = characteristics(run, core_run, (values, units), corners, missing)
     main_run = f"signoff/{run.name}.toml"
     text = need(DATASHEET).read_text()
     text = fill(text, "conditions", conditions(corner_list), main_run)

@@ -1,12 +1,10 @@
-import csv
-import math
 import re
 import sys
 import tomllib
 from collections import defaultdict
 from pathlib import Path
 
-from review.run import EXTRACTED_CELL, NETLIST_LINES, ROOT, schematic_cells
+from review.run import EXTRACTED_CELL, NETLIST_LINES, ROOT, read_values, schematic_cells
 
 CONFIG = ROOT / "review" / "crossings.toml"
 CORNERS = ["ss_reslow_hot", "ss_reslow_cold", "ff_reshigh_hot", "ff_reshigh_cold", "ff_hot"]
@@ -50,22 +48,6 @@ def limit_text(spec):
 
 
 # RUN OUTPUT
-def read_values(path):
-    values, units = defaultdict(dict), {}
-    if not path.exists():
-        return values, units
-    with open(path) as table:
-        for number, row in enumerate(csv.DictReader(table), 2):
-            if any(row.get(column) is None for column in ("row", "where", "value", "unit")):
-                raise ValueError(f"{path} line {number}: no row, where, value or unit")
-            value = float(row["value"])
-            if not math.isfinite(value):
-                raise ValueError(f"{path} line {number}: {row['row']} is {row['value']}")
-            values[row["row"]][row["where"]] = value
-            units[row["row"]] = row["unit"]
-    return values, units
-
-
 def failed_runs(log):
     # signoff prints one line for each bench and corner, with its figures as name=value, or
     # in their place the reason why the run gave none.
@@ -153,7 +135,8 @@ def record(values, units, log, rows):
 def main(argv):
     table, log_path, out = (Path(argument) for argument in argv)
     log = log_path.read_text(errors="replace") if log_path.exists() else ""
-    values, units = read_values(table)
+    # a run that wrote no table still gets its record, which lists every row as failed
+    values, units = read_values(table) if table.exists() else (defaultdict(dict), {})
     out.write_text(record(values, units, log, load_rows()))
 
     problems = [f"{name} at {corner}" for name in values for corner in CORNERS if corner not in values[name]]

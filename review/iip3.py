@@ -8,7 +8,8 @@ from pathlib import Path
 
 from measure.report import MeasureError
 from measure.twotone import IM3_SLOPE, SLOPE_TOLERANCE, accepted, intercept
-from review.run import EXTRACTED_CELL, NETLIST_LINES, ROOT, RecordError, cell, parse_figures, schematic_cells
+from review.run import (EXTRACTED_CELL, NETLIST_LINES, ROOT, RecordError, cell, parse_figures, read_values,
+                        schematic_cells)
 
 BENCH = "twotone"
 MODEL_BENCH = "model"
@@ -142,18 +143,13 @@ def model_intercept(folder, log):
     if not table.is_file():
         return None, failure or "the model run wrote no values table"
     try:
-        with open(table, newline="") as handle:
-            rows = [row for row in csv.DictReader(handle) if row.get("row") == MODEL_ROW and row.get("where") == CORNER]
-        values = [float(row["value"]) for row in rows]
-    except (KeyError, TypeError, ValueError, csv.Error) as error:
+        values, _ = read_values(table)
+    except (OSError, ValueError, csv.Error) as error:
         return None, f"the model's values table cannot be read: {error}"
-    if not values and failure:
-        return None, failure
-    if len(values) != 1:
-        return None, f"the model's values table holds {len(values)} rows {MODEL_ROW} at {CORNER}, not one"
-    if not math.isfinite(values[0]):
-        return None, f"the model's {MODEL_ROW} at {CORNER} is {values[0]}"
-    return values[0], ""
+    found = values.get(MODEL_ROW, {})
+    if CORNER not in found:
+        return None, failure or f"the model's values table holds 0 rows {MODEL_ROW} at {CORNER}, not one"
+    return found[CORNER], ""
 
 
 def model_powers(folder, log):

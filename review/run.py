@@ -1,10 +1,12 @@
 import argparse
+import csv
 import math
 import re
 import shutil
 import subprocess
 import sys
 import tomllib
+from collections import defaultdict
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -82,6 +84,25 @@ def check_figures(figures, expected):
     if missing:
         shown = ", ".join(missing[:4]) + (f" and {len(missing) - 4} more" if len(missing) > 4 else "")
         raise RecordError(f"no figure {shown}")
+
+
+def read_values(path):
+    # signoff's spec/values.csv as {row: {where: value}} and {row: unit}
+    values, units = defaultdict(dict), {}
+    with open(path, newline="") as table:
+        for number, row in enumerate(csv.DictReader(table), 2):
+            if any(row.get(column) is None for column in ("row", "where", "value", "unit")):
+                raise ValueError(f"{path} line {number}: no row, where, value or unit")
+            name, where, unit = row["row"], row["where"], row["unit"]
+            value = float(row["value"])
+            if not math.isfinite(value):
+                raise ValueError(f"{path} line {number}: {name} is {row['value']}")
+            if where in values[name]:
+                raise ValueError(f"{path} line {number}: {name} at {where} a second time")
+            if units.setdefault(name, unit) != unit:
+                raise ValueError(f"{path} line {number}: {name} in {unit}, above in {units[name]}")
+            values[name][where] = value
+    return values, units
 
 
 def schematic_cells(text):
