@@ -32,19 +32,23 @@ class RFPath:
     drive: str
     sense: str
     gate: str
-    idle_gate: str
     tracked: list
-    wells: list                 # well ports of device 1, then device 2 (a stack)
-    devices: int
-    legs: int
-    width_um: float
+    wells: list                 # well ports of device 1, then device 2 (a stack), one for each leg
+
+    @property
+    def devices(self):
+        return len(self.wells)
+
+    @property
+    def legs(self):
+        return len(self.wells[0])
 
 
 PATHS = {
-    "series": RFPath("series", "RFI", "RFA", "GS", "GT", [], [["PWS"]], 1, 1, 120.0),
-    "term": RFPath("term", "RFI", "VSST", "GT", "GS", ["RFA"], [["PWT1"], ["PWT2"]], 2, 1, 160.0),
-    "shunt1": RFPath("shunt1", "RFA", "VSS", "GT", "GS", ["RFI"], [["PW1A1", "PW1B1"], ["PW1A2", "PW1B2"]], 2, 2, 60.0),
-    "shunt2": RFPath("shunt2", "RFB", "VSS", "GT", "GS", [], [["PW2A1", "PW2B1"], ["PW2A2", "PW2B2"]], 2, 2, 120.0),
+    "series": RFPath("series", "RFI", "RFA", "GS", [], [["PWS"]]),
+    "term": RFPath("term", "RFI", "VSST", "GT", ["RFA"], [["PWT1"], ["PWT2"]]),
+    "shunt1": RFPath("shunt1", "RFA", "VSS", "GT", ["RFI"], [["PW1A1", "PW1B1"], ["PW1A2", "PW1B2"]]),
+    "shunt2": RFPath("shunt2", "RFB", "VSS", "GT", [], [["PW2A1", "PW2B1"], ["PW2A2", "PW2B2"]]),
 }
 
 
@@ -213,11 +217,11 @@ def junction_capacitance(core):
 
 
 # GATE CAPACITANCE AND GATE RESISTORS
-def gate_network(core, gate, idle_gate, wells):
+def gate_network(core, gate):
     levels = core.bias()
     omega = 2 * np.pi * SMALL_SIGNAL_HZ
     gate_levels = np.linspace(0.0, core.vdd, GATE_POINTS)
-    sensed = [source(gate)] + [source(port) for port in CHANNEL_PORTS] + [source(well) for well in wells]
+    sensed = [source(port) for port in CHANNEL_PORTS]
     control = [f"alter @v{gate.lower()}[acmag]=1"]
     for level in gate_levels:
         control += [f"alter @v{gate.lower()}[dc]={level:.6g}",
@@ -231,12 +235,9 @@ def gate_network(core, gate, idle_gate, wells):
     plots = rawfile.read_plots(core.folder / f"{name}.raw")
     if len(plots) != GATE_POINTS:
         raise MeasureError(f"{name}.raw holds {len(plots)} runs, expected {GATE_POINTS}")
-    channel, body, total = [], [], []
-    for plot in plots:
-        total.append(-np.imag(rawfile.vector(plot.vectors, source(gate))[0]) / omega)
-        channel.append(sum(np.imag(rawfile.vector(plot.vectors, source(port))[0]) for port in CHANNEL_PORTS) / omega)
-        body.append(sum(np.imag(rawfile.vector(plot.vectors, source(well))[0]) for well in wells) / omega)
+    channel = [sum(np.imag(rawfile.vector(plot.vectors, source(port))[0]) for port in CHANNEL_PORTS) / omega
+               for plot in plots]
     sweep = rawfile.read(core.folder / f"{name}_sweep.raw")
-    return {"level": gate_levels, "total": np.array(total), "channel": np.array(channel), "body": np.array(body),
+    return {"level": gate_levels, "channel": np.array(channel),
             "frequency": np.real(rawfile.vector(sweep, "frequency")),
             "admittance": -rawfile.vector(sweep, source(gate))}
