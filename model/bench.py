@@ -59,20 +59,24 @@ def number(text):
     return float(match.group(1)) * SUFFIXES.get(match.group(2), 1.0)
 
 
-def wiring(netlist):
-    # Capacitors from an RF node to a static net, or between RF nodes, become the model's wiring.
-    # Those that reach a gate or p-well are already in the gate and junction runs.
-    values = {name: 0.0 for name in WIRE_PARAMETERS.values()}
-    lines = Path(netlist).read_text().splitlines()
-    counted = 0
-    dropped = 0.0
-    for line in lines:
+def capacitors(netlist):
+    for line in Path(netlist).read_text().splitlines():
         if not line[:1].upper() == "C":
             continue
         match = CAPACITOR.match(line.strip())
         if not match:
             raise MeasureError(f"unparsed capacitor line in {netlist}: {line.strip()[:60]}")
         first, second, value = match.groups()
+        yield first, second, number(value)
+
+
+def wiring(netlist):
+    # Capacitors from an RF node to a static net, or between RF nodes, become the model's wiring.
+    # Those that reach a gate or p-well are already in the gate and junction runs.
+    values = {name: 0.0 for name in WIRE_PARAMETERS.values()}
+    counted = 0
+    dropped = 0.0
+    for first, second, value in capacitors(netlist):
         nodes = [MODEL_NODES.get(net) for net in (first, second)]
         static = [net in STATIC_NETS for net in (first, second)]
         if nodes[0] and nodes[1]:
@@ -82,10 +86,10 @@ def wiring(netlist):
         else:
             continue
         if key in WIRE_PARAMETERS:
-            values[WIRE_PARAMETERS[key]] += number(value)
+            values[WIRE_PARAMETERS[key]] += value
             counted += 1
         else:
-            dropped += number(value)
+            dropped += value
     if counted == 0:
         raise MeasureError(f"no wiring capacitor of an RF node in {netlist}")
     # a few aF between nodes the model does not pair, such as RFI to the termination's middle
@@ -96,14 +100,10 @@ def wiring(netlist):
 
 def well_wiring(netlist):
     grounded = {well: 0.0 for well in runs.WELLS}
-    for line in Path(netlist).read_text().splitlines():
-        match = CAPACITOR.match(line.strip()) if line[:1].upper() == "C" else None
-        if not match:
-            continue
-        first, second, value = match.groups()
+    for first, second, value in capacitors(netlist):
         for well, other in ((first, second), (second, first)):
             if well in grounded and other in ("VSS", "VSST", "0"):
-                grounded[well] += number(value)
+                grounded[well] += value
     return grounded
 
 
