@@ -8,7 +8,7 @@ import numpy as np
 
 from measure import rawfile
 from measure.report import MeasureError, Parser, emit, run
-from measure.twotone import intercept, tone_powers
+from measure.twotone import intercept, tone_powers, worse_product
 from measure.waveform import emf_for_dbm
 from model import fit, runs
 
@@ -310,7 +310,7 @@ def two_tones(core, card):
         vectors = rawfile.read(core.folder / f"twotone_{index}.raw")
         powers = tone_powers(rawfile.vector(vectors, "time"), rawfile.vector(vectors, "v(rf_out)"),
                              TONE_LOW, TONE_HIGH, TONE_WINDOW_S)
-        points.append((pin, min(powers["f1"], powers["f2"]), max(powers["im3_low"], powers["im3_high"])))
+        points.append((pin, *worse_product(powers)))
 
     with open(core.folder / "twotone.csv", "w", newline="") as handle:
         writer = csv.writer(handle)

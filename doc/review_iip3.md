@@ -16,8 +16,8 @@ The products at 985 and 1015 MHz are read from that window, and at each power th
 higher against the tone beside it counts.
 
 The model side is the sign-off configuration's model bench at tt, which the same target runs. It
-drives the fitted model from the same source and load at the same powers, and gives at each power the
-lower tone and the higher product, as well as its IIP3 (row iip3).
+drives the fitted model from the same source and load at the same powers, and picks its product the
+same way, as well as giving its IIP3 (row iip3).
 
 At each power the single-power estimate is Pin + (Pfund - PIM3)/2. The intercept uses the lowest run
 of neighbouring powers, at least two, between which the product rises at 3 +- 0.3 dB/dB.
