@@ -38,6 +38,8 @@ The stand-ins cannot conduct, so the compression bench watches each p-well again
 | Highest p-well over VDNW at +18, +20, +24 dBm | 0.29 V, 0.76 V, 1.70 V |
 | Gain settling, worst level | 0.0002 dB |
 
+On the schematic the forward-bias power lay 2.5 dB under P1dB, so P1dB was not a physical rating and the input power had to be rated below the forward-bias power of the worst corner. Over the five corners that was ss_hot, at +17.8 dBm against a P1dB of +21.5 dBm (`signoff run` on the schematic, before the core was drawn), because the threshold falls to 0.44 V at 85 C. ff_hot followed at +18.1 dBm (P1dB +20.7 dBm). The schematic reads it about 0.5 dB low because it lacks Magic's share of the junction (19.78 dBm with the whole junction in the stand-ins).
+
 On the extracted core the p-wells rise much less (`signoff run`, compression bench). The series device is narrower, its p-well resistor is longer, and Magic's share of the junction sits on each well, so no p-well reaches its threshold below +23.0 dBm. P1dB is now reached first at every corner.
 
 | Corner | P1dB | Forward-bias power | 1 uA threshold |
@@ -48,7 +50,6 @@ On the extracted core the p-wells rise much less (`signoff run`, compression ben
 | ff_hot | +19.2 dBm | not reached by +24 dBm | 0.433 V |
 | ff_cold | +20.3 dBm | not reached by +24 dBm | 0.677 V |
 
-The forward-bias power lies 2.5 dB under P1dB, so P1dB is not a physical rating and the datasheet must rate the input power below the forward-bias power of the worst corner. Over the five corners that is ss_hot, at +17.8 dBm against a P1dB of +21.5 dBm, because the threshold falls to 0.44 V at 85 C. ff_hot follows at +18.1 dBm (P1dB +20.7 dBm). The schematic reads it about 0.5 dB low because it lacks Magic's share of the junction (19.78 dBm with the whole junction in the stand-ins).
 
 ## Oxide stress below 100 MHz
 
@@ -136,10 +137,10 @@ The line inductors are not fitted. The model carries them as the specification g
 
 ### First fits
 
-- The first channel followed the charge-sheet pinch-off with a body factor, which holds the pinch-off voltage at -phi below flat band. The fit set phi near 0.3 V, which put flat band at about 0 V, so an off device could not turn off any harder when its gate swung negative. At +4 dBm per tone the model's products were 24 dB above the transistors' (-37.4 against -61.8 dBm at tt). A constant slope factor has no such floor, and the fit now weighs the leakage in log terms down to 0.1 pA. The products then came within 3 dB at +4 dBm.
-- The junction fit first took each well's whole capacitance and placed its fixed part on ground. At 1 GHz the model's p-wells then followed their drains 15 to 25% less than the core's. Splitting each well's capacitance by where it goes, and placing the fixed channel share between body and channel, brought the off devices' p-wells within 2% but left the on series device's 11% short, because the gate drives only 3.6 fF into that well while the well drives 21 fF into the gate. Taking the gate-to-body capacitance from the well side brings it within 0.3%. In an AC run at 1 GHz and tt the lower devices' p-wells, which swing about a tenth of RF_IN, are within 0.004 V of the core's, and the off devices' gates follow 2 to 10% more than the core's.
-- At ff_hot the products first found no two neighbouring powers between -4 and +8 dBm that rise at 3 +- 0.3 dB/dB, because the off devices' leakage grows faster above -4 dBm there. The tones now start at -16 dBm. Down there the products are 110 dB under the tones and still clear of the solver's floor.
-- Holding the channel fit to within 0.2 V of the rails, in place of 0.4 V, cut its worst residual at ss_cold from 30% to 19%. It also put the products at +4 dBm 13 dB above the transistors' and raised the loss error at ss_hot from 0.05 dB to 0.09 dB, so the window stays at 0.4 V.
+- The first channel followed the charge-sheet pinch-off with a body factor, which holds the pinch-off voltage at -phi below flat band. The fit set phi near 0.3 V, which put flat band at about 0 V, so an off device could not turn off any harder when its gate swung negative. At +4 dBm per tone the model's products were 24 dB above the transistors' at tt (-37.4 dBm from `signoff sim signoff/mikro_throw.toml model --corner tt`, against -61.8 dBm from a one-off two-tone run of the whole switch on the extracted core). A constant slope factor has no such floor, and the fit now weighs the leakage in log terms down to 0.1 pA. The products at +4 dBm are now 3.0 dB above the transistors' (`make iip3-transistors`).
+- The junction fit first took each well's whole capacitance and placed its fixed part on ground. At 1 GHz the model's p-wells then followed their drains 15 to 25% less than the core's. Splitting each well's capacitance by where it goes, and placing the fixed channel share between body and channel, brought the off devices' p-wells within 2% but left the on series device's 11% short, because the gate drives only 3.6 fF into that well while the well drives 21 fF into the gate. Taking the gate-to-body capacitance from the well side brings it within 0.3%. These comparisons come from one-off AC runs at 1 GHz and tt of the model bench's own decks, with the inner nodes written out, which are not kept. In them the lower devices' p-wells, which swing about a tenth of RF_IN, are within 0.004 V of the core's, and the off devices' gates follow 2 to 10% more than the core's.
+- At ff_hot the products first found no two neighbouring powers between -4 and +8 dBm that rise at 3 +- 0.3 dB/dB, because the off devices' leakage grows faster above -4 dBm there (`signoff sim` of the model bench at the five corners). The tones now start at -16 dBm. Down there the products are 110 dB under the tones and still rise at 3.0 dB/dB, so they are clear of the solver's floor.
+- Holding the channel fit to within 0.2 V of the rails, in place of 0.4 V, cut its worst residual at ss_cold from 30% to 19% (`signoff sim` of the model bench at the five corners). It also put the products at +4 dBm 13 dB above the transistors' and raised the loss error at ss_hot from 0.05 dB to 0.09 dB, so the window stays at 0.4 V.
 
 ### Against the transistors
 
@@ -147,4 +148,9 @@ The kit's nfet_01v8 is a BSIM4 model, and its current is not smooth through vds 
 
 ### Model fault
 
-A well-fitted model follows a slip in the core, and the IIP3 of this design is far from its row: with every gate and p-well resistor of the model shorted, it is still about +23 dBm at tt. The planted model fault is therefore a slip in the inductor leaf, whose series loss is written as 2 pi f L times Q in place of over Q. The core's loss then moves away from the model's, and model_agreement catches it.
+A well-fitted model follows a slip in the core, and the IIP3 of this design is far from its row. In a one-off run of the model at tt with every gate and p-well resistor shorted, the single-power estimate at -8 dBm per tone is still +23.5 dBm. Slips tried on a copy of the extracted netlist (the termination's gate resistors at a hundredth of their length, its p-well resistors at a thousandth, and shunt section 1's gate resistors at a tenth and a hundredth) moved the model's IIP3 by less than 2 dB and its loss error by less than 0.04 dB. The planted model fault is therefore a slip in the inductor leaf, whose series loss is written as 2 pi f L times Q in place of over Q. The core's loss then moves away from the model's, and model_agreement catches it (`signoff run`, faults). The model itself does not move under this slip, only the core it is compared with.
+
+### Bench hazards
+
+- ngspice reads v(gt) in a write command as a comparison (gt is its greater-than operator), and the first channel sweep of the GT paths wrote no file. The sweeps now write only the drive and the sensed current, and the gate levels are rebuilt from the sweep's order.
+- OpenVAF allows no limexp inside an analog function. The softplus of the channel and gate charge is written with exp of a non-positive argument on each branch, so it never overflows.
