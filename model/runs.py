@@ -1,6 +1,6 @@
 import re
 import subprocess
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
@@ -59,8 +59,6 @@ class Core:
     netlist: Path
     vdd: float
     folder: Path
-    osdi: Path = None
-    logs: list = field(default_factory=list)
 
     def bias(self, **levels):
         values = {port: 0.0 for port in PORTS}
@@ -68,7 +66,7 @@ class Core:
         values.update(levels)
         return values
 
-    def deck(self, title, levels, control, tracked=None, extra=()):
+    def deck(self, title, levels, control, tracked=None):
         tracked = tracked or {}
         lines = [title, f".include {self.header}", f".include {self.netlist}"]
         for port in PORTS:
@@ -77,7 +75,6 @@ class Core:
             else:
                 lines.append(f"V{port} {port} 0 dc {levels[port]:.6g}")
         lines.append("XCORE " + " ".join(PORTS) + " mt_core")
-        lines += list(extra)
         lines += [".control", "set filetype=ascii", "set appendwrite"] + control + [".endc", ".end"]
         return "\n".join(lines) + "\n"
 
