@@ -1,5 +1,6 @@
 mikro_throw S-parameters, switch on
 .include ../spice/mikro_throw.spice
+.include ../spice/mt_buses.spice
 .include ../spice/mt_core.spice
 .include ../spice/mt_pwell.spice
 .include ../spice/mt_inductor.spice

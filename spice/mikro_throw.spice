@@ -8,13 +8,5 @@ XL1 RFA RFB mt_inductor l=0.75n
 XL2 RFB RF_OUT mt_inductor l=0.75n
 XDRIVER EN GS GT VDD VSS mt_driver
 XWELL VDD VSS VDNW VPW mt_well_bias
-
-* ESTIMATED BUS LOADS
-* Between the core's edge and the driver and well bias, which are not drawn.
-* gate buses on metal 2, 300 um each
-CGS GS VSS 15f
-CGT GT VSS 30f
-* well buses
-CDNW VDNW VSS 50f
-CPW VPW VSS 50f
+XBUSES GS GT VDNW VPW VSS mt_buses
 .ends mikro_throw
