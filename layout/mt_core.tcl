@@ -11,6 +11,10 @@ namespace eval mt_core {
     variable ring_width 1.5
     variable bus_width 1.0
     variable bus_pitch 2.0
+    variable tracks {top 3 bottom 2}
+    # The macro's driver and well bias sit above the core's left part, clear of RFA, so the buses
+    # they feed come out on the top edge right under their pads. Left edges of the pin pads:
+    variable pin_x {GT 66.98 VDNW 2.575 VPW 5.575}
     variable leaf_box
     variable leaf_x
     variable leaf_labels
@@ -122,6 +126,7 @@ proc mt_core::frame {} {
     variable ring_clear
     variable ring_width
     variable bus_pitch
+    variable tracks
     variable frame
     set x0 0.0
     set x1 0.0
@@ -133,11 +138,12 @@ proc mt_core::frame {} {
         set y0 [expr {min($y0, $ly0)}]
         set y1 [expr {max($y1, $ly1)}]
     }
-    # two bus tracks above and below the leaves, then the ring
-    set margin [expr {2 * $bus_pitch + $ring_clear}]
+    # bus tracks above and below the leaves, then the ring
+    set top [expr {[dict get $tracks top] * $bus_pitch + $ring_clear}]
+    set bottom [expr {[dict get $tracks bottom] * $bus_pitch + $ring_clear}]
     dict set frame leaves [list $x0 $y0 $x1 $y1]
-    dict set frame outer [list [expr {$x0 - $ring_clear - $ring_width}] [expr {$y0 - $margin - $ring_width}] \
-        [expr {$x1 + $ring_clear + $ring_width}] [expr {$y1 + $margin + $ring_width}]]
+    dict set frame outer [list [expr {$x0 - $ring_clear - $ring_width}] [expr {$y0 - $bottom - $ring_width}] \
+        [expr {$x1 + $ring_clear + $ring_width}] [expr {$y1 + $top + $ring_width}]]
 }
 
 # VSS RING
@@ -206,11 +212,12 @@ proc mt_core::riser {leaf name side y {pin ""}} {
     return [list $x0 $x1]
 }
 
-# A bus with "pin" set runs on to the core's right edge and is labelled there.
-proc mt_core::bus {name side track users {pin 0}} {
+# A top bus named in pin_x runs on to its pin, a met3 pad that rises from the bus to the top edge.
+proc mt_core::bus {name side track users} {
     variable frame
     variable bus_width
     variable bus_pitch
+    variable pin_x
     lassign [dict get $frame leaves] lx0 ly0 lx1 ly1
     lassign [dict get $frame outer] ox0 oy0 ox1 oy1
     if {$side eq "top"} {
@@ -222,19 +229,23 @@ proc mt_core::bus {name side track users {pin 0}} {
     foreach leaf $users {
         lappend xs {*}[riser $leaf $name $side $y]
     }
-    set x0 [tcl::mathfunc::min {*}$xs]
-    set x1 [expr {$pin ? $ox1 : [tcl::mathfunc::max {*}$xs]}]
-    rect metal2 $x0 $y $x1 [expr {$y + $bus_width}]
-    if {$pin} {
-        pin $name metal2 [expr {$ox1 - 1.0}] $y $ox1 [expr {$y + $bus_width}]
+    set pinned [expr {$side eq "top" && [dict exists $pin_x $name]}]
+    if {$pinned} {
+        set px [dict get $pin_x $name]
+        lappend xs $px [expr {$px + 1.6}]
+        rect metal3 $px $y [expr {$px + 1.6}] $oy1
+        via via2 $px $y [expr {$px + 1.6}] [expr {$y + $bus_width}] 0.1
+        pin $name metal3 $px [expr {$oy1 - 1.0}] [expr {$px + 1.6}] $oy1
     }
+    rect metal2 [tcl::mathfunc::min {*}$xs] $y [tcl::mathfunc::max {*}$xs] [expr {$y + $bus_width}]
 }
 
 proc mt_core::draw_buses {} {
-    # GT and VDNW above, VPW and VDNW below; the shunt leaves join the two VDNW buses
-    bus GT top 0 {mt_term mt_shunt1 mt_shunt2} 1
-    bus VDNW top 1 {mt_term mt_shunt1 mt_shunt2} 1
-    bus VPW bottom 0 {mt_term mt_series mt_shunt1 mt_shunt2} 1
+    # GT, VDNW and VPW above, VPW and VDNW below; the shunt leaves join each pair
+    bus GT top 0 {mt_term mt_shunt1 mt_shunt2}
+    bus VDNW top 1 {mt_term mt_shunt1 mt_shunt2}
+    bus VPW top 2 {mt_shunt1 mt_shunt2}
+    bus VPW bottom 0 {mt_term mt_series mt_shunt1 mt_shunt2}
     bus VDNW bottom 1 {mt_series mt_shunt1 mt_shunt2}
 
     # ports of one leaf
