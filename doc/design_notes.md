@@ -121,7 +121,9 @@ The rated return alone allows about 36.4 dB, 20 log(50 ohm / |Z|) with |Z| = 0.7
 
 ## Termination fault after the core was drawn
 
-The planted fault that builds the termination from res_high_po_0p35 in the schematic was caught by s11_off while the leaves were simulated. With the core drawn, every row simulates the drawn resistors, and the sign-off LVS, which does not compare resistor bodies, matched the 0.35 um schematic resistor to the drawn 5.73 um one. S11 off stayed at -26.9 dB at tt, so the fault is no longer caught. It stays as a listed miss in signoff/pending with a 'tool:' reason. A fault in the driver, which is still simulated from its schematic, now stands as the caught circuit fault (gt_from_enb: the GT branch's last inverter driven from ENB, caught by insertion_loss), and the layout fault joins VSST to the VSS ring (vsst_on_ring, caught by LVS).
+The planted fault that builds the termination from res_high_po_0p35 in the schematic was caught by s11_off while the leaves were simulated. Once the core was drawn, S11 off stayed at -26.9 dB at tt with the patch applied, and the fault was listed as a miss in signoff/pending. Its 'tool:' reason said that LVS does not compare resistor bodies, and that reason was wrong. With the schematic part of the patch alone, `signoff run signoff/mt_core.toml --only lvs` fails with "XTERM/XRT1 is res_high_po W=1.4 L=1.5 in the schematic and W=22.92 L=1.5 in the layout", so LVS does compare resistor sizes.
+
+The cause of the miss lies in where the fault ran. signoff/mikro_throw.toml is of kind models, which runs no LVS, and its rows simulate the drawn termination, which a patch of the schematic alone leaves unchanged. A designer who takes the wrong resistor takes it in both views, so the patch now carries the same slip into layout/mt_term.tcl (the generator line draws res_high_po_0p35) and its build is `make netlist layout`. In the drawn copy all six narrow segments, dummies included, extract between RFI and the stack, S11 off reads -2.1 dB at tt, and s11_off catches the fault again. The row left signoff/pending. gt_from_enb got the same form once the driver was drawn, and insertion_loss still catches it.
 
 ## Verilog-A model
 
@@ -154,3 +156,19 @@ A well-fitted model follows a slip in the core, and the IIP3 of this design is f
 
 - ngspice reads v(gt) in a write command as a comparison (gt is its greater-than operator), and the first channel sweep of the GT paths wrote no file. The sweeps now write only the drive and the sensed current, and the gate levels are rebuilt from the sweep's order.
 - OpenVAF allows no limexp inside an analog function. The softplus of the channel and gate charge is written with exp of a non-positive argument on each branch, so it never overflows.
+
+## Drawn driver, well bias and macro
+
+The driver and the well bias are drawn by layout/mt_driver.tcl and layout/mt_well_bias.tcl from the kit's generators, and layout/mt_macro.tcl places them with the core. Each cell has its own analog configuration with one row on it alone, and every row of signoff/mikro_throw.toml now runs on the three extracted cells.
+
+- The driver's NMOS and PMOS generators with a gate contact on one side only centre their whole outline, so the channel sits 0.155 um (nfet) or 0.18 um (pfet) off the origin, towards the side without a contact. Placing them by the channel gave met1, diffusion and abutment errors. The script now places them with explicit offsets.
+- The PMOS generator draws its own n-well down to 3.3 um, and a drawn n-well that started higher left notches (nwell.2a, hvi.5). The drawn n-well now reaches 3.3 um.
+- The well bias first shared one guard-ring side between its two resistors. Magic's DRC was clean, but KLayout failed rpm.1a and rpm.2, because the two rpm markers were 0.73 um apart and Magic filled the gap when it wrote the GDS. The rings now sit side by side, 1.26 um apart at the markers.
+- Met3 that is not a MIM's bottom plate must stay 1.34 um from capm (capm.11), so the well bias's pads stop at 1.0 um and the plates start at 2.2 um.
+- The core's GT and VDNW pins were on its right edge and VPW only on its bottom edge, where no bus can reach them without crossing RFB or RF_IN. The core now brings GT, VDNW and a third top bus, VPW, out on its top edge, each right under the pad of the cell that drives it. The core grew by 2 um in height (29,993 um2, against 29,641 um2).
+- The macro first placed the well bias by its outline and missed the core's VDNW pin by 0.125 um. Magic's bounding box of the core leaves out the implant that its GDS carries, so the cells are now placed by their pin centres, and the script stops when a pad does not land on its pin.
+- The macro's first VDD strap joined the two cells across the well bias's top 1 um, where the head of RN that carries VDNW lies 0.36 um under the strap, so LVS found VDD and VDNW shorted. The driver's VDD now rises between the cells to the well bias's own strap.
+- A solid met1 strap across the gap joined the core's ring and the cells' VSS straps into wide metal, and the driver's wiring broke its spacing rule (met1.3b). The gap now carries met1 fingers.
+- The bus loads in the top cell were estimates for buses of 300 um (15 fF on GS, 30 fF on GT, 50 fF on each well bus). In the macro each bus is a 2 um met3 drop, and the macro's extraction less the three cells' own gives 0.18 fF on GS, GT and VDNW and 0.08 fF on VPW (`make buses`).
+- With every cell drawn, signoff's closing line for a models run reads "Configured netlists" in place of "Extracted netlists" or a list of schematic cells, and the review records read it as extracted.
+
