@@ -4,7 +4,7 @@ import tomllib
 from collections import defaultdict
 from pathlib import Path
 
-from review.run import EXTRACTED_CELL, NETLIST_LINES, ROOT, read_values, schematic_cells
+from review.run import NETLIST_LINES, ROOT, netlist_problem, read_values
 
 CONFIG = ROOT / "review" / "crossings.toml"
 CORNERS = ["ss_reslow_hot", "ss_reslow_cold", "ff_reshigh_hot", "ff_reshigh_cold", "ff_hot"]
@@ -143,11 +143,9 @@ def main(argv):
     problems = ["no value for " + ", ".join(problems)] if problems else []
     if not values:
         problems.append(f"no figures in {table}")
-    cells = schematic_cells(log)
-    if cells is None:
-        problems.append(f"no closing line from signoff in {log_path}")
-    elif EXTRACTED_CELL in cells:
-        problems.append(f"{EXTRACTED_CELL} ran from its schematic, not from its layout")
+    problem = netlist_problem(log)
+    if problem:
+        problems.append(problem)
     if failed_runs(log):
         problems.append("runs failed")
     if problems:

@@ -8,8 +8,7 @@ from pathlib import Path
 
 from measure.report import MeasureError
 from measure.twotone import IM3_SLOPE, SLOPE_TOLERANCE, accepted, intercept
-from review.run import (EXTRACTED_CELL, NETLIST_LINES, ROOT, RecordError, cell, parse_figures, read_values,
-                        schematic_cells)
+from review.run import NETLIST_LINES, ROOT, RecordError, cell, netlist_problem, parse_figures, read_values
 
 BENCH = "twotone"
 MODEL_BENCH = "model"
@@ -444,11 +443,9 @@ def find_problems(runs, figures, intercept_error, model, sweep, sweep_error, log
             problems.append(f"the model ran at {powers(set(model.points) - asked)} dBm, which the transistors did not")
     if sweep is None:
         problems.append(f"no symmetry sweep: {sweep_error}")
-    cells = schematic_cells(log)
-    if cells is None:
-        problems.append("signoff printed no closing line for the transistor runs")
-    elif EXTRACTED_CELL in cells:
-        problems.append(f"{EXTRACTED_CELL} ran from its schematic, not from its layout")
+    problem = netlist_problem(log)
+    if problem:
+        problems.append(problem)
     return problems
 
 

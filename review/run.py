@@ -25,11 +25,13 @@ FORWARD_LIMIT_V = 0.4
 DROP_LIMIT_DB = 1.0
 
 FIGURE_LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S.*?)\s*$")
-CLOSING_LINE = re.compile(r"^Not a sign-off\. (?:Schematic of ([^;]*)|Extracted netlists);", re.MULTILINE)
-EXTRACTED_CELL = "mt_core"
+# A models run with no cell on its schematic closes with "Configured netlists"
+CLOSING_LINE = re.compile(r"^Not a sign-off\. (?:Schematic of ([^;]*)|Extracted netlists|Configured netlists);",
+                          re.MULTILINE)
+DRAWN_CELLS = ("mt_core", "mt_driver", "mt_well_bias")
 NETLIST_LINES = [
-    "The core is simulated from its extracted netlist, which holds capacitance only and so leaves out substrate",
-    "coupling. The driver and well bias are simulated from the schematic.",
+    "The core, the driver and the well bias are simulated from their extracted netlists, which hold capacitance only",
+    "and so leave out substrate coupling.",
 ]
 
 
@@ -113,6 +115,19 @@ def schematic_cells(text):
     return re.findall(r"\w+", match[1] or "")
 
 
+def netlist_problem(text):
+    # A configuration that lost a layout key would fall back to the schematic without a word.
+    cells = schematic_cells(text)
+    if cells is None:
+        return "signoff printed no closing line"
+    drawn = [name for name in DRAWN_CELLS if name in cells]
+    if len(drawn) == 1:
+        return f"{drawn[0]} ran from its schematic, not from its layout"
+    if drawn:
+        return f"{join(drawn)} ran from their schematics, not from their layouts"
+    return None
+
+
 def failure_text(result):
     # Keep the line that carries the error, without the folder it points to, since a
     # record must not name this machine's paths.
@@ -141,13 +156,9 @@ def simulate(case):
     if result.returncode != 0:
         case.error = failure_text(result)
         return case
-    # A configuration that lost the layout key would fall back to the schematic without a word.
-    cells = schematic_cells(result.stdout)
-    if cells is None:
-        case.error = "signoff printed no closing line"
-        return case
-    if EXTRACTED_CELL in cells:
-        case.error = f"{EXTRACTED_CELL} ran from its schematic, not from its layout"
+    problem = netlist_problem(result.stdout)
+    if problem:
+        case.error = problem
         return case
 
     try:

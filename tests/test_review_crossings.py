@@ -16,11 +16,12 @@ ROWS = {
 UNITS = {"isolation": "dB", "insertion_loss": "dB", "s11_on": "dB", "isolation_1g_stretch": "dB"}
 
 
-def closing_line(schematic="mt_driver, mt_well_bias"):
-    return f"Not a sign-off. Schematic of {schematic}; runs in build/crossings/spec"
+def closing_line(schematic=""):
+    netlists = f"Schematic of {schematic}" if schematic else "Configured netlists"
+    return f"Not a sign-off. {netlists}; runs in build/crossings/spec"
 
 
-def signoff_log(*lines, schematic="mt_driver, mt_well_bias"):
+def signoff_log(*lines, schematic=""):
     return "\n".join([*lines, closing_line(schematic)]) + "\n"
 
 
@@ -90,12 +91,6 @@ def test_read_values_refuses_a_garbled_table(tmp_path, text):
     (tmp_path / "values.csv").write_text(text)
     with pytest.raises(ValueError):
         crossings.read_values(tmp_path / "values.csv")
-
-
-def test_schematic_cells_from_the_closing_line():
-    assert crossings.schematic_cells(signoff_log("row isolation, met: 47 dB")) == ["mt_driver", "mt_well_bias"]
-    assert crossings.schematic_cells("Not a sign-off. Extracted netlists; runs in build/crossings/spec\n") == []
-    assert crossings.schematic_cells("row isolation, met: 47 dB\n") is None
 
 
 def test_failed_runs_keep_the_reason_without_the_folder():
@@ -172,20 +167,28 @@ def test_main_writes_the_record(files):
     assert "| insertion_loss | dB | at most 1.8 | 1 | 1 | 1 | 1 | 1 |" in files[2].read_text()
 
 
-@pytest.mark.parametrize("schematic", ["mt_core", "mt_core, mt_driver, mt_well_bias", "mt_driver, mt_core"])
-def test_main_fails_on_a_schematic_core(files, schematic):
+@pytest.mark.parametrize(
+    "schematic, message",
+    [
+        ("mt_core", "mt_core ran from its schematic, not from its layout"),
+        ("mt_driver", "mt_driver ran from its schematic, not from its layout"),
+        ("mt_core, mt_driver, mt_well_bias", "mt_core, mt_driver and mt_well_bias ran from their schematics"),
+        ("mt_well_bias, mt_core", "mt_core and mt_well_bias ran from their schematics"),
+    ],
+)
+def test_main_fails_on_a_schematic_cell(files, schematic, message):
     files[1].write_text(signoff_log(schematic=schematic))
-    with pytest.raises(SystemExit, match="mt_core ran from its schematic, not from its layout"):
+    with pytest.raises(SystemExit, match=message):
         crossings.main(files)
     assert files[2].exists()
 
 
 def test_main_fails_without_a_closing_line(files):
     files[1].write_text("row isolation, met: 50 dB (at least 35) at ff_hot\n")
-    with pytest.raises(SystemExit, match="no closing line from signoff"):
+    with pytest.raises(SystemExit, match="signoff printed no closing line"):
         crossings.main(files)
     files[1].unlink()
-    with pytest.raises(SystemExit, match="no closing line from signoff"):
+    with pytest.raises(SystemExit, match="signoff printed no closing line"):
         crossings.main(files)
 
 
@@ -210,7 +213,7 @@ def test_main_fails_on_a_failed_run(files):
 
 def test_script_fails_on_a_schematic_core(tmp_path):
     table = values_table(tmp_path / "values.csv", every_corner(isolation=50.0))
-    (tmp_path / "crossings.log").write_text(signoff_log(schematic="mt_driver, mt_core"))
+    (tmp_path / "crossings.log").write_text(signoff_log(schematic="mt_core"))
     result = subprocess.run(
         [sys.executable, "-m", "review.crossings", table, tmp_path / "crossings.log", tmp_path / "review_crossings.md"],
         cwd=ROOT, capture_output=True, text=True, timeout=60,

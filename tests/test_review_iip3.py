@@ -4,7 +4,7 @@ import pytest
 from review import iip3, symmetry
 
 POWERS = [-16.0, -12.0, -8.0, -4.0, 0.0, 4.0, 8.0]
-CLOSING = "Not a sign-off. Schematic of mt_driver, mt_well_bias; runs in build/iip3/spec"
+CLOSING = "Not a sign-off. Configured netlists; runs in build/iip3/spec"
 LOSS_DB = 0.8
 
 

@@ -63,6 +63,7 @@ def test_schematic_cells_from_the_closing_line():
         "mt_driver", "mt_well_bias",
     ]
     assert run.schematic_cells("Not a sign-off. Extracted netlists; runs in x\n") == []
+    assert run.schematic_cells("Not a sign-off. Configured netlists; runs in x\n") == []
     assert run.schematic_cells("returns tt: iso_db=48.9\n") is None
 
 
@@ -77,17 +78,24 @@ def simulated(tmp_path, monkeypatch, stdout):
     return run.simulate(case)
 
 
-@pytest.mark.parametrize("closing", ["Schematic of mt_driver, mt_well_bias", "Extracted netlists"])
+@pytest.mark.parametrize("closing", ["Configured netlists", "Extracted netlists"])
 def test_simulate_reads_a_run_on_the_layout(tmp_path, monkeypatch, closing):
     case = simulated(tmp_path, monkeypatch, f"returns tt: iso_db=48.9\nNot a sign-off. {closing}; runs in x\n")
     assert case.error == ""
     assert case.figures == {"iso_db": 48.9, "iso_1g_db": 55.2, "iso_3g_db": 48.9, "s11_db": -26.1}
 
 
-@pytest.mark.parametrize("schematic", ["mt_core", "mt_core, mt_driver, mt_well_bias", "mt_driver, mt_well_bias, mt_core"])
-def test_simulate_fails_a_schematic_core(tmp_path, monkeypatch, schematic):
+@pytest.mark.parametrize(
+    "schematic, error",
+    [
+        ("mt_core", "mt_core ran from its schematic, not from its layout"),
+        ("mt_well_bias", "mt_well_bias ran from its schematic, not from its layout"),
+        ("mt_driver, mt_well_bias, mt_core", "mt_core, mt_driver and mt_well_bias ran from their schematics, not from their layouts"),
+    ],
+)
+def test_simulate_fails_a_schematic_cell(tmp_path, monkeypatch, schematic, error):
     case = simulated(tmp_path, monkeypatch, f"returns tt: iso_db=48.9\nNot a sign-off. Schematic of {schematic}; runs in x\n")
-    assert case.error == "mt_core ran from its schematic, not from its layout"
+    assert case.error == error
     assert case.figures == {}
 
 
