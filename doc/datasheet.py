@@ -30,16 +30,21 @@ DPI = 90
 MAKER = "make datasheet"
 
 SOURCES = {
-    "sparam_on": "extracted core",
-    "sparam_off": "extracted core",
-    "sparam_off_return": "extracted core",
-    "compression": "extracted core",
+    "sparam_on": "extracted",
+    "sparam_off": "extracted",
+    "sparam_off_return": "extracted",
+    "compression": "extracted",
     "time_constants": "extracted core",
-    "switching": "whole circuit",
-    "idle": "schematic",
+    "switching": "whole circuit, extracted",
+    "idle": "whole circuit, extracted",
     "model": "model",
     "core_off": "extracted core alone",
+    "driver_delay": "extracted driver",
+    "well_settling": "extracted well bias",
+    "macro_off_return": "extracted macro",
 }
+DRAWN_CELLS = ("mt_core", "mt_driver", "mt_well_bias")
+MACRO_BUDGET_UM2 = 40000
 COLORS = {"tt": "black", "ss_hot": "tab:red", "ss_cold": "tab:blue", "ff_hot": "tab:orange", "ff_cold": "tab:cyan"}
 
 # Tones and products of the model bench
@@ -109,11 +114,13 @@ def post_options(folder, *names):
     return {name.replace("-", "_"): getattr(options, name.replace("-", "_")) for name in names}
 
 
-def check_core_extracted(report, run):
+def check_extracted(report, run):
     for note in report["checks"]["spec"].get("notes", []):
         cells, colon, text = note.partition(":")
-        if colon and "simulated from the SPICE netlist" in text and "mt_core" in cells.replace(",", " ").split():
-            raise MeasureError(f"{shown(run)} simulated mt_core from its schematic, not its layout")
+        if colon and "simulated from the SPICE netlist" in text:
+            drawn = [name for name in cells.replace(",", " ").split() if name in DRAWN_CELLS]
+            if drawn:
+                raise MeasureError(f"{shown(run)} simulated {', '.join(drawn)} from the schematic, not the layout")
 
 
 # NUMBERS
@@ -217,22 +224,20 @@ def summarize(spec, readings, corners, report, missing):
     return [name, parameter, *cells, display, limit_text(spec), SOURCES[bench], status]
 
 
-def characteristics(run, core_run, readings, corners, missing):
+def area(report, run):
+    name = run.name
+    value = report["figures"].get(f"{name}.area_um2")
+    if value is None:
+        raise MeasureError(f"{shown(run)}/report.json has no {name}.area_um2")
+    return value
+
+
+def characteristics(run, cell_runs, readings, corners, missing):
     config = load_config(f"signoff/{run.name}.toml")
     report = json.loads(need(run / "report.json").read_text())
-    check_core_extracted(report, run)
+    check_extracted(report, run)
     header = ["Row", "Parameter", "Min", "Typ", "Max", "Unit", "Limit", "Source", "Status"]
     rows = [summarize(spec, readings, corners, report, missing) for spec in config["spec"]]
-
-    core_config = load_config(f"signoff/{core_run.name}.toml")
-    core_report = json.loads(need(core_run / "report.json").read_text())
-    core_values = read_values(core_run)
-    core_rows = [summarize(spec, core_values, corners, core_report, missing) for spec in core_config["spec"]]
-    area = core_report["figures"].get("mt_core.area_um2")
-    if area is None:
-        raise MeasureError(f"{shown(core_run)}/report.json has no mt_core.area_um2")
-    core_rows.append(["mt_core.area_um2", "Area of the drawn core", "", number(area, "um2"), "", "um2", "", "layout",
-                      "recorded"])
 
     text = [
         f"From `signoff run signoff/{run.name}.toml`, whose verdict is SIGNOFF {report['verdict']}."
@@ -246,13 +251,23 @@ def characteristics(run, core_run, readings, corners, missing):
     if unfilled:
         text += ["", f"The model rows ({', '.join(unfilled)}) are not yet filled, because the run holds no figures"
                  " from a bench named model."]
-    text += [
-        "",
-        f"From `signoff run signoff/{core_run.name}.toml`, whose verdict is SIGNOFF {core_report['verdict']}:",
-        "",
-        table(header, core_rows),
-    ]
-    return "\n".join(text), core_report
+
+    reports = {}
+    for cell_run in cell_runs:
+        cell_config = load_config(f"signoff/{cell_run.name}.toml")
+        cell_report = json.loads(need(cell_run / "report.json").read_text())
+        cell_values = read_values(cell_run)
+        cell_rows = [summarize(spec, cell_values, corners, cell_report, missing) for spec in cell_config["spec"]]
+        cell_rows.append([f"{cell_run.name}.area_um2", f"Area of {cell_run.name}", "",
+                          number(area(cell_report, cell_run), "um2"), "", "um2", "", "layout", "recorded"])
+        text += [
+            "",
+            f"From `signoff run signoff/{cell_run.name}.toml`, whose verdict is SIGNOFF {cell_report['verdict']}:",
+            "",
+            table(header, cell_rows),
+        ]
+        reports[cell_run.name] = (cell_run, cell_report)
+    return "\n".join(text), reports
 
 
 # FIGURES THAT NO ROW JUDGES
@@ -266,8 +281,8 @@ def further_figures(run, corners):
 
     rows = []
     for label, figures, name, folder, log, unit, source in (
-        ("EN input current, EN high (pull-down)", idle, "ien_high_ua", "idle", "run.log", "uA", "schematic"),
-        ("Static supply current, either state, every corner", idle, "idd_ua", "idle", "run.log", "uA", "schematic"),
+        ("EN input current, EN high (pull-down)", idle, "ien_high_ua", "idle", "run.log", "uA", SOURCES["idle"]),
+        ("Static supply current, either state, every corner", idle, "idd_ua", "idle", "run.log", "uA", SOURCES["idle"]),
         ("P-well junction voltage at 1 uA, lowest well", compression, "forward_threshold_v", "compression",
          "post.log", "V", "extracted core"),
     ):
@@ -316,16 +331,24 @@ def conditions(corners):
     return table(["Corner", "Process", "VDD (V)", "Temperature (C)", "Resistors and capacitors"], rows)
 
 
-def layout_text(core_report):
-    checks = core_report["checks"]
-    lines = []
-    for check, label in (("drc", "DRC"), ("lvs", "LVS"), ("pex", "Extraction")):
-        items = [item for item in checks[check]["items"] if item["name"] == "mt_core"]
-        if not items:
-            raise MeasureError(f"the mt_core run has no {label} item for mt_core")
-        lines.append(f"- {label}: {items[0]['status']}, {items[0]['text']}")
-    area = number(core_report["figures"]["mt_core.area_um2"], "um2")
-    return "\n".join([f"mt_core covers {area} um2 (mt_core.area_um2 of `signoff run signoff/mt_core.toml`).", ""] + lines)
+def layout_text(reports):
+    rows = []
+    for name, (run, report) in reports.items():
+        checks = report["checks"]
+        cells = [name]
+        for check, label in (("drc", "DRC"), ("lvs", "LVS"), ("pex", "Extraction")):
+            items = [item for item in checks[check]["items"] if item["name"] == name]
+            if not items:
+                raise MeasureError(f"the {name} run has no {label} item for {name}")
+            cells.append(f"{items[0]['status']}, {items[0]['text']}")
+        rows.append([cells[0], number(area(report, run), "um2"), *cells[1:]])
+    text = [table(["Cell", "Area (um2)", "DRC", "LVS", "Extraction"], rows)]
+    if "mt_macro" in reports:
+        run, report = reports["mt_macro"]
+        macro = area(report, run)
+        text += ["", f"The macro covers {number(macro, 'um2')} um2 against a budget of {number(MACRO_BUDGET_UM2, 'um2')}"
+                 " um2 (mt_macro.area_um2 of `signoff run signoff/mt_macro.toml`)."]
+    return "\n".join(text)
 
 
 # PLOTS
@@ -536,10 +559,10 @@ def fill(text, name, body, runs):
 
 
 def main():
-    if len(sys.argv) != 3:
-        raise MeasureError("usage: datasheet.py MIKRO_THROW_RUN MT_CORE_RUN")
-    run, core_run = (ROOT / argument for argument in sys.argv[1:])
-    for folder in (run, core_run):
+    if len(sys.argv) < 3:
+        raise MeasureError("usage: datasheet.py MIKRO_THROW_RUN CELL_RUN [CELL_RUN ...]")
+    run, *cell_runs = (ROOT / argument for argument in sys.argv[1:])
+    for folder in (run, *cell_runs):
         if not (folder / "report.json").is_file():
             raise MeasureError(f"no sign-off run in {shown(folder)}; make it with"
                                f" `signoff run signoff/{folder.name}.toml`")
@@ -554,15 +577,16 @@ def main():
     values, units = read_values(run)
     has_model = twotone_plot(run, corners, values, missing)
 
-    electrical, core_report = characteristics(run, core_run, (values, units), corners, missing)
+    electrical, reports = characteristics(run, cell_runs, (values, units), corners, missing)
     main_run = f"signoff/{run.name}.toml"
+    cell_configs = ", ".join(f"signoff/{cell_run.name}.toml" for cell_run in cell_runs)
     text = need(DATASHEET).read_text()
     text = fill(text, "conditions", conditions(corner_list), main_run)
     text = fill(text, "input-power", input_power(run, corners), main_run)
-    text = fill(text, "characteristics", electrical, f"{main_run} and signoff/{core_run.name}.toml")
+    text = fill(text, "characteristics", electrical, f"{main_run}, {cell_configs}")
     text = fill(text, "further", further_figures(run, corners), main_run)
     text = fill(text, "curves", curves(has_model), main_run)
-    text = fill(text, "layout", layout_text(core_report), f"signoff/{core_run.name}.toml")
+    text = fill(text, "layout", layout_text(reports), cell_configs)
     DATASHEET.write_text(text)
 
     if missing:
