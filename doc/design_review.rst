@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed twice by reading, against the specification and its locked limits, before any circuit was built. Each finding below keeps its failing case, its severity, the fix or the reason for none, and the test or run that covers it. The second reading's cases are R1 and R2. Figures in this table are from the schematic, and each names its run.
+The plan was reviewed by reading, against the specification and its locked limits, before any circuit was built. Each finding below keeps its failing case, its severity, the fix or the reason for none, and the test or run that covers it. The second reading's cases are R1 and R2. Figures in this table are from the schematic, and each names its run.
 
 .. list-table::
    :header-rows: 1
@@ -132,3 +132,43 @@ After the first landing the plan gained the p-well ports, the layout, the model 
      - minor
      - The row s11_off_mismatch draws 10 fixed-seed samples at tt. The worst sample reads -26.6 dB.
      - row s11_off_mismatch
+
+Third round: the drawn driver, well bias and macro, and the SPDT variant
+-------------------------------------------------------------------------
+
+After the model and the datasheet landed, the plan gained the drawn driver, well bias and macro, the SPDT variant and one configuration for each drawn cell, and it was read again against the specification, the signed-off single throw and the sign-off tool's rules. The cases E1 to E5 are that reading's. E1, E2 and E4 concern the SPDT, which is not built yet, and their fixes are part of its plan. The same reading found that the listed miss term_resistor_width stood on a false reason (see E3). Figures come from the extracted cells, from ``signoff run`` of the configuration named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix or reason
+     - Covered by
+   * - E1
+     - In the SPDT the on throw's line capacitance returns its current through VSS, and the off throw's shunts hold its output to the same VSS. With 0.1 ohm and 40 pH in a shared VSS the off throw's isolation falls from 50.1 dB to 45.4 dB at 3 GHz and ss_hot, and with 1 ohm and 100 pH to 36.0 dB.
+     - serious
+     - SPDT, not built yet. Each throw's shunts return to a pin of their own, VSS1 and VSS2, which never taps the substrate, and two rows put the rated shared return in the bench.
+     - planned: the SPDT's two rated-return rows at every corner
+   * - E2
+     - A break-before-make delay of res_high_po and MIM spans a factor of 1.81 from ff_cold to ss_hot, so 12 ns at ss_hot leaves both series devices of the SPDT conducting for about 2.5 ns at ff_cold, and each throw's shunts hide the overlap at its output.
+     - serious
+     - SPDT, not built yet. The delay is bounded at ff_cold or taken from a replica of the series gate network, and the row is read on the two series gates (at least 2 ns from one falling through 0.3 V to the other rising through 0.3 V).
+     - planned: the SPDT's row break_before_make at every corner
+   * - E3
+     - Once a cell is listed by its layout key, every row simulates its extraction, so a circuit fault patched into its schematic alone moves no figure. term_resistor_width was lost that way when the core was drawn, and gt_from_enb would be lost once the driver is drawn. The listed miss claimed that LVS does not compare resistor bodies, but with the schematic patch alone mt_core's LVS fails on XTERM/XRT1 (W=1.4 against W=22.92).
+     - serious
+     - Each circuit fault in a drawn cell carries its slip into the cell's layout script in the same patch, built by ``make netlist layout``. term_resistor_width reads S11 off of -2.1 dB at tt and left signoff/pending, and gt_from_enb makes the driver drive GT from ENB in both views.
+     - faults check of signoff/mikro_throw.toml: term_resistor_width caught by s11_off, gt_from_enb by insertion_loss
+   * - E4
+     - A compression run of the SPDT core, with about 400 finger devices, takes about 700 s a corner, and two throws at five corners would push CI past 30 minutes.
+     - moderate
+     - SPDT, not built yet. Its compression runs one throw at every corner, since the arms are mirrored, and the other at tt in a recorded run.
+     - planned: the time of ``.ci/run`` on a clean clone
+   * - E5
+     - The planned macro row, isolation with ideal returns, had 11.6 dB of slack and could not catch what the macro's buses, straps and pins break, while the thinnest row, isolation with the rated shared return, never ran on the drawn macro.
+     - moderate
+     - The macro's row is isolation with VSS and VSST sharing 0.1 ohm and 40 pH, on the flat extracted macro with the inductors, the stand-ins, the source and the load. It reads 35.41 dB at ff_hot, the same as the three cells simulated apart, because the driver and the well bias sit right over the core's pins and the buses add under 0.2 fF each.
+     - row macro_isolation_rated_return of signoff/mt_macro.toml, every corner, and its fault macro_vsst_on_ring (LVS)

@@ -1,6 +1,6 @@
 # mikro-throw
 
-mikro-throw is a nonreflective single-pole single-throw RF switch for 10 MHz to 3 GHz on SKY130. It sits between the stimulus source of a dielectric-spectroscopy sensor and its receive path, and opens during calibration. When it is open, its input stays terminated in 50 ohms, so the source sees no reflection. The signal path is a distributed series-shunt switch: a series NMOS behind an input termination, then two shunt NMOS pairs joined by lumped inductors into a two-section 50-ohm artificial line. Every RF device sits in its own p-well inside deep n-well, with res_high_po resistors on its gate and p-well, so gate and body follow the RF swing. Both RF ports are DC-coupled at 0 V. A Verilog-A model of the switch, fitted at each corner to block runs of the extracted core, gives the two-tone intercept. doc/datasheet.md is the datasheet.
+mikro-throw is a nonreflective single-pole single-throw RF switch for 10 MHz to 3 GHz on SKY130. It sits between the stimulus source of a dielectric-spectroscopy sensor and its receive path, and opens during calibration. When it is open, its input stays terminated in 50 ohms, so the source sees no reflection. The signal path is a distributed series-shunt switch: a series NMOS behind an input termination, then two shunt NMOS pairs joined by lumped inductors into a two-section 50-ohm artificial line. Every RF device sits in its own p-well inside deep n-well, with res_high_po resistors on its gate and p-well, so gate and body follow the RF swing. Both RF ports are DC-coupled at 0 V. The core, the driver and the well bias are drawn, and mt_macro joins them into the hard macro that an integrator places, with the two line inductors outside it. A Verilog-A model of the switch, fitted at each corner to block runs of the extracted core, gives the two-tone intercept. doc/datasheet.md is the datasheet.
 
 ## Block diagram
 
@@ -10,13 +10,14 @@ mikro-throw is a nonreflective single-pole single-throw RF switch for 10 MHz to 
              |  +--------+  GS (series gate drive)      +-----------+
              +--| driver |--------------------+         | well bias |--- VDNW (deep n-wells)
              |  +--------+  GT (shunt, term.) |         +-----------+--- VPW  (p-well return)
-             |        |                       |
+             |   (drawn)  |                   |            (drawn)
  RF_IN ---+--|--------|----------[ series ]---+-- RFA --+--[ L1 ]--+-- RFB --+--[ L2 ]--+-- RF_OUT
           |  |        |                          |                 |                    |
        [ term ]       +-------------------[ shunt pair 1 ]   [ shunt pair 2 ]        (load 50 ohm
           |                                      |                 |                  || 150 fF)
          VSST                                   VSS               VSS
-   |<------------------------ mt_core ------------------------------->|
+   |<------------------- mt_core (drawn) ------------------>|
+   |<---------- mt_macro (drawn): mt_core, driver and well bias ------->|  L1, L2 outside
 ```
 
 | Pin | Type | Description |
@@ -28,24 +29,26 @@ mikro-throw is a nonreflective single-pole single-throw RF switch for 10 MHz to 
 | VSS | ground | shunt returns, driver and well bias |
 | VSST | ground | termination return only, joined to VSS off the IP |
 
+The hard macro brings out RF_IN, EN, VDD, VSS and VSST, and RFA and RFB, where L1 (RFA to RFB) and L2 (RFB to RF_OUT) attach. VDNW and the eleven p-well ports are labelled only for the junction stand-ins of the simulations, and are left open in use.
+
 VSS and VSST must be joined off the IP through a shared return of at most 0.1 ohm and 40 pH. A larger shared impedance carries the termination current and lifts the shunt return, so isolation falls to about 20 log(50 ohm / |Z|). With 0.1 ohm and 100 pH shared it reads 28.9 dB, and with the pins returned apart it stays above 47.6 dB for up to 1 ohm and 100 pH each (`make returns`, tt, extracted core, doc/review_returns.md).
 
 ## Results
 
-The RF core (termination, series switch and both shunt pairs with their gate and p-well resistors) is drawn in Magic and extracted with capacitance only. Every figure below comes from `signoff run signoff/mikro_throw.toml` over the five corners of the specification, with the core extracted and the driver and well bias from their xschem schematics. The sign-off tool marks these rows 'met on the schematic' and notes that mt_driver and mt_well_bias were simulated from their SPICE netlists with no layout extracted, while each run's cells hold the extracted mt_core. Isolation figures leave out substrate coupling, since Magic extracts capacitance to one substrate node. The IIP3 and the model's agreement come from the model bench of the same run, which fits the Verilog-A model to the extracted core at each corner.
+Every block is drawn in Magic and extracted with capacitance only. Every figure below comes from `signoff run signoff/mikro_throw.toml` over the five corners of the specification, with mt_core, mt_driver and mt_well_bias from their extracted netlists and the bus loads between them from the macro's extraction. Isolation figures leave out substrate coupling, since Magic extracts capacitance to one substrate node. The IIP3 and the model's agreement come from the model bench of the same run, which fits the Verilog-A model to the extracted core at each corner. The margin is the distance from the worst corner to the limit.
 
 | Figure | Limit | tt | Worst | Worst corner | Margin |
 |---|---|---|---|---|---|
 | Insertion loss, 10 MHz to 3 GHz | at most 1.8 dB | 0.81 dB | 1.02 dB | ss_hot | 0.78 dB |
-| Isolation, 10 MHz to 3 GHz | at least 35 dB | 51.3 dB | 46.0 dB | ss_hot | 11.0 dB |
-| Isolation at 1 GHz (stretch) | at least 45 dB | 59.4 dB | 54.7 dB | ss_hot | 9.7 dB |
+| Isolation, 10 MHz to 3 GHz | at least 35 dB | 51.5 dB | 46.0 dB | ss_hot | 11.0 dB |
+| Isolation at 1 GHz (stretch) | at least 45 dB | 59.6 dB | 54.7 dB | ss_hot | 9.7 dB |
 | S11, on | at most -10 dB | -19.0 dB | -17.6 dB | ss_hot | 7.6 dB |
 | S22, on | at most -10 dB | -21.6 dB | -19.7 dB | ss_hot | 9.7 dB |
-| S11, off | at most -10 dB | -26.9 dB | -18.3 dB | ff_cold | 8.3 dB |
+| S11, off | at most -10 dB | -26.8 dB | -18.3 dB | ff_cold | 8.3 dB |
 | S11, off, 10 mismatch samples | at most -10 dB | -26.6 dB (worst sample) | | tt | 16.6 dB |
 | Input 1 dB compression at 1 GHz | at least +3 dBm (stretch +7) | +20.3 dBm | +19.2 dBm | ff_hot | 16.2 dB |
-| Switching time, EN rising | at most 50 ns | 9.2 ns | 10.4 ns | ss_hot | 39.6 ns |
-| Switching time, EN falling | at most 50 ns | 6.6 ns | 7.3 ns | ss_hot | 42.7 ns |
+| Switching time, EN rising | at most 50 ns | 9.3 ns | 10.7 ns | ss_hot | 39.3 ns |
+| Switching time, EN falling | at most 50 ns | 6.7 ns | 7.3 ns | ss_hot | 42.7 ns |
 | Loss at 1 GHz, whole circuit, transient | at most 1.8 dB | 0.79 dB | 0.99 dB | ss_hot | 0.81 dB |
 | Isolation at 1 GHz, whole circuit, transient | at least 35 dB | 59.5 dB | 55.0 dB | ss_hot | 20.0 dB |
 | Static supply current | at most 2 uA | 0.7 nA | | tt only | 2.0 uA |
@@ -53,21 +56,28 @@ The RF core (termination, series switch and both shunt pairs with their gate and
 | IIP3 at 1 GHz (model) | at least +12 dBm | +38.9 dBm | +34.9 dBm | ss_cold | 22.9 dB |
 | Model loss at 1 GHz against the extracted core | within 0.2 dB | 0.00 dB | 0.07 dB | ss_cold | 0.13 dB |
 
-The static supply current is the one row that the specification judges on the schematic. The project's own rows hold what the design review asked of the circuit, in the same run, and `signoff run signoff/mt_core.toml` holds the drawn core alone.
+The specification judges the static supply current on the schematic, and here it is judged on the extracted cells. The project's own rows hold what the design review asked of the circuit. The first five come from the same run, and each drawn cell's configuration holds one row on that cell alone.
 
-| Figure | Limit | tt | Worst | Worst corner | Margin |
-|---|---|---|---|---|---|
-| Shortest off-state gate time constant | at least 1.6 ns | 3.4 ns | 3.0 ns | ff_cold | 1.4 ns |
-| Longest on-state gate time constant | at most 10 ns | 7.4 ns | 8.3 ns | ss_hot | 1.7 ns |
-| Shortest p-well time constant | at least 50 ns | 98 ns | 76 ns | ff_cold | 26 ns |
-| Series gate 13 us after EN is released from high | at most 0.1 V | 0.0 V | 0.0 V | every corner | 0.1 V |
-| Core alone, isolation between the line inductors (mt_core) | at least 35 dB | 51.8 dB | 46.6 dB | ss_hot | 11.6 dB |
+| Figure | Run | Limit | tt | Worst | Worst corner | Margin |
+|---|---|---|---|---|---|---|
+| Shortest off-state gate time constant | mikro_throw | at least 1.6 ns | 3.4 ns | 3.0 ns | ff_cold | 1.4 ns |
+| Longest on-state gate time constant | mikro_throw | at most 10 ns | 7.4 ns | 8.3 ns | ss_hot | 1.7 ns |
+| Shortest p-well time constant | mikro_throw | at least 50 ns | 98 ns | 76 ns | ff_cold | 26 ns |
+| Series gate 13 us after EN is released from high | mikro_throw | at most 0.1 V | 0.0 V | 0.0 V | every corner | 0.1 V |
+| Core alone, isolation between the line inductors | mt_core | at least 35 dB | 51.8 dB | 46.6 dB | ss_hot | 11.6 dB |
+| Driver delay, EN to GS and GT, both edges | mt_driver | at most 2 ns | 0.26 ns | 0.49 ns | ss_cold | 1.51 ns |
+| VDNW within 1% of VDD after a 1 us ramp | mt_well_bias | at most 5 us | 1.63 us | 2.05 us | ss_hot | 2.95 us |
+| Whole macro, isolation with the rated shared return | mt_macro | at least 35 dB | 36.0 dB | 35.4 dB | ff_hot | 0.41 dB |
 
 The compression point lies far above the rows because the gates and p-wells follow the swing at 1 GHz. The p-well junction stand-ins cannot conduct, so the compression bench also watches every p-well against the voltage at which the kit's junction of that well passes 1 uA. No p-well gets there below +23.0 dBm (ss_cold, the forward-bias power), so the compression figures above stand. Below 100 MHz the gates and p-wells no longer follow. At 10 MHz and +3 dBm the on series device then sees 2.24 V between gate and channel at tt and 2.42 V at ff_cold, against the 1.8 V rating of nfet_01v8, and 2.66 V at +7 dBm (`make lowfreq`, extracted core, doc/review_lowfreq.md). Gain drops by 0.5 dB at most there. Until a gate-resistor bypass mode exists, the input power below 100 MHz is limited by this oxide stress, not by compression.
 
-The model's third-order products rise at 3 dB/dB from -16 dBm per tone, and its IIP3 is taken from the lowest powers on that slope. On the transistors the products rise at about 2 dB/dB, because the kit's BSIM4 current is not smooth through zero drain-source voltage, so the transistors have no IIP3 by the specification's measure. `make iip3-transistors` records both side by side at each power (Third-order intercept on transistors, Results). The planted fault term_resistor_width is no longer caught now that the termination is drawn, and stays as a listed miss with a 'tool:' reason, so the run ends SIGNOFF OPEN. It is the one item in signoff/pending, which CI prints.
+The model's third-order products rise at 3 dB/dB from -16 dBm per tone, and its IIP3 is taken from the lowest powers on that slope. On the transistors the products rise at about 2 dB/dB, because the kit's BSIM4 current is not smooth through zero drain-source voltage, so the transistors have no IIP3 by the specification's measure. `make iip3-transistors` records both side by side at each power (Third-order intercept on transistors, Results).
 
-The plots in doc/plots are made by `make plots` from the tt runs of the extracted core, and `make layout-png` draws the layout from build/layout/mt_core.gds.
+With the switch open, the isolation at 1 GHz stays at least 55 dB and within 1 dB of its 0 dBm value up to +10 dBm of input at tt, ff_hot and ss_hot. At +13 dBm it falls to 49.4 dB at ff_hot, so the stimulus is rated at +10 dBm while the switch is open (`make offpower`, extracted cells, doc/review_offpower.md).
+
+Every configuration in signoff/ ends SIGNOFF PASS and passes `signoff run --release`. The planted faults are caught: two circuit faults in drawn cells (term_resistor_width in the termination, caught by s11_off, and gt_from_enb in the driver, caught by insertion_loss, each carried into its cell's layout script), the model fault inductor_q_inverted (model_agreement), and two layout faults caught by LVS (vsst_on_ring in the core, macro_vsst_on_ring in the macro). signoff/pending, which CI prints, lists only the SPDT variant, which is not built yet.
+
+The plots in doc/plots are made by `make plots` from the tt runs of the extracted cells, and `make layout-png` draws the macro from build/layout/mt_macro.gds.
 
 ![S-parameters at tt](doc/plots/sparam_tt.png)
 
@@ -77,21 +87,35 @@ The plots in doc/plots are made by `make plots` from the tt runs of the extracte
 
 ## Layout
 
-mt_core is drawn by layout/mt_core.tcl from the kit's own nfet_01v8 and res_high_po generators, with painted wiring, and covers 29,641 um2 (about 175 by 169 um, `signoff run signoff/mt_core.toml`). The four leaves sit in a row along the RF line on met4, from RFI at the left edge past the termination and the series device to the two shunt sections, with the arms of each section mirrored about the line. RFA leaves on met5 to the top edge and RFB at the right edge, where the off-core inductors attach. One deep n-well holds every RF device in its own p-well and every resistor on n-well tied to VDNW. A p-tap ring on VSS outside it is the core's only substrate contact, and VSST is its own met4 strap to its own pin. The extracted coupling from RFI is 11.2 fF to RFA and none to RFB. The tall p-well resistors of shunt section 1 set the core's height.
+The hard macro, mt_macro, covers 36,545 um2 against a budget of 40,000 um2 (175.6 by 208.1 um). The driver and the well bias sit in a strip above the left part of the core, each right over the core's pins for the buses it drives, so GS, GT, VDNW and VPW are 2 um met3 drops. The strip ends more than 20 um short of RFA, so the MIMs and buses keep clear of the RF line. VSS joins the core's tap ring through met1 fingers, VDD rises between the two cells, and the VSS pin is a met4 stack at the left edge. RF_IN and VSST leave at the left edge, RFA at the top and RFB at the right, where the off-macro inductors attach.
 
-![Layout of mt_core](doc/plots/layout.png)
+| Cell | Script | Area (um2) | Configuration |
+|---|---|---|---|
+| mt_core | layout/mt_core.tcl and its leaf scripts | 29,993 | signoff/mt_core.toml |
+| mt_driver | layout/mt_driver.tcl | 161 | signoff/mt_driver.toml |
+| mt_well_bias | layout/mt_well_bias.tcl | 2,258 | signoff/mt_well_bias.toml |
+| mt_macro | layout/mt_macro.tcl | 36,545 | signoff/mt_macro.toml |
+
+The areas are the area_um2 figures of each configuration's `signoff run`.
+
+mt_core is drawn from the kit's own nfet_01v8 and res_high_po generators, with painted wiring. The four leaves sit in a row along the RF line on met4, from RFI at the left edge past the termination and the series device to the two shunt sections, with the arms of each section mirrored about the line. RFA leaves on met5 to the top edge and RFB at the right edge. One deep n-well holds every RF device in its own p-well and every resistor on n-well tied to VDNW. A p-tap ring on VSS outside it is the core's only substrate contact, and VSST is its own met4 strap to its own pin. GT, VDNW and VPW come out on the top edge under the driver and the well bias. The extracted coupling from RFI is 11.2 fF to RFA and none to RFB. The tall p-well resistors of shunt section 1 set the core's height.
+
+The driver is drawn from the kit's nfet_01v8 and pfet_01v8 generators on the substrate. Its PMOS devices share one n-well with n-taps on VDD, a p-tap strip on VSS serves the NMOS devices, and the five long pull-down devices lie side by side. The well bias holds its two res_high_po serpentines, each in the generator's p-tap guard ring on VSS, above two 30 by 30 um MIMs with nothing under them.
+
+![Layout of mt_macro with its cells named](doc/plots/layout.png)
 
 ## Use
 
 | Command | What it does |
 |---|---|
-| `make` | sets up build/venv, netlists the xschem leaves, draws the core and runs every bench at tt, printing the results |
+| `make` | sets up build/venv, netlists the xschem leaves, draws the cells and the macro and runs every bench of mikro_throw at tt, printing the results |
 | `make test` | the whole check: netlists and layout from source, pytest, `signoff run` on each configuration in signoff/, then prints signoff/pending |
-| `make layout` | draws mt_core into build/layout/mt_core.gds and .mag |
+| `make layout` | draws mt_core, mt_driver, mt_well_bias and mt_macro, each into build/layout/CELL.gds |
+| `make buses` | prints the capacitance that the macro adds to each bus between its cells, which spice/mt_buses.spice carries |
 | `make model` | compiles model/mt_switch.va with OpenVAF into build/model/mt_switch.osdi |
 | `make touchstone` | writes on and off .s2p files of the extracted core for each corner, build/touchstone/mikro_throw_{on,off}_CORNER.s2p |
-| `make datasheet` | the tables and plots of doc/datasheet.md, from the last `signoff run` of both configurations |
-| `make returns`, `make lowfreq`, `make crossings`, `make iip3-transistors` | the recorded review runs in doc/ |
+| `make datasheet` | the tables and plots of doc/datasheet.md, from the last `signoff run` of every configuration |
+| `make returns`, `make lowfreq`, `make crossings`, `make iip3-transistors`, `make offpower` | the recorded review runs in doc/ |
 | `make plots`, `make layout-png` | the PNG plots in doc/plots |
 
 The project needs the `signoff` command, the sign-off tool installed on this machine (`signoff help`). Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that all that failed is on the pending list. The tools are ngspice, xschem, Magic, OpenVAF, KLayout (for the layout picture) and the SKY130 kit under PDK_ROOT. The measurement code uses numpy, scipy and scikit-rf, which `make` installs from requirements.txt into build/venv.
@@ -100,13 +124,13 @@ The project needs the `signoff` command, the sign-off tool installed on this mac
 
 | Folder | Contents |
 |---|---|
-| xschem/ | the six leaf cells, a schematic and a symbol each |
-| spice/ | mt_core (the LVS schematic of the drawn core), mt_pwell, mt_inductor and the top cell mikro_throw |
-| layout/ | the Magic scripts that draw mt_core, and the scripts for its picture and p-well sizes |
+| xschem/ | the six leaf cells (four RF leaves, the driver and the well bias), a schematic and a symbol each |
+| spice/ | mt_core and mt_macro (the LVS schematics above the leaves), mt_pwell, mt_inductor, mt_buses and the top cell mikro_throw |
+| layout/ | the Magic scripts that draw the cells and the macro, and the scripts for its picture, the p-well sizes and the bus loads |
 | benches/ | the ngspice decks that the sign-off runs |
 | model/ | the Verilog-A model and the bench that fits it to the extracted core |
-| measure/ | S-parameter, compression, switching and two-tone measurements |
+| measure/ | S-parameter, compression, switching, two-tone and off-state power measurements |
 | review/ | the recorded review runs |
-| signoff/ | the two configurations, the locked limits and the open items |
+| signoff/ | the five configurations, the locked limits and the open items |
 | doc/ | the datasheet, design notes, the review table and the review records |
 | tests/ | pytest tests, test decks in tests/cases and planted faults in tests/faults |
