@@ -69,6 +69,25 @@ proc draw::label_port {name layer x0 y0 x1 y1} {
 
 # CELLS
 
+# Outline of a cell and the rectangles of the named labels, in um. Read them before a parent
+# holds the cell: findlabel in a reloaded child leaves the box where it was.
+proc draw::read_cell {cell names} {
+    load $cell
+    select top cell
+    set outline [current_box]
+    set labels [dict create]
+    foreach name $names {
+        box 0 0 0 0
+        findlabel $name
+        set found [current_box]
+        if {[lindex $found 0] == [lindex $found 2]} {
+            error "$cell has no label $name"
+        }
+        dict set labels $name $found
+    }
+    return [list $outline $labels]
+}
+
 # Kit generator cell, renamed so that every leaf owns its devices
 proc draw::device {cell type args} {
     box values 0 0 0 0

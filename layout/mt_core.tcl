@@ -70,21 +70,10 @@ proc mt_core::place_leaves {} {
     set leaf_x [dict create]
     set leaf_labels [dict create]
 
-    # Read outlines and labels before mt_core exists: once it holds the leaves, findlabel
-    # in a reloaded leaf leaves the box where it was.
     foreach leaf $leaves {
-        load $leaf
-        select top cell
-        dict set leaf_box $leaf [current_box]
-        foreach name [dict get $ports $leaf] {
-            box 0 0 0 0
-            findlabel $name
-            lassign [current_box] x0 y0 x1 y1
-            if {$x0 == $x1} {
-                error "$leaf has no label $name"
-            }
-            dict set leaf_labels $leaf $name [list $x0 $y0 $x1 $y1]
-        }
+        lassign [read_cell $leaf [dict get $ports $leaf]] outline labels
+        dict set leaf_box $leaf $outline
+        dict set leaf_labels $leaf $labels
     }
 
     load mt_core

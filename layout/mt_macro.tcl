@@ -18,8 +18,7 @@ namespace eval mt_macro {
 }
 
 # CELLS
-# Each drawn cell is read from its own build folder. Outlines and labels are read before
-# mt_macro exists, as mt_core does for its leaves.
+# Each drawn cell is read from its own build folder, before mt_macro exists.
 proc mt_macro::read_cells {} {
     variable ports
     variable outline
@@ -28,18 +27,9 @@ proc mt_macro::read_cells {} {
     set labels [dict create]
     foreach cell [dict keys $ports] {
         addpath ../$cell
-        load $cell
-        select top cell
-        dict set outline $cell [current_box]
-        foreach name [dict get $ports $cell] {
-            box 0 0 0 0
-            findlabel $name
-            lassign [current_box] x0 y0 x1 y1
-            if {$x0 == $x1} {
-                error "$cell has no label $name"
-            }
-            dict set labels $cell $name [list $x0 $y0 $x1 $y1]
-        }
+        lassign [read_cell $cell [dict get $ports $cell]] cell_outline cell_labels
+        dict set outline $cell $cell_outline
+        dict set labels $cell $cell_labels
     }
 }
 
