@@ -104,9 +104,10 @@ proc mt_macro::draw_buses {} {
 
 # STRAPS
 # VSS: met1 fingers across the gap, from the core's top ring to the bottom straps of the driver
-# and well bias, and a stack up to its met4 pin at the left edge. A solid strap there would
-# join ring and straps into wide metal, whose spacing rule (met1.3b) the driver's wiring breaks. VDD: the driver's top strap
-# rises between the two cells to the well bias's. VSST keeps the core's own strap and pin.
+# and well bias, and a stack up to its met4 pin at the left edge. A solid strap there would join
+# ring and straps into wide metal, whose spacing rule (met1.3b) the driver's wiring breaks.
+# VDD: the driver's top strap rises between the two cells to the well bias's. VSST keeps the
+# core's own strap and pin.
 proc mt_macro::draw_straps {} {
     lassign [extent mt_core] cx0 cy0 cx1 cy1
     lassign [extent mt_well_bias] wx0 wy0 wx1 wy1
