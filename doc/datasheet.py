@@ -193,7 +193,7 @@ def summarize(spec, readings, corners, report, missing):
         if bench != "model":
             raise MeasureError(f"values.csv has no row {name}")
         missing.append(f"values.csv row {name} (bench model)")
-        return [name, parameter, "", "not yet filled", "", spec.get("unit", ""), limit_text(spec), "model", status]
+        return [name, parameter, "", "not yet filled", "", spec.get("unit", ""), limit_text(spec), "", "model", status]
 
     unit = spec.get("unit", "")
     if units[name] != unit:
@@ -203,6 +203,7 @@ def summarize(spec, readings, corners, report, missing):
         samples = [value for where, value in entries.items() if " sample " in where]
         if len(samples) < spec["samples"]:
             raise MeasureError(f"row {name} has {len(samples)} samples, not {spec['samples']}")
+        judged = samples
         low, typical, high = min(samples), None, max(samples)
         at = sorted({where.split(" sample ")[0] for where in entries if " sample " in where})
         parameter += f", {len(samples)} mismatch samples at {', '.join(at)}"
@@ -212,6 +213,7 @@ def summarize(spec, readings, corners, report, missing):
         absent = [corner for corner in expected if corner not in found]
         if absent:
             raise MeasureError(f"row {name} has no value at {', '.join(absent)}")
+        judged = [found[corner] for corner in expected]
         typical = found["tt"] if "tt" in expected else None
         if len(expected) > 1:
             low, high = min(found[c] for c in expected), max(found[c] for c in expected)
@@ -221,7 +223,18 @@ def summarize(spec, readings, corners, report, missing):
 
     factor, display = scaled(unit, [low, typical, high])
     cells = [number(None if value is None else value * factor, display) for value in (low, typical, high)]
-    return [name, parameter, *cells, display, limit_text(spec), SOURCES[bench], status]
+    return [name, parameter, *cells, display, limit_text(spec), number(margin(spec, judged) * factor, "dB" if display == "dBm" else display),
+            SOURCES[bench], status]
+
+
+def margin(spec, values):
+    # distance of the worst value to the limit, negative where it is missed
+    distances = []
+    if spec.get("min") is not None:
+        distances.append(min(values) - spec["min"])
+    if spec.get("max") is not None:
+        distances.append(spec["max"] - max(values))
+    return min(distances)
 
 
 def area(report, run):
@@ -236,12 +249,13 @@ def characteristics(run, cell_runs, readings, corners, missing):
     config = load_config(f"signoff/{run.name}.toml")
     report = json.loads(need(run / "report.json").read_text())
     check_extracted(report, run)
-    header = ["Row", "Parameter", "Min", "Typ", "Max", "Unit", "Limit", "Source", "Status"]
+    header = ["Row", "Parameter", "Min", "Typ", "Max", "Unit", "Limit", "Margin", "Source", "Status"]
     rows = [summarize(spec, readings, corners, report, missing) for spec in config["spec"]]
 
     text = [
         f"From `signoff run signoff/{run.name}.toml`, whose verdict is SIGNOFF {report['verdict']}."
-        " Min and max are taken over the five corners and typ is tt.",
+        " Min and max are taken over the five corners, typ is tt, and the margin is the distance from the worst"
+        " value to the limit.",
         "",
         table(header, rows),
     ]
@@ -259,7 +273,7 @@ def characteristics(run, cell_runs, readings, corners, missing):
         cell_values = read_values(cell_run)
         cell_rows = [summarize(spec, cell_values, corners, cell_report, missing) for spec in cell_config["spec"]]
         cell_rows.append([f"{cell_run.name}.area_um2", f"Area of {cell_run.name}", "",
-                          number(area(cell_report, cell_run), "um2"), "", "um2", "", "layout", "recorded"])
+                          number(area(cell_report, cell_run), "um2"), "", "um2", "", "", "layout", "recorded"])
         text += [
             "",
             f"From `signoff run signoff/{cell_run.name}.toml`, whose verdict is SIGNOFF {cell_report['verdict']}:",
