@@ -1,10 +1,10 @@
-import re
 import sys
 import tomllib
 from collections import defaultdict
 from pathlib import Path
 
 from review.run import NETLIST_LINES, ROOT, netlist_problem, read_values
+from review.run import failed_runs as run_failures
 
 CONFIG = ROOT / "review" / "crossings.toml"
 CORNERS = ["ss_reslow_hot", "ss_reslow_cold", "ff_reshigh_hot", "ff_reshigh_cold", "ff_hot"]
@@ -49,16 +49,7 @@ def limit_text(spec):
 
 # RUN OUTPUT
 def failed_runs(log):
-    # signoff prints one line for each bench and corner, with its figures as name=value, or
-    # in their place the reason why the run gave none.
-    pattern = re.compile(rf"^({'|'.join(BENCHES)}) (\S+): (.*)$")
-    lines = []
-    for line in log.splitlines():
-        match = pattern.match(line)
-        if match and not re.match(r"\w+=\S", match[3]):
-            reason = re.sub(r";? see \S+$", "", match[3]).replace(f"{ROOT}/", "")
-            lines.append(f"{match[1]} at {match[2]}: {reason}")
-    return lines
+    return [f"{bench} at {corner}: {reason}" for bench, corner, reason in run_failures(log, BENCHES)]
 
 
 # RECORD

@@ -8,7 +8,8 @@ from pathlib import Path
 
 from measure.report import MeasureError
 from measure.twotone import IM3_SLOPE, SLOPE_TOLERANCE, accepted, intercept
-from review.run import NETLIST_LINES, ROOT, RecordError, cell, netlist_problem, parse_figures, read_values
+from review.run import (NETLIST_LINES, ROOT, RecordError, cell, failed_runs, netlist_problem, parse_figures, read_values,
+                        short)
 
 BENCH = "twotone"
 MODEL_BENCH = "model"
@@ -48,20 +49,10 @@ class Sweep:
 
 
 # TRANSISTOR RUNS
-def short(text):
-    text = re.sub(r";? see \S+$", "", text.strip())
-    return text.replace(f"{ROOT}/", "")
-
-
 def failed_lines(log):
-    # signoff prints one line for each run, with its figures as name=value, or the reason why it
-    # gave none.
-    failures = {}
-    for line in log.splitlines():
-        match = re.match(rf"^{BENCH} {CORNER} pin=(\S+?)(?: \S+=\S+)*: (.*)$", line)
-        if match and not re.match(r"\w+=\S", match[2]):
-            failures[float(match[1])] = short(match[2])
-    return failures
+    # failures by input power; a run is named as in "twotone tt pin=-16.0"
+    failures = failed_runs(log, [BENCH], rf"{CORNER} pin=\S+?(?: \S+=\S+)*")
+    return {float(re.search(r"pin=(\S+)", where)[1]): reason for _, where, reason in failures}
 
 
 def read_runs(folder, log, powers):

@@ -5,9 +5,9 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from measure.offpower import figure_name
-from review.iip3 import power, short
-from review.run import (ISOLATION_LIMIT_DB, NETLIST_LINES, RecordError, cell, check_figures, join, netlist_problem,
-                        parse_figures)
+from review.iip3 import power
+from review.run import (ISOLATION_LIMIT_DB, NETLIST_LINES, RecordError, cell, check_figures, failed_runs, join,
+                        netlist_problem, parse_figures, short)
 
 BENCH = "offpower"
 # The levels of review/offpower.sp, which its post in review/offpower.toml states again.
@@ -32,19 +32,8 @@ class Corner:
 
 
 # RUNS
-def failed_runs(log, names):
-    # signoff prints one line for each corner, with its figures as name=value, or in their place
-    # the reason why the run gave none.
-    failures = {}
-    for line in log.splitlines():
-        match = re.match(rf"^{BENCH} ({'|'.join(map(re.escape, names))}): (.*)$", line)
-        if match and not re.match(r"\w+=\S", match[2]):
-            failures[match[1]] = short(match[2])
-    return failures
-
-
 def read_corners(folder, log, names):
-    failures = failed_runs(log, names)
+    failures = {corner: reason for _, corner, reason in failed_runs(log, [BENCH], "|".join(map(re.escape, names)))}
     corners = []
     for name in names:
         corner = Corner(name)

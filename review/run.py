@@ -115,6 +115,24 @@ def schematic_cells(text):
     return re.findall(r"\w+", match[1] or "")
 
 
+def short(text):
+    # A record must not name this machine's paths, so the folder an error points to goes.
+    text = re.sub(r";? see \S+$", "", text.strip())
+    return text.replace(f"{ROOT}/", "")
+
+
+def failed_runs(log, benches, where=r"\S+"):
+    # signoff prints one line for each run, "BENCH WHERE: " and its figures as name=value, or in
+    # their place the reason why the run gave none. Gives (bench, where, reason) of each failure.
+    pattern = re.compile(rf"^({'|'.join(map(re.escape, benches))}) ({where}): (.*)$")
+    failures = []
+    for line in log.splitlines():
+        match = pattern.match(line)
+        if match and not re.match(r"\w+=\S", match[3]):
+            failures.append((match[1], match[2], short(match[3])))
+    return failures
+
+
 def netlist_problem(text):
     # A configuration that lost a layout key would fall back to the schematic without a word.
     cells = schematic_cells(text)
@@ -129,13 +147,10 @@ def netlist_problem(text):
 
 
 def failure_text(result):
-    # Keep the line that carries the error, without the folder it points to, since a
-    # record must not name this machine's paths.
+    # Keep the line that carries the error
     lines = [line for line in (result.stdout + result.stderr).splitlines() if line.strip()]
     text = next((line for line in lines if "error" in line.lower() or "exited" in line), "")
-    text = text or (lines[0] if lines else f"signoff exited with {result.returncode} and printed nothing")
-    text = re.sub(r";? see \S+$", "", text)
-    return text.replace(f"{ROOT}/", "")
+    return short(text or (lines[0] if lines else f"signoff exited with {result.returncode} and printed nothing"))
 
 
 # SIMULATION

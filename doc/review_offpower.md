@@ -24,8 +24,8 @@ measure it.
 ## Results
 
 All figures come from `make offpower`, at tt, ff_hot and ss_hot.
-No cell is simulated from its schematic. Each drawn cell is simulated from its extracted netlist,
-which holds capacitance only and so leaves out substrate coupling.
+The core, the driver and the well bias are simulated from their extracted netlists, which hold capacitance only
+and so leave out substrate coupling.
 Isolation that misses the rule under Rating is in bold.
 
 | Corner | Power (dBm) | Output (dBm) | Isolation (dB) | Change from 0 dBm (dB) | Second harmonic (dBm) | Third harmonic (dBm) |
