@@ -29,9 +29,22 @@
 * p-well fed through hundreds of kohm gives a false operating point or none. It cannot forward-bias,
 * so the compression bench watches each p-well against the diode's own 1 uA voltage.
 .subckt mt_pwell PWS PWT1 PWT2 PW1A1 PW1A2 PW1B1 PW1B2 PW2A1 PW2A2 PW2B1 PW2B2 VDNW
-CS PWS VDNW {pwell_area_cap*area_pws + pwell_perimeter_cap*perimeter_pws}
 CT1 PWT1 VDNW {pwell_area_cap*area_pwt1 + pwell_perimeter_cap*perimeter_pwt1}
 CT2 PWT2 VDNW {pwell_area_cap*area_pwt2 + pwell_perimeter_cap*perimeter_pwt2}
+XARM PWS PW1A1 PW1A2 PW1B1 PW1B2 PW2A1 PW2A2 PW2B1 PW2B2 VDNW mt_pwell_arm
+.ends mt_pwell
+
+* The SPDT core's twenty p-wells: the termination's two and nine for each throw, drawn as in mt_core
+.subckt mt_pwell_spdt PWT1 PWT2 PWS_1 PW1A1_1 PW1A2_1 PW1B1_1 PW1B2_1 PW2A1_1 PW2A2_1 PW2B1_1 PW2B2_1
++ PWS_2 PW1A1_2 PW1A2_2 PW1B1_2 PW1B2_2 PW2A1_2 PW2A2_2 PW2B1_2 PW2B2_2 VDNW
+CT1 PWT1 VDNW {pwell_area_cap*area_pwt1 + pwell_perimeter_cap*perimeter_pwt1}
+CT2 PWT2 VDNW {pwell_area_cap*area_pwt2 + pwell_perimeter_cap*perimeter_pwt2}
+XTHROW1 PWS_1 PW1A1_1 PW1A2_1 PW1B1_1 PW1B2_1 PW2A1_1 PW2A2_1 PW2B1_1 PW2B2_1 VDNW mt_pwell_arm
+XTHROW2 PWS_2 PW1A1_2 PW1A2_2 PW1B1_2 PW1B2_2 PW2A1_2 PW2A2_2 PW2B1_2 PW2B2_2 VDNW mt_pwell_arm
+.ends mt_pwell_spdt
+
+.subckt mt_pwell_arm PWS PW1A1 PW1A2 PW1B1 PW1B2 PW2A1 PW2A2 PW2B1 PW2B2 VDNW
+CS PWS VDNW {pwell_area_cap*area_pws + pwell_perimeter_cap*perimeter_pws}
 C1A1 PW1A1 VDNW {pwell_area_cap*area_pw1a1 + pwell_perimeter_cap*perimeter_pw1a1}
 C1A2 PW1A2 VDNW {pwell_area_cap*area_pw1a2 + pwell_perimeter_cap*perimeter_pw1a2}
 C1B1 PW1B1 VDNW {pwell_area_cap*area_pw1b1 + pwell_perimeter_cap*perimeter_pw1b1}
@@ -40,4 +53,4 @@ C2A1 PW2A1 VDNW {pwell_area_cap*area_pw2a1 + pwell_perimeter_cap*perimeter_pw2a1
 C2A2 PW2A2 VDNW {pwell_area_cap*area_pw2a2 + pwell_perimeter_cap*perimeter_pw2a2}
 C2B1 PW2B1 VDNW {pwell_area_cap*area_pw2b1 + pwell_perimeter_cap*perimeter_pw2b1}
 C2B2 PW2B2 VDNW {pwell_area_cap*area_pw2b2 + pwell_perimeter_cap*perimeter_pw2b2}
-.ends mt_pwell
+.ends mt_pwell_arm
