@@ -167,7 +167,18 @@ def level_label(dbm):
     return f"{text}dbm"
 
 
-def compression_levels(time, out, freq, power_dbm, durations, window, wells=None, dnw=None, thresholds=None):
+def _forward_figure(power_dbm, peaks, thresholds, figure, figures, notes, subject):
+    power = forward_bias_dbm(power_dbm, peaks, thresholds)
+    if power is None:
+        power = float(power_dbm[-1])
+        notes.append(
+            f"{subject} its {FORWARD_CURRENT * 1e6:g} uA voltage by {power:g} dBm,"
+            f" so {figure} is the top level, not a crossing"
+        )
+    figures[figure] = power
+
+
+def compression_levels(time, out, freq, power_dbm, durations, window, wells=None, dnw=None, thresholds=None, watch=None):
     power_dbm, gain_db = level_gains(time, out, freq, power_dbm, durations, window)
     figures = {
         "p1db_dbm": input_p1db(power_dbm, gain_db),
@@ -181,14 +192,19 @@ def compression_levels(time, out, freq, power_dbm, durations, window, wells=None
         for dbm, value in zip(power_dbm, highest):
             figures[f"well_peak_{level_label(dbm)}_v"] = float(value)
         figures["forward_threshold_v"] = float(min(thresholds.values()))
-        power = forward_bias_dbm(power_dbm, peaks, thresholds)
-        if power is None:
-            power = float(power_dbm[-1])
-            notes.append(
-                f"no p-well reaches its {FORWARD_CURRENT * 1e6:g} uA voltage by {power:g} dBm,"
-                " so forward_bias_dbm is the top level, not a crossing"
-            )
-        figures["forward_bias_dbm"] = power
+        _forward_figure(power_dbm, peaks, thresholds, "forward_bias_dbm", figures, notes, "no p-well reaches")
+
+    # One p-well on its own, against its own threshold
+    if watch is not None:
+        if not wells or watch not in wells:
+            raise MeasureError(f"the watched p-well {watch} is not among --wells ({', '.join(wells or []) or 'none'})")
+        figures["watch_well_peak_v"] = float(np.max(peaks[watch]))
+        for dbm, value in zip(power_dbm, peaks[watch]):
+            figures[f"watch_well_peak_{level_label(dbm)}_v"] = float(value)
+        _forward_figure(
+            power_dbm, {watch: peaks[watch]}, {watch: thresholds[watch]}, "watch_forward_bias_dbm", figures, notes,
+            f"p-well {watch} does not reach",
+        )
     return figures, notes
 
 
@@ -206,6 +222,7 @@ def main(argv=None):
     parser.add_argument("--reference-dwell", type=float)
     parser.add_argument("--window", type=float, required=True, help="seconds at the end of each level, whole periods")
     parser.add_argument("--wells", help="p-well names, with commas between them")
+    parser.add_argument("--watch", help="one of the wells, whose own peaks and forward bias are printed as well")
     parser.add_argument("--well-node", default="v(xdut.{well})")
     parser.add_argument("--dnw", default="v(xdut.vdnw)")
     parser.add_argument("--diodes", help="raw file of the DC run of each p-well's junction diode")
@@ -221,6 +238,7 @@ def main(argv=None):
     time = rawfile.vector(vectors, "time", arguments.raw)
     out = rawfile.vector(vectors, arguments.node, arguments.raw)
 
+    watch = None if arguments.watch is None else arguments.watch.strip().lower()
     wells = dnw = thresholds = None
     if arguments.wells is not None:
         names = [name.strip().lower() for name in arguments.wells.split(",") if name.strip()]
@@ -235,7 +253,9 @@ def main(argv=None):
             for name in names
         }
 
-    figures, notes = compression_levels(time, out, arguments.freq, power_dbm, durations, arguments.window, wells, dnw, thresholds)
+    figures, notes = compression_levels(
+        time, out, arguments.freq, power_dbm, durations, arguments.window, wells, dnw, thresholds, watch
+    )
     figures["points"] = int(time.size)
     emit(figures)
     for note in notes:

@@ -373,3 +373,78 @@ def test_cli_with_wells_refuses_missing_input(tmp_path):
     (tmp_path / "garbled.raw").write_text("Title: x\nPlotname: dc\nFlags: real\nNo. Variables: 2\n")
     result = run(raw, *LEVEL_OPTIONS, "--diodes", str(tmp_path / "garbled.raw"))
     assert result.returncode != 0 and result.stdout == ""
+
+
+# WATCHED P-WELL
+def analytic_peak(well, dbm):
+    return WELLS[well] * emf_for_dbm(dbm) / 2 - 1.8
+
+
+def analytic_crossing(well, threshold):
+    peaks = np.array([analytic_peak(well, dbm) for dbm in LEVELS_DBM])
+    k = np.flatnonzero(peaks > threshold)[0]
+    return LEVELS_DBM[k - 1] + (threshold - peaks[k - 1]) / (peaks[k] - peaks[k - 1]) * (LEVELS_DBM[k] - LEVELS_DBM[k - 1])
+
+
+def watched(watch, thresholds):
+    time, out, wells, dnw = uneven_run(lambda x: 0.6 * np.tanh(x / 0.6))
+    return compression_levels(time, out, FREQ, LEVELS_DBM, LEVEL_DWELLS, LEVEL_WINDOW, wells, dnw, thresholds, watch)
+
+
+def test_watched_well_that_crosses():
+    # pw1a1 crosses its threshold near 2 dBm and sets forward_bias_dbm; pws, watched, near 5 dBm
+    figures, notes = watched("pws", {"pws": -1.6, "pw1a1": -1.7})
+    assert figures["forward_bias_dbm"] == pytest.approx(analytic_crossing("pw1a1", -1.7), abs=0.1)
+    assert figures["watch_forward_bias_dbm"] == pytest.approx(analytic_crossing("pws", -1.6), abs=0.1)
+    assert 5 < figures["watch_forward_bias_dbm"] < 6
+    assert figures["watch_well_peak_v"] == pytest.approx(analytic_peak("pws", 8), abs=0.002)
+    assert figures["watch_well_peak_minus10dbm_v"] == pytest.approx(analytic_peak("pws", -10), abs=0.002)
+    assert notes == []
+
+    names = list(figures)
+    assert names.index("forward_bias_dbm") < names.index("watch_well_peak_v")
+    assert [name for name in names if name.startswith("watch_well_peak_")][1:] == [
+        f"watch_well_peak_{label}_v" for label in ("minus10dbm", "2dbm", "3dbm", "4dbm", "5dbm", "6dbm", "7dbm", "8dbm")
+    ]
+    assert names[-1] == "watch_forward_bias_dbm"
+
+
+def test_watched_well_that_never_crosses():
+    # the smaller swing of pw1a1 stays below its threshold, while pws crosses and sets forward_bias_dbm
+    figures, notes = watched("pw1a1", {"pws": -1.6, "pw1a1": -1.55})
+    assert figures["forward_bias_dbm"] == pytest.approx(analytic_crossing("pws", -1.6), abs=0.1)
+    assert figures["watch_forward_bias_dbm"] == LEVELS_DBM[-1]
+    assert figures["watch_well_peak_8dbm_v"] == pytest.approx(analytic_peak("pw1a1", 8), abs=0.002)
+    assert figures["well_peak_8dbm_v"] == pytest.approx(analytic_peak("pws", 8), abs=0.002)
+    assert len(notes) == 1
+    assert notes[0].startswith("p-well pw1a1 does not reach") and "watch_forward_bias_dbm is the top level" in notes[0]
+
+
+def test_watched_well_must_be_one_of_the_wells():
+    with pytest.raises(MeasureError, match="pw2b2 is not among --wells"):
+        watched("pw2b2", {"pws": -1.6, "pw1a1": -1.7})
+    time, out, _, _ = uneven_run(lambda x: 0.6 * np.tanh(x / 0.6))
+    with pytest.raises(MeasureError, match="not among --wells"):
+        compression_levels(time, out, FREQ, LEVELS_DBM, LEVEL_DWELLS, LEVEL_WINDOW, watch="pws")
+
+
+def test_cli_with_watch(tmp_path):
+    raw, diodes = write_level_run(tmp_path)
+    result = run(raw, *LEVEL_OPTIONS, "--diodes", str(diodes), "--watch", "PWS")
+    assert result.returncode == 0, result.stderr
+    lines = result.stdout.splitlines()
+    names = [line.split(" = ")[0] for line in lines if " = " in line]
+    assert names[-3:] == ["watch_well_peak_8dbm_v", "watch_forward_bias_dbm", "points"]
+    assert "watch_well_peak_v" in names and "watch_well_peak_minus10dbm_v" in names
+    figures = dict(line.split(" = ") for line in lines if " = " in line)
+    assert float(figures["watch_well_peak_v"]) == pytest.approx(analytic_peak("pws", 8), abs=0.002)
+    assert float(figures["watch_forward_bias_dbm"]) == 8
+    notes = [line for line in lines if line.startswith("note: ")]
+    assert len(notes) == 2 and notes[1].startswith("note: p-well pws does not reach")
+
+    result = run(raw, *LEVEL_OPTIONS, "--diodes", str(diodes), "--watch", "pws_2")
+    assert result.returncode != 0 and result.stdout == ""
+    assert "pws_2 is not among --wells" in result.stderr
+
+    result = run(raw, *LEVEL_OPTIONS[:-2], "--watch", "pws")
+    assert result.returncode != 0 and result.stdout == ""
