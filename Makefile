@@ -1,5 +1,6 @@
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := sparam_on sparam_off sparam_off_return compression switching idle time_constants model
+SPDT_BENCHES := sparam return_on return_open compression switching idle
 PYTHON3 ?= python3
 VENV := build/venv
 VENV_STAMP := $(VENV)/installed
@@ -35,7 +36,8 @@ $(MODEL_OSDI): model/mt_switch.va
 # RESULTS AT TT
 results: netlist layout model $(VENV_STAMP)
 	signoff sim signoff/mikro_throw.toml $(BENCHES) --corner tt --samples 0 --out build/results
-	@cat build/results/spec/table.md
+	signoff sim signoff/mikro_throw_spdt.toml $(SPDT_BENCHES) --corner tt --samples 0 --out build/results_spdt
+	@cat build/results/spec/table.md build/results_spdt/spec/table.md
 
 # WHOLE CHECK
 test: netlist pytest signoff pending

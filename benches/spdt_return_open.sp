@@ -1,0 +1,34 @@
+mikro_throw_spdt S-parameters, both throws off, with VSS1, VSS2 and VSST sharing the rated return
+.include ../spice/mikro_throw_spdt.spice
+.include ../spice/mt_core_spdt.spice
+.include ../spice/mt_wires_spdt.spice
+.include ../spice/mt_pwell.spice
+.include ../spice/mt_inductor.spice
+.include ../spice/mt_buses.spice
+.param vdd=1.8
+
+VDD VDD 0 {vdd}
+* both throws open, SEL left at throw 1
+VEN ENS 0 0
+REN ENS EN 1k
+VSEL SELS 0 0
+RSEL SELS SEL 1k
+
+V1 RF_IN 0 dc 0 ac 1 portnum 1 z0 50
+V2 RF_OUT1 0 dc 0 ac 0 portnum 2 z0 50
+V3 RF_OUT2 0 dc 0 ac 0 portnum 3 z0 50
+CLOAD1 RF_OUT1 0 150f
+CLOAD2 RF_OUT2 0 150f
+
+* The termination carries the input current, and both throws' shunts hold their outputs, so VSS1,
+* VSS2 and VSST are joined off the chip through the largest impedance allowed.
+RRET RET RETL 0.1
+LRET RETL 0 40p
+XDUT RF_IN RF_OUT1 RF_OUT2 EN SEL VDD 0 RET RET RET mikro_throw_spdt
+
+.control
+set filetype=ascii
+sp lin 400 10meg 3g
+write sparam.raw frequency S_1_1 S_2_1 S_3_1 S_1_2 S_2_2 S_3_2 S_1_3 S_2_3 S_3_3
+.endc
+.end
