@@ -14,7 +14,6 @@ from pathlib import Path
 from review.peaks import DEVICES, worst
 
 ROOT = Path(__file__).resolve().parents[1]
-CONFIG = "review/review.toml"
 LIMITS = "signoff/mikro_throw.limits.toml"
 RUNS = Path("build/review")
 TIMEOUT_S = 900
@@ -39,6 +38,15 @@ class RecordError(Exception):
     pass
 
 
+@dataclass(frozen=True)
+class Configuration:
+    path: str
+    drawn: tuple  # cells that must not run from their schematics
+
+
+REVIEW = Configuration("review/review.toml", DRAWN_CELLS)
+
+
 @dataclass
 class Case:
     bench: str
@@ -47,6 +55,8 @@ class Case:
     expected: list
     figures: dict = field(default_factory=dict)
     error: str = ""
+    configuration: Configuration = REVIEW
+    schematic: list = field(default_factory=list)  # cells named by signoff's closing line
 
     @property
     def tag(self):
@@ -133,12 +143,12 @@ def failed_runs(log, benches, where=r"\S+"):
     return failures
 
 
-def netlist_problem(text):
+def netlist_problem(text, drawn_cells=DRAWN_CELLS):
     # A configuration that lost a layout key would fall back to the schematic without a word.
     cells = schematic_cells(text)
     if cells is None:
         return "signoff printed no closing line"
-    drawn = [name for name in DRAWN_CELLS if name in cells]
+    drawn = [name for name in drawn_cells if name in cells]
     if len(drawn) == 1:
         return f"{drawn[0]} ran from its schematic, not from its layout"
     if drawn:
@@ -157,7 +167,7 @@ def failure_text(result):
 def simulate(case):
     folder = RUNS / case.bench / case.tag
     command = [
-        "signoff", "sim", CONFIG, case.bench, "--corner", case.corner,
+        "signoff", "sim", case.configuration.path, case.bench, "--corner", case.corner,
         "--samples", "0", "-j", "1", "--out", str(folder),
     ]
     for name, value in case.params.items():
@@ -171,10 +181,11 @@ def simulate(case):
     if result.returncode != 0:
         case.error = failure_text(result)
         return case
-    problem = netlist_problem(result.stdout)
+    problem = netlist_problem(result.stdout, case.configuration.drawn)
     if problem:
         case.error = problem
         return case
+    case.schematic = schematic_cells(result.stdout)
 
     try:
         case.figures = read_figures(ROOT / folder, case.bench)
@@ -312,14 +323,14 @@ def lowfreq_case(corner, freq, power, enable):
     return Case("lowfreq", corner, params, LOWFREQ_FIGURES)
 
 
-def lowfreq_cases():
+def lowfreq_cases(make_case=lowfreq_case):
     cases = []
     for corner in LOWFREQ_CORNERS:
         for freq in LOWFREQ_FREQS:
-            cases.append(lowfreq_case(corner, freq, REFERENCE_DBM, 1))
+            cases.append(make_case(corner, freq, REFERENCE_DBM, 1))
             for power in LOWFREQ_POWERS:
                 for enable in (1, 0):
-                    cases.append(lowfreq_case(corner, freq, power, enable))
+                    cases.append(make_case(corner, freq, power, enable))
     return cases
 
 
@@ -329,7 +340,7 @@ def gain_drop_db(reference_db, gain_db):
 
 def device_label(device):
     cell, name = device.rsplit("_", 1)
-    return f"{cell} {name.upper()}"
+    return f"{cell.replace('_', ' ')} {name.upper()}"
 
 
 def case_label(case):
@@ -345,9 +356,9 @@ def dbm(case):
     return f"{float(case.params['pin']):+g} dBm"
 
 
-def stress(case):
-    gate = worst({device: case.figures[f"gate_channel_{device}_v"] for device in DEVICES})
-    forward = worst({device: case.figures[f"forward_bias_{device}_v"] for device in DEVICES})
+def stress(case, devices=DEVICES):
+    gate = worst({device: case.figures[f"gate_channel_{device}_v"] for device in devices})
+    forward = worst({device: case.figures[f"forward_bias_{device}_v"] for device in devices})
     return gate, forward
 
 
