@@ -43,7 +43,17 @@ SOURCES = {
     "well_settling": "extracted well bias",
     "macro_off_return": "extracted macro",
 }
+# The SPDT runs its core from the leaves with estimated wire loads and its driver from the schematic
+SPDT_SOURCES = {
+    "sparam": "schematic",
+    "return_on": "schematic",
+    "return_open": "schematic",
+    "compression": "schematic",
+    "switching": "whole circuit, schematic",
+    "idle": "whole circuit, schematic",
+}
 DRAWN_CELLS = ("mt_core", "mt_driver", "mt_well_bias")
+SPDT_DRAWN_CELLS = ("mt_well_bias",)
 MACRO_BUDGET_UM2 = 40000
 COLORS = {"tt": "black", "ss_hot": "tab:red", "ss_cold": "tab:blue", "ff_hot": "tab:orange", "ff_cold": "tab:cyan"}
 
@@ -114,11 +124,11 @@ def post_options(folder, *names):
     return {name.replace("-", "_"): getattr(options, name.replace("-", "_")) for name in names}
 
 
-def check_extracted(report, run):
+def check_extracted(report, run, drawn_cells=DRAWN_CELLS):
     for note in report["checks"]["spec"].get("notes", []):
         cells, colon, text = note.partition(":")
         if colon and "simulated from the SPICE netlist" in text:
-            drawn = [name for name in cells.replace(",", " ").split() if name in DRAWN_CELLS]
+            drawn = [name for name in cells.replace(",", " ").split() if name in drawn_cells]
             if drawn:
                 raise MeasureError(f"{shown(run)} simulated {', '.join(drawn)} from the schematic, not the layout")
 
@@ -179,10 +189,10 @@ def row_status(name, report):
     raise MeasureError(f"report.json has no status for row {name}")
 
 
-def summarize(spec, readings, corners, report, missing):
+def summarize(spec, readings, corners, report, missing, sources=SOURCES):
     name = spec["name"]
     bench = spec["figure"].split(".")[0]
-    if bench not in SOURCES:
+    if bench not in sources:
         raise MeasureError(f"no source is known for bench {bench} (row {name})")
     values, units = readings
     entries = values.get(name, {})
@@ -224,7 +234,7 @@ def summarize(spec, readings, corners, report, missing):
     factor, display = scaled(unit, [low, typical, high])
     cells = [number(None if value is None else value * factor, display) for value in (low, typical, high)]
     return [name, parameter, *cells, display, limit_text(spec), number(margin(spec, judged) * factor, "dB" if display == "dBm" else display),
-            SOURCES[bench], status]
+            sources[bench], status]
 
 
 def margin(spec, values):
@@ -363,6 +373,45 @@ def layout_text(reports):
         text += ["", f"The macro covers {number(macro, 'um2')} um2 against a budget of {number(MACRO_BUDGET_UM2, 'um2')}"
                  " um2 (mt_macro.area_um2 of `signoff run signoff/mt_macro.toml`)."]
     return "\n".join(text)
+
+
+# SPDT VARIANT
+def spdt_characteristics(run, corners):
+    config = load_config(f"signoff/{run.name}.toml")
+    report = json.loads(need(run / "report.json").read_text())
+    check_extracted(report, run, SPDT_DRAWN_CELLS)
+    header = ["Row", "Parameter", "Min", "Typ", "Max", "Unit", "Limit", "Margin", "Source", "Status"]
+    rows = [summarize(spec, read_values(run), corners, report, [], SPDT_SOURCES) for spec in config["spec"]]
+    text = [
+        f"From `signoff run signoff/{run.name}.toml`, whose verdict is SIGNOFF {report['verdict']}.",
+        "",
+        table(header, rows),
+    ]
+    if report.get("not_run"):
+        text += ["", f"That run left out: {', '.join(report['not_run'])}."]
+    return "\n".join(text)
+
+
+def spdt_further(run, corners):
+    rows = []
+    for label, bench, log, name, unit in (
+        ("EN input current, EN high (pull-down)", "idle", "run.log", "ien_high_ua", "uA"),
+        ("SEL input current, SEL high (pull-down)", "idle", "run.log", "isel_high_ua", "uA"),
+        ("Static supply current, every state, every corner", "idle", "run.log", "idd_ua", "uA"),
+        ("Break-before-make, SEL rising", "switching", "post.log", "bbm_sel_rise_ns", "ns"),
+        ("Break-before-make, SEL falling", "switching", "post.log", "bbm_sel_fall_ns", "ns"),
+        ("SEL rising to 90% at RF_OUT2", "switching", "post.log", "t_sel_rise_on_ns", "ns"),
+        ("SEL falling to 90% at RF_OUT1", "switching", "post.log", "t_sel_fall_on_ns", "ns"),
+        ("Highest p-well of throw 2's off series device over VDNW, +8 to +20 dBm", "compression", "post.log",
+         "watch_well_peak_v", "V"),
+    ):
+        paths = {corner: run / f"spec/{bench}/{corner}/{log}" for corner in corners}
+        found = {corner: figure(printed(path), name, path) for corner, path in paths.items()}
+        low, typical, high = min(found.values()), found["tt"], max(found.values())
+        factor, display = scaled(unit, [low, typical, high])
+        cells = [number(value * factor, display) for value in (low, typical, high)]
+        rows.append([label, *cells, display, SPDT_SOURCES[bench], f"{bench}, {name}"])
+    return table(["Parameter", "Min", "Typ", "Max", "Unit", "Source", "Bench, figure"], rows)
 
 
 # PLOTS
@@ -576,7 +625,11 @@ def main():
     if len(sys.argv) < 3:
         raise MeasureError("usage: datasheet.py MIKRO_THROW_RUN CELL_RUN [CELL_RUN ...]")
     run, *cell_runs = (ROOT / argument for argument in sys.argv[1:])
-    for folder in (run, *cell_runs):
+    spdt_runs = [folder for folder in cell_runs if folder.name == "mikro_throw_spdt"]
+    cell_runs = [folder for folder in cell_runs if folder.name != "mikro_throw_spdt"]
+    if len(spdt_runs) != 1:
+        raise MeasureError("give the run of signoff/mikro_throw_spdt.toml once among the runs")
+    for folder in (run, *cell_runs, *spdt_runs):
         if not (folder / "report.json").is_file():
             raise MeasureError(f"no sign-off run in {shown(folder)}; make it with"
                                f" `signoff run signoff/{folder.name}.toml`")
@@ -601,6 +654,9 @@ def main():
     text = fill(text, "further", further_figures(run, corners), main_run)
     text = fill(text, "curves", curves(has_model), main_run)
     text = fill(text, "layout", layout_text(reports), cell_configs)
+    spdt_run = f"signoff/{spdt_runs[0].name}.toml"
+    text = fill(text, "spdt-characteristics", spdt_characteristics(spdt_runs[0], corners), spdt_run)
+    text = fill(text, "spdt-further", spdt_further(spdt_runs[0], corners), spdt_run)
     DATASHEET.write_text(text)
 
     if missing:

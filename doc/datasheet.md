@@ -4,7 +4,7 @@ mikro-throw is a nonreflective single-pole single-throw RF switch for 10 MHz to 
 
 The signal path is a distributed series-shunt switch. A series NMOS follows the input termination, and two shunt NMOS pairs behind it are joined by lumped inductors. With the switch on, the off capacitance of the shunt pairs and the inductors form a two-section 50-ohm artificial line. Every RF device sits in its own p-well inside deep n-well, with res_high_po resistors on its gate and p-well, so gate and body follow the RF swing at 1 GHz. Both RF ports are DC-coupled at 0 V.
 
-The IP is a hard macro, mt_macro, which holds the drawn RF core (mt_core: the termination, the series device and both shunt pairs with their resistors), the inverter-chain driver (mt_driver) and the well-bias network (mt_well_bias). The two line inductors are not in the macro. They attach at RFA and RFB on the core's edges, and the simulations carry them as lumped models with a Q of 10 at 3 GHz. Every figure below comes from the extracted netlists of the drawn cells, or from the Verilog-A model where it says so.
+The IP is a hard macro, mt_macro, which holds the drawn RF core (mt_core: the termination, the series device and both shunt pairs with their resistors), the inverter-chain driver (mt_driver) and the well-bias network (mt_well_bias). The two line inductors are not in the macro. They attach at RFA and RFB on the core's edges, and the simulations carry them as lumped models with a Q of 10 at 3 GHz. Every figure of the single throw below comes from the extracted netlists of the drawn cells, or from the Verilog-A model where it says so. The SPDT variant in the last section is not drawn yet, and its figures come from schematics.
 
 There is no synthesised logic, no feedback amplifier and no self-biased block in the design, so no Icarus reset test, OpenROAD flow, stability row or start-up row applies to it.
 
@@ -60,11 +60,11 @@ At 1 GHz the gates and p-wells follow the swing, and the input power is limited 
 |---|---|---|---|
 | tt | +20.29 | not reached by +24.00 | 0.57 |
 | ss_hot | +19.51 | +23.80 | 0.433 |
-| ss_cold | +19.70 | +23.08 | 0.677 |
+| ss_cold | +19.70 | +23.07 | 0.677 |
 | ff_hot | +19.18 | not reached by +24.00 | 0.433 |
 | ff_cold | +20.29 | not reached by +24.00 | 0.677 |
 
-The lowest forward-bias power is +23.08 dBm at ss_cold, so the maximum input power at 1 GHz is +23.0 dBm. P1dB lies below the forward-bias power at every corner, so compression sets in first.
+The lowest forward-bias power is +23.07 dBm at ss_cold, so the maximum input power at 1 GHz is +23.0 dBm. P1dB lies below the forward-bias power at every corner, so compression sets in first.
 <!-- END GENERATED input-power -->
 
 With the switch open, the isolation at 1 GHz stays at least 55 dB, and within 1 dB of its 0 dBm value, up to +10 dBm of available input power at tt, ff_hot and ss_hot. At +13 dBm the off devices start to conduct at the peaks, and isolation falls to 49.4 dB at ff_hot, with the second harmonic at RF_OUT at -41.5 dBm. The sensor's stimulus is therefore rated at +10 dBm while the switch is open (`make offpower`, extracted cells, recorded in Off-state isolation at large signal, Rating).
@@ -214,3 +214,85 @@ Both RF ports are DC-coupled and sit at 0 V, as the sensor's own ports do, so no
 ### EN pull-down
 
 EN has an on-chip pull-down of five nfet_01v8 in series. A released or undriven EN therefore opens the switch. With 2 pF on the pin, the series gate is below 0.1 V 13 us after EN is released from high (row released_enable_opens). The pull-down draws its current from the EN driver while EN is high, as given in the table of further figures, and nothing from VDD.
+
+## SPDT variant
+
+mikro_throw_spdt routes RF_IN to RF_OUT1 or RF_OUT2 and terminates RF_IN in 50 ohms when neither throw is on. It shares the single throw's termination at RFI and builds each throw from the single throw's leaves: a series device, two shunt sections and two 0.75 nH line inductors. The SPDT is not drawn yet. Its figures come from the leaves' schematics with wire loads estimated from the single throw's extracted core, its driver's schematic and the drawn well bias.
+
+| Pin | Type | Description |
+|---|---|---|
+| RF_IN | RF, DC 0 V | common port, 50 ohms in every state |
+| RF_OUT1, RF_OUT2 | RF, DC 0 V | the two throws |
+| EN | digital input, 1.8 V | high closes the selected throw, low or undriven opens both (on-chip pull-down) |
+| SEL | digital input, 1.8 V | low or undriven selects throw 1, high throw 2 (on-chip pull-down) |
+| VDD | supply | 1.62 V to 1.98 V, driver and deep n-well bias |
+| VSS | ground | driver, well bias and substrate |
+| VSS1, VSS2 | ground | shunt returns of throw 1 and throw 2, joined off the IP |
+| VSST | ground | termination return only, joined off the IP |
+
+| EN | SEL | Throw 1 | Throw 2 | Termination |
+|---|---|---|---|---|
+| low or undriven | any | off | off | on |
+| high | low or undriven | on | off | off |
+| high | high | off | on | off |
+
+A throw change is break-before-make. The driver lets a throw close only once a replica of the other throw's series gate network, a res_high_po resistor into an nfet_01v8 gate, has fallen below the threshold of a skewed inverter. The replica tracks the real gate over process and temperature. The termination is on during the break.
+
+The SPDT's rows are the project's own and hold the specification's limits for the single throw. The source column says "schematic" for the leaves with estimated wire loads, the driver's schematic and the extracted well bias, and "whole circuit" for a transient with EN and SEL switching.
+
+<!-- BEGIN GENERATED spdt-characteristics: generated by make datasheet from signoff run signoff/mikro_throw_spdt.toml; do not edit -->
+From `signoff run signoff/mikro_throw_spdt.toml`, whose verdict is SIGNOFF PASS.
+
+| Row | Parameter | Min | Typ | Max | Unit | Limit | Margin | Source | Status |
+|---|---|---|---|---|---|---|---|---|---|
+| insertion_loss_throw1 | Insertion loss of throw 1, on, 10 MHz to 3 GHz (schematic with estimated wire loads; project row) | 0.55 | 0.74 | 0.95 | dB | at most 1.8 dB | 0.85 | schematic | met |
+| insertion_loss_throw2 | Insertion loss of throw 2, on, 10 MHz to 3 GHz (schematic with estimated wire loads; project row) | 0.55 | 0.74 | 0.96 | dB | at most 1.8 dB | 0.84 | schematic | met |
+| s11_throw1 | S11 at RF_IN, throw 1 on, 10 MHz to 3 GHz (project row) | -20.87 | -19.07 | -17.48 | dB | at most -10 dB | 7.48 | schematic | met |
+| s11_throw2 | S11 at RF_IN, throw 2 on, 10 MHz to 3 GHz (project row) | -20.87 | -19.07 | -17.42 | dB | at most -10 dB | 7.42 | schematic | met |
+| s22_throw1 | Match at RF_OUT1, throw 1 on, 10 MHz to 3 GHz (project row) | -25.41 | -22.65 | -20.46 | dB | at most -10 dB | 10.46 | schematic | met |
+| s22_throw2 | Match at RF_OUT2, throw 2 on, 10 MHz to 3 GHz (project row) | -25.41 | -22.65 | -20.46 | dB | at most -10 dB | 10.46 | schematic | met |
+| isolation_throw2_off | Isolation from RF_IN to RF_OUT2 with throw 1 on, 10 MHz to 3 GHz (no substrate coupling; project row) | 46.55 | 52.14 | 60.60 | dB | at least 35 dB | 11.55 | schematic | met |
+| isolation_throw1_off | Isolation from RF_IN to RF_OUT1 with throw 2 on, 10 MHz to 3 GHz (no substrate coupling; project row) | 46.82 | 52.14 | 60.60 | dB | at least 35 dB | 11.82 | schematic | met |
+| isolation_both_off | Isolation from RF_IN to either output with both throws off, 10 MHz to 3 GHz (no substrate coupling; project row) | 47.75 | 53.95 | 63.58 | dB | at least 35 dB | 12.75 | schematic | met |
+| throw_to_throw_throw1_on | Isolation between RF_OUT1 and RF_OUT2 with throw 1 on, 10 MHz to 3 GHz (project row) | 48.37 | 53.34 | 61.63 | dB | at least 35 dB | 13.37 | schematic | met |
+| throw_to_throw_throw2_on | Isolation between RF_OUT1 and RF_OUT2 with throw 2 on, 10 MHz to 3 GHz (project row) | 48.14 | 53.34 | 61.63 | dB | at least 35 dB | 13.14 | schematic | met |
+| s11_both_off | S11 at RF_IN, both throws off, 10 MHz to 3 GHz (project row) | -21.44 | -21.44 | -16.37 | dB | at most -10 dB | 6.37 | schematic | met |
+| isolation_rated_return_on | Isolation from RF_IN to RF_OUT2 with throw 1 on and VSS1 and VSS2 sharing the rated return of 0.1 ohm and 40 pH (project row) | 46.95 | 51.58 | 53.89 | dB | at least 35 dB | 11.95 | schematic | met |
+| isolation_rated_return_open | Isolation from RF_IN to either output with both throws off and VSS1, VSS2 and VSST sharing the rated return of 0.1 ohm and 40 pH (project row) | 35.65 | 36.13 | 36.34 | dB | at least 35 dB | 0.65 | schematic | met |
+| p1db_throw1 | Input 1 dB compression at 1 GHz through throw 1 with throw 2 off (transient; project row) | +15.99 | +16.97 | +17.17 | dBm | at least +3 dBm | 12.99 | schematic | met |
+| p1db_throw1_stretch | Input 1 dB compression at 1 GHz through throw 1 with throw 2 off, stretch (project row) | +15.99 | +16.97 | +17.17 | dBm | at least +7 dBm (stretch) | 8.99 | schematic | met (stretch) |
+| switching_enable_on | EN rise to 90% of the final 1 GHz envelope at RF_OUT1 (whole circuit, transistors; project row) | 7.27 | 7.88 | 8.84 | ns | at most 50 ns | 41.2 | whole circuit, schematic | met |
+| switching_enable_off | EN fall to the 1 GHz envelope at RF_OUT1 at 10% of its on value (whole circuit, transistors; project row) | 4.92 | 5.82 | 6.65 | ns | at most 50 ns | 43.4 | whole circuit, schematic | met |
+| switching_select_on | SEL edge to 90% of the final 1 GHz envelope at the closing throw, worse of both edges (whole circuit, transistors; project row) | 20.7 | 23.2 | 25.7 | ns | at most 50 ns | 24.3 | whole circuit, schematic | met |
+| switching_select_off | SEL edge to the 1 GHz envelope at the opening throw at 10% of its on value, worse of both edges (whole circuit, transistors; project row) | 5.05 | 5.84 | 6.68 | ns | at most 50 ns | 43.3 | whole circuit, schematic | met |
+| break_before_make | Time from the opening throw's series gate falling through 0.3 V to the closing throw's rising through 0.3 V, shorter of both SEL edges (whole circuit, transistors; project row) | 4.63 | 5.54 | 7.4 | ns | at least 2 ns | 2.63 | whole circuit, schematic | met |
+| function_on_typical | Whole circuit passes 1 GHz through the selected throw, worse of both throws, typical corner (transistors, transient; project row), tt only |  | 0.70 |  | dB | at most 1.8 dB | 1.10 | whole circuit, schematic | met |
+| function_off_typical | Whole circuit blocks 1 GHz at every throw that is not selected or not enabled (transistors, transient; project row), tt only |  | 59.98 |  | dB | at least 35 dB | 24.98 | whole circuit, schematic | met |
+| function_on | Whole circuit passes 1 GHz through the selected throw, worse of both throws (transistors, transient; project row) | 0.52 | 0.70 | 0.90 | dB | at most 1.8 dB | 0.90 | whole circuit, schematic | met |
+| function_off | Whole circuit blocks 1 GHz at every throw that is not selected or not enabled (transistors, transient; project row) | 55.57 | 59.98 | 66.65 | dB | at least 35 dB | 20.57 | whole circuit, schematic | met |
+| supply_current | Static supply current in each of the three states (schematic, typical, 27 C; project row), tt only |  | 2.82 |  | nA | at most 2 uA | 2000 | whole circuit, schematic | met |
+| released_enable_opens | Higher series gate 13 us after EN is released from high into 2 pF (project row) | -0.971 | 1.11 | 40.4 | uV | at most 0.1 V | 100000 | whole circuit, schematic | met |
+| released_select_opens_throw2 | Series gate of throw 2, 13 us after SEL is released from high into 2 pF with EN high (project row) | -0.859 | 0.629 | 38.7 | uV | at most 0.1 V | 100000 | whole circuit, schematic | met |
+| released_select_closes_throw1 | Series drive of throw 1, 13 us after SEL is released from high into 2 pF with EN high (project row) | 1.62 | 1.8 | 1.98 | V | at least 1.5 V | 0.12 | whole circuit, schematic | met |
+<!-- END GENERATED spdt-characteristics -->
+
+The benches also print these figures, which no row judges.
+
+<!-- BEGIN GENERATED spdt-further: generated by make datasheet from signoff run signoff/mikro_throw_spdt.toml; do not edit -->
+| Parameter | Min | Typ | Max | Unit | Source | Bench, figure |
+|---|---|---|---|---|---|---|
+| EN input current, EN high (pull-down) | 0.26 | 0.481 | 0.863 | uA | whole circuit, schematic | idle, ien_high_ua |
+| SEL input current, SEL high (pull-down) | 0.26 | 0.481 | 0.863 | uA | whole circuit, schematic | idle, isel_high_ua |
+| Static supply current, every state, every corner | 0.0000802 | 0.00282 | 0.257 | uA | whole circuit, schematic | idle, idd_ua |
+| Break-before-make, SEL rising | 4.64 | 5.55 | 7.4 | ns | whole circuit, schematic | switching, bbm_sel_rise_ns |
+| Break-before-make, SEL falling | 4.63 | 5.54 | 7.4 | ns | whole circuit, schematic | switching, bbm_sel_fall_ns |
+| SEL rising to 90% at RF_OUT2 | 20.7 | 23.2 | 25.7 | ns | whole circuit, schematic | switching, t_sel_rise_on_ns |
+| SEL falling to 90% at RF_OUT1 | 20.7 | 23.2 | 25.7 | ns | whole circuit, schematic | switching, t_sel_fall_on_ns |
+| Highest p-well of throw 2's off series device over VDNW, +8 to +20 dBm | -1.62 | -1.46 | -0.875 | V | schematic | compression, watch_well_peak_v |
+<!-- END GENERATED spdt-further -->
+
+With throw 1 on, throw 2's series device sits at RFI with the input swing on one side and its shunted line on the other, so it sets the on throw's compression. Throw 2 gives the same P1dB as throw 1 at tt (`make spdt-throw2`, recorded in SPDT, compression of throw 2). Below 100 MHz that device conducts at +7 dBm, about 1.5 mA peak at tt and 2.1 mA at ff_cold at 10 MHz, and every off series device's p-well junction passes 0.4 V of forward bias there (`make spdt-lowfreq`, recorded in SPDT, large signals below 100 MHz). As in the single throw, the on series device is over the 1.8 V gate rating below 100 MHz at any power, so the input power below 100 MHz is not rated.
+
+### Returns of the SPDT
+
+VSS1, VSS2 and VSST must be joined off the IP, with at most 0.1 ohm in series with 40 pH shared among them. With both throws open the termination's current flows in the shared return, as in the single throw, and the row isolation_rated_return_open holds it. With one throw on, its shunts return the line's current while the other throw's shunts hold their output, and the row isolation_rated_return_on holds VSS1 and VSS2 sharing the rated return. VSS1 and VSS2 never tap the substrate.

@@ -172,3 +172,39 @@ The driver and the well bias are drawn by layout/mt_driver.tcl and layout/mt_wel
 - The bus loads in the top cell were estimates for buses of 300 um (15 fF on GS, 30 fF on GT, 50 fF on each well bus). In the macro each bus is a 2 um met3 drop, and the macro's extraction less the three cells' own gives 0.18 fF on GS, GT and VDNW and 0.08 fF on VPW (`make buses`).
 - With every cell drawn, signoff's closing line for a models run reads "Configured netlists" in place of "Extracted netlists" or a list of schematic cells, and the review records read it as extracted.
 
+
+## SPDT on transistors
+
+mikro_throw_spdt joins one mt_term and two arms of mt_series, mt_shunt1 and mt_shunt2 in spice/mt_core_spdt.spice, with the driver mt_driver_spdt and the drawn well bias. Figures in this section come from `signoff run signoff/mikro_throw_spdt.toml`, with the core's leaves and the driver on their schematics and the well bias extracted, unless a note says otherwise.
+
+### Wire loads from the single throw's extraction
+
+Until the SPDT core is drawn, its wiring is estimated from the drawn single throw. layout/wireloads.py reads the capacitors of the extracted mt_core and removes every inner net (gates after their resistors, the middle of each stack) by Kron reduction of the capacitance matrix, because those nets float at RF. What remains are equivalent capacitors between the core's ports. Each arm's loads are placed once for each throw, the termination's once, and the loads among RFI, the wells and the substrate twice, since they span both arms. The coupling between the arms is left out, because the arms leave RFI in opposite directions. `make wireloads` writes the result to spice/mt_wires_spdt.spice, and mt_core_spdt instantiates it.
+
+We checked the method on the single throw. Its schematic leaves with its own reduced loads, run in a scratch configuration that is not kept, read 0.08 to 0.09 dB less loss and 1.7 to 2.6 dB more isolation than its extracted core at tt, ss_hot and ff_hot, and 0.15 to 0.33 dB more isolation with the rated return. The rest is the finger-by-finger devices of the extraction. So the SPDT's isolation rows should be read about 2 dB high until the core is drawn, and its thinnest row, isolation_rated_return_open at 35.65 dB (ff_hot), may fall to about 35.4 dB once drawn, as the single throw's did.
+
+### Break-before-make from a replica
+
+The driver closes a throw only when a flag says the other throw is open. The flag is a skewed inverter on a replica of the other throw's series gate network: res_high_po_0p35 of 366.4 um (ten times the series gate resistor) into an nfet_01v8 of 20 um with source, drain and body on VSS, about 1.6 times the real gate network's RC. The replica is driven by the other throw's GS, so it tracks the real gate over process, supply and temperature.
+
+The first flag inverter had a weak PMOS (0.42 / 1 um) and a strong NMOS, to trip near the NMOS threshold. The break then spread from 10.5 ns at ff_cold to 20.3 ns at ss_cold, and a SEL change took up to 36.7 ns. The weak PMOS charges the flag slowly while the replica gate falls slowly, so the level at which the flag trips in the transient fell to 0.37 V at ss_cold against 0.59 V at ff_cold, although both DC trip levels lay near 0.6 V. The row reads the real gates at a fixed 0.3 V, so a trip level that moves with the corner moves the break with it. The flag inverter is now 4 um NMOS against 0.84 um PMOS (trip level 0.66 to 0.73 V). A larger flag NMOS also loads the replica, by about 15% for 8 um, which is another reason to keep it at 4 um. With 320 um of replica resistor the break was 3.3 ns at ff_cold. The 366.4 um resistor leaves room for the wiring that the drawn gate network will add.
+
+| Corner | Break, SEL rising (ns) | Break, SEL falling (ns) | SEL to 90% at the closing throw (ns) |
+|---|---|---|---|
+| tt | 5.55 | 5.54 | 23.2 |
+| ss_hot | 6.52 | 6.51 | 25.7 |
+| ss_cold | 7.40 | 7.40 | 24.1 |
+| ff_hot | 4.64 | 4.63 | 20.7 |
+| ff_cold | 5.05 | 5.04 | 21.2 |
+
+The interlock snaps over with hysteresis, so a SEL held at mid-rail leaves one throw on and draws 0.2 to 0.6 mA of crowbar current while it sits there. Slow SEL ramps of 100 ns to 2 us kept the break at 4.8 to 9.6 ns (scratch runs at tt, ff_hot, ff_cold and ss_cold, not kept).
+
+The planted fault interlock_without_replica gates each command with the other throw's inverted drive in place of its replica flag. The series gates then overlap by 8.4 to 10.2 ns, while the function rows still pass because each throw's own shunts hide the overlap at its output. break_before_make catches it at every corner.
+
+### Compression of the SPDT
+
+The plan expected the throw's P1dB near +10 dBm at ff_hot, set by the other throw's off series device. On the schematic it is +16.0 dBm at ff_cold and +17.2 dBm at best, and no p-well reaches its 1 uA threshold by +20 dBm. At 1 GHz the off series device's gate and p-well follow the average of RFI and its shunted RFA2 closely enough that it stays symmetric well past the plan's estimate. The first exploratory run stepped from +4 dBm; the bench now holds 0 dBm and then steps from +8 to +20 dBm in 470 ns levels, as the single throw's does, at about 198k time points.
+
+### Records on the SPDT
+
+`make spdt-lowfreq` first missed failed runs of benches run with a parameter. signoff prints such a run as "BENCH CORNER NAME=VALUE: reason", and the pattern that finds failures took only the corner. It now takes the corner and any parameters. signoff also passes parameters as decimals (1.0 for `--at enable=1`), so the bench's options read them as numbers.
