@@ -41,6 +41,14 @@ def table(headings, rows):
     return lines
 
 
+def titled(sections):
+    # A generated block of tables, each under its own heading
+    lines = []
+    for title, rows in sections:
+        lines += ["", f"### {title}", "", *rows]
+    return "\n".join(lines + [""])
+
+
 # NETLISTS OF A RUN
 def drawn_cells(folder):
     # signoff copies each netlist it ran into netlists/, a schematic one as CELL.schematic.spice

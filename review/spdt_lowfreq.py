@@ -3,7 +3,7 @@ import shutil
 import sys
 
 from review.peaks import OFF_SERIES, SPDT_DEVICES
-from review.record import drawn_cells, marker, table, write_generated
+from review.record import drawn_cells, marker, table, titled, write_generated
 from review.run import (DROP_LIMIT_DB, FORWARD_LIMIT_V, GATE_RATING_V, lowfreq_cases,
                         REFERENCE_DBM, ROOT, RUNS, Case, Configuration, RecordError, bold, dbm, device_label,
                         gain_drops, mhz, simulate_all, stress)
@@ -67,57 +67,48 @@ def failed_row(case, width):
     return label(case) + ["failed", case.error] + [""] * (width - 6)
 
 
+def case_rows(cases, headings, cells):
+    rows = [failed_row(case, len(headings)) if case.failed else label(case) + cells(case) for case in cases]
+    return table(headings, rows)
+
+
 def runs_table(cases, drawn):
     headings = ["Corner", "Frequency", "Power", "State", "Time points", "Settle drift (mV)", "Schematic", "Drawn"]
-    rows = []
-    for case in cases:
-        if case.failed:
-            rows.append(failed_row(case, len(headings)))
-            continue
-        rows.append(label(case) + [
-            f"{case.figures['points']:.0f}", f"{case.figures['settle_drift_v'] * 1e3:.3f}",
-            ", ".join(case.schematic), ", ".join(drawn[case.tag]),
-        ])
-    return table(headings, rows)
+    return case_rows(cases, headings, lambda case: [
+        f"{case.figures['points']:.0f}", f"{case.figures['settle_drift_v'] * 1e3:.3f}",
+        ", ".join(case.schematic), ", ".join(drawn[case.tag]),
+    ])
 
 
 def stress_table(cases, drops):
     headings = ["Corner", "Frequency", "Power", "State", "Worst gate-channel", "Peak (V)", "Worst junction",
                 "Forward bias (V)", "Gain at RF_OUT1 (dB)", "Gain drop (dB)", "Isolation at RF_OUT1 (dB)",
                 "Isolation at RF_OUT2 (dB)"]
-    rows = []
-    for case in cases:
-        if case.failed:
-            rows.append(failed_row(case, len(headings)))
-            continue
+
+    def cells(case):
         (gate_device, gate_v), (forward_device, forward_v) = stress(case, SPDT_DEVICES)
         gain = f"{case.figures['gain_db']:.3f}" if "gain_db" in case.figures else ""
         drop = ""
         if int(case.params["enable"]) and float(case.params["pin"]) != REFERENCE_DBM:
             value = drops.get(case.tag)
             drop = "no reference" if value is None else flagged(value, 2, DROP_LIMIT_DB)
-        rows.append(label(case) + [
+        return [
             device_label(gate_device), volts(gate_v, GATE_RATING_V),
             device_label(forward_device), volts(forward_v, FORWARD_LIMIT_V),
             gain, drop, decibels(case, "isolation_out1_db"), decibels(case, "isolation_out2_db"),
-        ])
-    return table(headings, rows)
+        ]
+
+    return case_rows(cases, headings, cells)
 
 
 def off_series_table(cases):
     headings = ["Corner", "Frequency", "Power", "State", "Peak drain current (mA)", "Gate-channel (V)",
                 "Forward bias (V)"]
-    rows = []
-    for case in cases:
-        if case.failed:
-            rows.append(failed_row(case, len(headings)))
-            continue
-        rows.append(label(case) + [
-            f"{case.figures[CURRENT]:.4f}",
-            volts(case.figures[f"gate_channel_{OFF_SERIES}_v"], GATE_RATING_V),
-            volts(case.figures[f"forward_bias_{OFF_SERIES}_v"], FORWARD_LIMIT_V),
-        ])
-    return table(headings, rows)
+    return case_rows(cases, headings, lambda case: [
+        f"{case.figures[CURRENT]:.4f}",
+        volts(case.figures[f"gate_channel_{OFF_SERIES}_v"], GATE_RATING_V),
+        volts(case.figures[f"forward_bias_{OFF_SERIES}_v"], FORWARD_LIMIT_V),
+    ])
 
 
 def device_table(cases, kind, limit):
@@ -140,10 +131,7 @@ def generated(cases, drawn):
         ("Gate-channel voltage per device (V)", device_table(cases, "gate_channel", GATE_RATING_V)),
         ("Junction forward bias per device (V)", device_table(cases, "forward_bias", FORWARD_LIMIT_V)),
     ]
-    lines = []
-    for title, rows in sections:
-        lines += ["", f"### {title}", "", *rows]
-    return "\n".join(lines + [""])
+    return titled(sections)
 
 
 # COMMAND LINE

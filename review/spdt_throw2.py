@@ -5,7 +5,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from measure.compression import level_label
-from review.record import drawn_cells, marker, table, write_generated
+from review.record import drawn_cells, marker, table, titled, write_generated
 from review.run import (RecordError, check_figures, failed_runs, netlist_problem, parse_figures, read_figures,
                         schematic_cells, short)
 
@@ -122,10 +122,7 @@ def well_table(throws):
 
 
 def generated(throws):
-    lines = []
-    for title, rows in (("Compression", summary_table(throws)), ("Watched p-well peak per level", well_table(throws))):
-        lines += ["", f"### {title}", "", *rows]
-    return "\n".join(lines + [""])
+    return titled([("Compression", summary_table(throws)), ("Watched p-well peak per level", well_table(throws))])
 
 
 # COMMAND LINE
