@@ -255,19 +255,26 @@ def area(report, run):
     return value
 
 
-def characteristics(run, cell_runs, readings, corners, missing):
+ROW_HEADER = ["Row", "Parameter", "Min", "Typ", "Max", "Unit", "Limit", "Margin", "Source", "Status"]
+
+
+def judged_rows(run, readings, corners, missing, sources=SOURCES, drawn_cells=DRAWN_CELLS):
+    # Every row of a run's configuration, summarized, and the run's report
     config = load_config(f"signoff/{run.name}.toml")
     report = json.loads(need(run / "report.json").read_text())
-    check_extracted(report, run)
-    header = ["Row", "Parameter", "Min", "Typ", "Max", "Unit", "Limit", "Margin", "Source", "Status"]
-    rows = [summarize(spec, readings, corners, report, missing) for spec in config["spec"]]
+    check_extracted(report, run, drawn_cells)
+    return report, [summarize(spec, readings, corners, report, missing, sources) for spec in config["spec"]]
+
+
+def characteristics(run, cell_runs, readings, corners, missing):
+    report, rows = judged_rows(run, readings, corners, missing)
 
     text = [
         f"From `signoff run signoff/{run.name}.toml`, whose verdict is SIGNOFF {report['verdict']}."
         " Min and max are taken over the five corners, typ is tt, and the margin is the distance from the worst"
         " value to the limit.",
         "",
-        table(header, rows),
+        table(ROW_HEADER, rows),
     ]
     if report.get("not_run"):
         text += ["", f"That run left out: {', '.join(report['not_run'])}."]
@@ -278,17 +285,14 @@ def characteristics(run, cell_runs, readings, corners, missing):
 
     reports = {}
     for cell_run in cell_runs:
-        cell_config = load_config(f"signoff/{cell_run.name}.toml")
-        cell_report = json.loads(need(cell_run / "report.json").read_text())
-        cell_values = read_values(cell_run)
-        cell_rows = [summarize(spec, cell_values, corners, cell_report, missing) for spec in cell_config["spec"]]
+        cell_report, cell_rows = judged_rows(cell_run, read_values(cell_run), corners, missing, drawn_cells=())
         cell_rows.append([f"{cell_run.name}.area_um2", f"Area of {cell_run.name}", "",
                           number(area(cell_report, cell_run), "um2"), "", "um2", "", "", "layout", "recorded"])
         text += [
             "",
             f"From `signoff run signoff/{cell_run.name}.toml`, whose verdict is SIGNOFF {cell_report['verdict']}:",
             "",
-            table(header, cell_rows),
+            table(ROW_HEADER, cell_rows),
         ]
         reports[cell_run.name] = (cell_run, cell_report)
     return "\n".join(text), reports
@@ -377,15 +381,11 @@ def layout_text(reports):
 
 # SPDT VARIANT
 def spdt_characteristics(run, corners):
-    config = load_config(f"signoff/{run.name}.toml")
-    report = json.loads(need(run / "report.json").read_text())
-    check_extracted(report, run, SPDT_DRAWN_CELLS)
-    header = ["Row", "Parameter", "Min", "Typ", "Max", "Unit", "Limit", "Margin", "Source", "Status"]
-    rows = [summarize(spec, read_values(run), corners, report, [], SPDT_SOURCES) for spec in config["spec"]]
+    report, rows = judged_rows(run, read_values(run), corners, [], SPDT_SOURCES, SPDT_DRAWN_CELLS)
     text = [
         f"From `signoff run signoff/{run.name}.toml`, whose verdict is SIGNOFF {report['verdict']}.",
         "",
-        table(header, rows),
+        table(ROW_HEADER, rows),
     ]
     if report.get("not_run"):
         text += ["", f"That run left out: {', '.join(report['not_run'])}."]
