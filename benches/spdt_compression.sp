@@ -1,7 +1,6 @@
 mikro_throw_spdt input compression at 1 GHz through the selected throw, the other off, stepped power
 .include ../spice/mikro_throw_spdt.spice
 .include ../spice/mt_core_spdt.spice
-.include ../spice/mt_wires_spdt.spice
 .include ../spice/mt_pwell.spice
 .include ../spice/mt_inductor.spice
 .include ../spice/mt_buses.spice
@@ -9,10 +8,10 @@ mikro_throw_spdt input compression at 1 GHz through the selected throw, the othe
 .param sel=0
 
 * POWER LEVELS
-* A reference level at 0 dBm, then 1 dB steps from +8 to +20 dBm, each held 470 ns as in the single
-* throw's bench. The off throw's series device takes the input swing against its shunted RFA, so
-* compression sets in about 4 dB below the single throw's. 6230 ns at 32 ps is about 195k points.
-.param pref=0 tref=120n pstart=8 pstep=1 dwell=470n
+* A reference level at 0 dBm, then 2 dB steps from +14 to +20 dBm, each held 470 ns as in the single
+* throw's bench. P1dB lies near +16 dBm at every corner, and the drawn SPDT costs about three times
+* the single throw's time a point, so the levels are fewer. 2000 ns at 32 ps is about 63k points.
+.param pref=0 tref=120n pstart=14 pstep=2 dwell=470n
 .param emfref={sqrt(8*50*1e-3*10**(pref/10))}
 .param emf0={sqrt(8*50*1e-3*10**(pstart/10))}
 .param ratio={10**(pstep/20)}
@@ -20,16 +19,7 @@ VAMP AMP 0 pwl(0 {emfref}
 + {tref-20p} {emfref} {tref} {emf0}
 + {tref+1*dwell-20p} {emf0*ratio**0} {tref+1*dwell} {emf0*ratio**1}
 + {tref+2*dwell-20p} {emf0*ratio**1} {tref+2*dwell} {emf0*ratio**2}
-+ {tref+3*dwell-20p} {emf0*ratio**2} {tref+3*dwell} {emf0*ratio**3}
-+ {tref+4*dwell-20p} {emf0*ratio**3} {tref+4*dwell} {emf0*ratio**4}
-+ {tref+5*dwell-20p} {emf0*ratio**4} {tref+5*dwell} {emf0*ratio**5}
-+ {tref+6*dwell-20p} {emf0*ratio**5} {tref+6*dwell} {emf0*ratio**6}
-+ {tref+7*dwell-20p} {emf0*ratio**6} {tref+7*dwell} {emf0*ratio**7}
-+ {tref+8*dwell-20p} {emf0*ratio**7} {tref+8*dwell} {emf0*ratio**8}
-+ {tref+9*dwell-20p} {emf0*ratio**8} {tref+9*dwell} {emf0*ratio**9}
-+ {tref+10*dwell-20p} {emf0*ratio**9} {tref+10*dwell} {emf0*ratio**10}
-+ {tref+11*dwell-20p} {emf0*ratio**10} {tref+11*dwell} {emf0*ratio**11}
-+ {tref+12*dwell-20p} {emf0*ratio**11} {tref+12*dwell} {emf0*ratio**12})
++ {tref+3*dwell-20p} {emf0*ratio**2} {tref+3*dwell} {emf0*ratio**3})
 
 * SOURCE AND LOADS
 BSRC SRC 0 v=v(AMP)*sin(2*pi*1e9*time)
@@ -100,7 +90,10 @@ XDPW2B2_2 FWD 0 sky130_fd_pr__model__parasitic__diode_pw2dn area={area_pw2b2} pe
 + @d.xdpw2b2_2.dsky130_fd_pr__model__parasitic__diode_pw2dn[id]
 .control
 set filetype=ascii
-dc VFWD 0 0.9 1m
+* Every point of the sweep solves the whole switch, and at ff_cold each one falls back to gmin
+* stepping, so 5 mV points keep it to about a minute. The threshold is read by interpolating the
+* logarithm of the current, which a junction follows closely between points.
+dc VFWD 0 0.9 5m
 * Read each diode's own junction current. The current of a source in series is resolved only
 * to several uA against the diode's series resistance of about 1e-11 ohm.
 let id_pwt1 = @d.xdpwt1.dsky130_fd_pr__model__parasitic__diode_pw2dn[id]
@@ -124,7 +117,7 @@ let id_pw2a2_2 = @d.xdpw2a2_2.dsky130_fd_pr__model__parasitic__diode_pw2dn[id]
 let id_pw2b1_2 = @d.xdpw2b1_2.dsky130_fd_pr__model__parasitic__diode_pw2dn[id]
 let id_pw2b2_2 = @d.xdpw2b2_2.dsky130_fd_pr__model__parasitic__diode_pw2dn[id]
 write pw2dn.raw v(fwd) id_pwt1 id_pwt2 id_pws_1 id_pw1a1_1 id_pw1a2_1 id_pw1b1_1 id_pw1b2_1 id_pw2a1_1 id_pw2a2_1 id_pw2b1_1 id_pw2b2_1 id_pws_2 id_pw1a1_2 id_pw1a2_2 id_pw1b1_2 id_pw1b2_2 id_pw2a1_2 id_pw2a2_2 id_pw2b1_2 id_pw2b2_2
-tran 32p 6230n 0 32p
+tran 32p 2000n 0 32p
 write compression.raw v(rf_out1) v(rf_out2) v(xdut.vdnw) v(xdut.pwt1) v(xdut.pwt2) v(xdut.pws_1) v(xdut.pw1a1_1) v(xdut.pw1a2_1) v(xdut.pw1b1_1) v(xdut.pw1b2_1) v(xdut.pw2a1_1) v(xdut.pw2a2_1) v(xdut.pw2b1_1) v(xdut.pw2b2_1) v(xdut.pws_2) v(xdut.pw1a1_2) v(xdut.pw1a2_2) v(xdut.pw1b1_2) v(xdut.pw1b2_2) v(xdut.pw2a1_2) v(xdut.pw2a2_2) v(xdut.pw2b1_2) v(xdut.pw2b2_2)
 .endc
 .end

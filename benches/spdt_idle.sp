@@ -1,7 +1,6 @@
 mikro_throw_spdt static supply current and released control pins
 .include ../spice/mikro_throw_spdt.spice
 .include ../spice/mt_core_spdt.spice
-.include ../spice/mt_wires_spdt.spice
 .include ../spice/mt_pwell.spice
 .include ../spice/mt_inductor.spice
 .include ../spice/mt_buses.spice

@@ -1,7 +1,6 @@
 mikro_throw_spdt S-parameters, throw 1 on, with VSS1 and VSS2 sharing the rated return
 .include ../spice/mikro_throw_spdt.spice
 .include ../spice/mt_core_spdt.spice
-.include ../spice/mt_wires_spdt.spice
 .include ../spice/mt_pwell.spice
 .include ../spice/mt_inductor.spice
 .include ../spice/mt_buses.spice

@@ -67,6 +67,65 @@ proc draw::label_port {name layer x0 y0 x1 y1} {
     port make
 }
 
+# Rectangle of metal labelled as a port
+proc draw::pin {name layer x0 y0 x1 y1} {
+    rect $layer $x0 $y0 $x1 $y1
+    label_port $name $layer $x0 $y0 $x1 $y1
+}
+
+# CORE FRAME
+
+# Deep n-well edge to edge and n-well over the whole gap between two neighbouring leaf outlines,
+# whose n-well rings straddle their deep n-wells' edges 0.4 um inside, so the deep n-wells merge
+# and no p-well island is left in the gap
+proc draw::merge_wells {left right} {
+    lassign $left lx0 ly0 lx1 ly1
+    lassign $right rx0 ry0 rx1 ry1
+    set y0 [expr {max($ly0, $ry0)}]
+    set y1 [expr {min($ly1, $ry1)}]
+    rect nwell [expr {$lx1 - 1.5}] $y0 [expr {$rx0 + 1.5}] $y1
+    rect dnwell [expr {$lx1 - 0.4}] [expr {$y0 + 0.4}] [expr {$rx0 + 0.4}] [expr {$y1 - 0.4}]
+}
+
+# P-tap ring on met1 of the given width inside an outline
+proc draw::tap_ring {x0 y0 x1 y1 width} {
+    set sides [list \
+        $x0 $y0 $x1 [expr {$y0 + $width}] \
+        $x0 [expr {$y1 - $width}] $x1 $y1 \
+        $x0 $y0 [expr {$x0 + $width}] $y1 \
+        [expr {$x1 - $width}] $y0 $x1 $y1]
+    foreach {a b c d} $sides {
+        rect psd $a $b $c $d
+        rect locali $a $b $c $d
+        rect metal1 $a $b $c $d
+        via psc $a $b $c $d 0.3
+        via mcon $a $b $c $d 0.3
+    }
+}
+
+# A leaf's met3 port (its label rectangle) rises or falls to its met2 bus at y and drops onto it
+# through one via2, so no two met3 risers cross. Given a pin name, the port runs on to the edge of
+# the outline instead and is labelled there. Returns the port's x span.
+proc draw::bus_riser {port side y bus_width outline {pin ""}} {
+    lassign $port x0 y0 x1 y1
+    lassign $outline ox0 oy0 ox1 oy1
+    if {$pin ne ""} {
+        set edge [expr {$side eq "top" ? $oy1 : $oy0}]
+        set from [expr {$side eq "top" ? $y1 : $y0}]
+        rect metal3 $x0 $from $x1 $edge
+        set cap [expr {$side eq "top" ? $edge - 1.0 : $edge + 1.0}]
+        pin $pin metal3 $x0 $cap $x1 $edge
+        return [list $x0 $x1]
+    }
+    if {$side eq "top"} {
+        rect metal3 $x0 $y1 $x1 [expr {$y + $bus_width}]
+    } else {
+        rect metal3 $x0 $y $x1 $y0
+    }
+    via via2 $x0 $y $x1 [expr {$y + $bus_width}] 0.1
+    return [list $x0 $x1]
+}
+
 # CELLS
 
 # Outline of a cell and the rectangles of the named labels, in um. Read them before a parent

@@ -28,12 +28,6 @@ namespace eval mt_core {
 
 # DRAWING
 
-# Port label on a rectangle of metal in the top cell
-proc mt_core::pin {name layer x0 y0 x1 y1} {
-    rect $layer $x0 $y0 $x1 $y1
-    label_port $name $layer $x0 $y0 $x1 $y1
-}
-
 # Label rectangle of a leaf, in the core's um. Magic finds the first label of a name; the shunt
 # leaves are mirrored about the line, so their other side is the same rectangle mirrored.
 proc mt_core::leaf_label {leaf name {side ""}} {
@@ -94,18 +88,10 @@ proc mt_core::extent {leaf} {
 }
 
 # ONE DEEP N-WELL
-# Each leaf's n-well ring straddles its deep n-well's edge 0.4 um inside its outline. The gap
-# between two leaves gets deep n-well edge to edge and n-well over all of it, so the deep n-wells
-# merge into one and no p-well island is left in the gap.
 proc mt_core::join_wells {} {
     variable leaves
     foreach left [lrange $leaves 0 end-1] right [lrange $leaves 1 end] {
-        lassign [extent $left] lx0 ly0 lx1 ly1
-        lassign [extent $right] rx0 ry0 rx1 ry1
-        set y0 [expr {max($ly0, $ry0)}]
-        set y1 [expr {min($ly1, $ry1)}]
-        rect nwell [expr {$lx1 - 1.5}] $y0 [expr {$rx0 + 1.5}] $y1
-        rect dnwell [expr {$lx1 - 0.4}] [expr {$y0 + 0.4}] [expr {$rx0 + 0.4}] [expr {$y1 - 0.4}]
+        merge_wells [extent $left] [extent $right]
     }
 }
 
@@ -142,18 +128,7 @@ proc mt_core::draw_ring {} {
     variable ring_width
     lassign [dict get $frame outer] x0 y0 x1 y1
     set w $ring_width
-    set sides [list \
-        $x0 $y0 $x1 [expr {$y0 + $w}] \
-        $x0 [expr {$y1 - $w}] $x1 $y1 \
-        $x0 $y0 [expr {$x0 + $w}] $y1 \
-        [expr {$x1 - $w}] $y0 $x1 $y1]
-    foreach {a b c d} $sides {
-        rect psd $a $b $c $d
-        rect locali $a $b $c $d
-        rect metal1 $a $b $c $d
-        via psc $a $b $c $d 0.3
-        via mcon $a $b $c $d 0.3
-    }
+    tap_ring $x0 $y0 $x1 $y1 $w
 }
 
 # RF LINE
@@ -177,28 +152,10 @@ proc mt_core::draw_line {} {
 }
 
 # BUSES
-# A met3 port of a leaf rises or falls to its met2 bus and drops onto it through one via2, so
-# no two met3 risers cross. Ports of one leaf alone run on to the core's edge as pins.
 proc mt_core::riser {leaf name side y {pin ""}} {
     variable bus_width
     variable frame
-    lassign [leaf_label $leaf $name $side] x0 y0 x1 y1
-    lassign [dict get $frame outer] ox0 oy0 ox1 oy1
-    if {$pin ne ""} {
-        set edge [expr {$side eq "top" ? $oy1 : $oy0}]
-        set from [expr {$side eq "top" ? $y1 : $y0}]
-        rect metal3 $x0 $from $x1 $edge
-        set cap [expr {$side eq "top" ? $edge - 1.0 : $edge + 1.0}]
-        pin $pin metal3 $x0 $cap $x1 $edge
-        return [list $x0 $x1]
-    }
-    if {$side eq "top"} {
-        rect metal3 $x0 $y1 $x1 [expr {$y + $bus_width}]
-    } else {
-        rect metal3 $x0 $y $x1 $y0
-    }
-    via via2 $x0 $y $x1 [expr {$y + $bus_width}] 0.1
-    return [list $x0 $x1]
+    return [bus_riser [leaf_label $leaf $name $side] $side $y $bus_width [dict get $frame outer] $pin]
 }
 
 # A top bus named in pin_x runs on to its pin, a met3 pad that rises from the bus to the top edge.

@@ -6,6 +6,7 @@ import klayout.db as db
 import klayout.lay as lay
 
 gds, lyp, png = sys.argv[1:4]
+width, height = (int(value) for value in sys.argv[4:6]) if len(sys.argv) > 4 else (900, 1000)
 
 # NAME THE CELLS
 # Each instance of the top cell gets its outline and name on a layer of its own. The names
@@ -43,4 +44,4 @@ with tempfile.TemporaryDirectory() as folder:
     view.insert_layer(view.end_layers(), frame)
     view.max_hier()
     view.zoom_fit()
-    view.save_image(png, 900, 1000)
+    view.save_image(png, width, height)

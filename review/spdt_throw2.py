@@ -12,7 +12,7 @@ from review.run import (RecordError, check_figures, failed_runs, netlist_problem
 BEGIN = marker("review/spdt_throw2.py", "spdt-throw2")
 DRAWN = ("mt_well_bias",)
 # The levels of benches/spdt_compression.sp, which both posts state again
-LEVELS_DBM = [0.0] + [8.0 + step for step in range(13)]
+LEVELS_DBM = [0.0] + [14.0 + 2.0 * step for step in range(4)]
 # A run as signoff names it: the corner, then any --at parameters
 WHERE = r"\S+(?: \S+=\S+)*"
 SUMMARY_FIGURES = ["p1db_dbm", "gain_ss_db", "gain_settle_db", "forward_bias_dbm", "watch_well_peak_v",

@@ -16,9 +16,4 @@ XSERIES_2 RFI RFA2 GS2 VPW VDNW PWS_2 mt_series
 XSHUNT1_2 RFA2 GT2 VPW VDNW VSS2 PW1A1_2 PW1A2_2 PW1B1_2 PW1B2_2 mt_shunt1
 XSHUNT2_2 RFB2 GT2 VPW VDNW VSS2 PW2A1_2 PW2A2_2 PW2B1_2 PW2B2_2 mt_shunt2
 
-* ESTIMATED WIRE LOADS
-* Until the core is drawn: the single throw's extracted wiring, mapped onto both arms
-XWIRES RFI RFA1 RFB1 RFA2 RFB2 GS1 GT1 GS2 GT2 GTT VDNW VPW VSS VSS1 VSS2 VSST
-+ PWT1 PWT2 PWS_1 PW1A1_1 PW1A2_1 PW1B1_1 PW1B2_1 PW2A1_1 PW2A2_1 PW2B1_1 PW2B2_1
-+ PWS_2 PW1A1_2 PW1A2_2 PW1B1_2 PW1B2_2 PW2A1_2 PW2A2_2 PW2B1_2 PW2B2_2 mt_wires_spdt
 .ends mt_core_spdt

@@ -279,17 +279,17 @@ def test_throw2_failed_run_is_a_row_and_fails(tmp_path):
     status, text = throw2_main(tmp_path, first, (folder, log))
     assert status == 1
     assert "| 2 | review/spdt.toml | compression_throw2 | tt sel=1.0 | failed | the post of bench compression_throw2 exited with 1 |" in text
-    assert "| +8 | 0.100 | failed |" in text
+    assert "| +14 | 0.100 | failed |" in text
 
 
 def test_throw2_missing_figure_fails(tmp_path):
     first = compression_run(tmp_path, "throw1", "compression", "tt")
     figures = {name: 0.1 for name in spdt_throw2.planned()[1].expected}
-    del figures["watch_well_peak_13dbm_v"]
+    del figures["watch_well_peak_16dbm_v"]
     second = compression_run(tmp_path, "throw2", "compression_throw2", "tt sel=1.0", figures=figures)
     status, text = throw2_main(tmp_path, first, second)
     assert status == 1
-    assert "failed | no figure watch_well_peak_13dbm_v |" in text
+    assert "failed | no figure watch_well_peak_16dbm_v |" in text
 
 
 def test_throw2_missing_closing_line_fails(tmp_path):
