@@ -56,9 +56,10 @@ pending:
 	@cat signoff/pending
 
 # TOUCHSTONE
-# The corners of signoff/mikro_throw.limits.toml. The old .s2p files go first, so that a
-# corner whose raw is missing leaves no file behind and fails the target.
+# The corners of signoff/mikro_throw.limits.toml, which the SPDT's limits repeat. The old files
+# go first, so that a corner whose raw is missing leaves no file behind and fails the target.
 TOUCHSTONE_CORNERS := tt ss_hot ss_cold ff_hot ff_cold
+SPDT_STATES := throw1 throw2 open
 
 touchstone: netlist layout model $(VENV_STAMP)
 	rm -rf build/touchstone
@@ -68,6 +69,14 @@ touchstone: netlist layout model $(VENV_STAMP)
 	  for state in on off; do \
 	    $(PYTHON) -m measure.sparam touchstone build/touchstone/runs/spec/sparam_$$state/$$corner/sparam.raw \
 	      build/touchstone/mikro_throw_$${state}_$$corner.s2p || exit 1; \
+	  done; \
+	done
+	signoff sim signoff/mikro_throw_spdt.toml sparam --corner $$(echo $(TOUCHSTONE_CORNERS) | tr ' ' ,) \
+	  --samples 0 --out build/touchstone/runs_spdt -j 2
+	@for corner in $(TOUCHSTONE_CORNERS); do \
+	  for state in $(SPDT_STATES); do \
+	    $(PYTHON) -m measure.sparam touchstone build/touchstone/runs_spdt/spec/sparam/$$corner/$$state.raw \
+	      build/touchstone/mikro_throw_spdt_$${state}_$$corner.s3p || exit 1; \
 	  done; \
 	done
 

@@ -1,3 +1,4 @@
+import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -5,6 +6,7 @@ from pathlib import Path
 import pytest
 
 from review import crossings
+from review.record import END_MARKER
 
 ROOT = Path(__file__).parents[1]
 ROWS = {
@@ -13,7 +15,18 @@ ROWS = {
     "s11_on": {"max": -10},
     "isolation_1g_stretch": {"min": 45, "stretch": True},
 }
-UNITS = {"isolation": "dB", "insertion_loss": "dB", "s11_on": "dB", "isolation_1g_stretch": "dB"}
+SPDT_ROWS = {
+    "insertion_loss_throw1": {"figure": "sparam.on1_il_db", "max": 1.8, "unit": "dB"},
+    "isolation_throw2_off": {"figure": "sparam.on1_iso_db", "min": 35, "unit": "dB"},
+    "s11_throw1_mismatch": {"figure": "sparam.on1_s11_db", "max": -10, "unit": "dB", "samples": 10},
+    "released_enable_opens": {"figure": "idle.gs_released_v", "max": 0.1, "unit": "V"},
+    "p1db_throw1": {"figure": "compression.p1db_dbm", "min": 3, "unit": "dBm"},
+}
+UNITS = {"isolation": "dB", "insertion_loss": "dB", "s11_on": "dB", "isolation_1g_stretch": "dB",
+         "insertion_loss_throw1": "dB", "isolation_throw2_off": "dB", "released_enable_opens": "V"}
+DRAWN = ("mt_core", "mt_driver", "mt_well_bias")
+SPDT_DRAWN = ("mt_well_bias",)
+SPDT_SCHEMATIC = ("mt_driver_spdt", "mt_term", "mt_series", "mt_shunt1", "mt_shunt2")
 
 
 def closing_line(schematic=""):
@@ -25,9 +38,10 @@ def signoff_log(*lines, schematic=""):
     return "\n".join([*lines, closing_line(schematic)]) + "\n"
 
 
-def values_table(path, values, header="row,where,value,unit,netlist"):
+def values_table(path, values, header="row,where,value,unit,netlist", units=UNITS):
+    path.parent.mkdir(parents=True, exist_ok=True)
     lines = [header] + [
-        f"{name},{corner},{value},{UNITS[name]},layout"
+        f"{name},{corner},{value},{units[name]},layout"
         for name, by_corner in values.items()
         for corner, value in by_corner.items()
     ]
@@ -152,19 +166,106 @@ def test_record_shows_rows_verdicts_and_failures():
     assert record.split("## Failed runs")[1].strip().endswith("- sparam_off at ff_hot: ngspice: Error: timestep too small")
 
 
+# CONFIGURATION
+def test_layout_cells_follow_the_library_and_each_cell(tmp_path, monkeypatch):
+    monkeypatch.setattr(crossings, "ROOT", tmp_path)
+    (tmp_path / "inner.toml").write_text(
+        '[library]\ncells = ["mt_term", "mt_driver_spdt", "mt_well_bias"]\nschematic = "{cell}.spice"\n\n'
+        '[[cell]]\nname = "mt_well_bias"\nlayout = "build/layout/{cell}.gds"\n'
+    )
+    (tmp_path / "outer.toml").write_text('include = "inner.toml"\n')
+    assert crossings.layout_cells(tmp_path / "outer.toml") == ("mt_well_bias",)
+
+    (tmp_path / "inner.toml").write_text(
+        '[library]\ncells = ["mt_core_spdt", "mt_driver_spdt", "mt_well_bias"]\nlayout = "build/layout/{cell}.gds"\n\n'
+        '[[cell]]\nname = "mt_driver_spdt"\nlayout = ""\n'
+    )
+    assert crossings.layout_cells(tmp_path / "outer.toml") == ("mt_core_spdt", "mt_well_bias")
+
+
+def test_crossing_configurations_hold_the_crossing_corners():
+    for crossing in (crossings.SINGLE, crossings.SPDT):
+        names = [corner["name"] for config in crossings.load_configs(crossing.config) for corner in config.get("corner", [])]
+        assert set(crossings.CORNERS) <= set(names), crossing.name
+    assert crossings.SINGLE.begin != crossings.SPDT.begin
+
+
+def test_benches_and_corners_match_the_make_target():
+    variables = dict(line.split(" := ", 1) for line in (ROOT / "Makefile.review").read_text().splitlines() if " := " in line)
+    assert variables["CROSSING_CORNERS"].split(",") == crossings.CORNERS
+    assert variables["CROSSING_BENCHES"].split() == list(crossings.SINGLE.benches)
+    assert variables["CROSSING_SPDT_BENCHES"].split() == list(crossings.SPDT.benches)
+
+
+def test_spdt_rows_come_from_its_benches_without_mismatch_rows():
+    assert crossings.expected_rows(SPDT_ROWS, crossings.SPDT.benches) == ["insertion_loss_throw1", "isolation_throw2_off",
+                                                                         "released_enable_opens"]
+    rows = crossings.load_rows(crossings.SPDT.config)
+    assert "isolation_throw2_off" in crossings.expected_rows(rows, crossings.SPDT.benches)
+    assert "p1db_throw1" not in crossings.expected_rows(rows, crossings.SPDT.benches)
+
+
 # COMMAND LINE
+def closing(schematic):
+    return "Not a sign-off. " + (f"Schematic of {', '.join(schematic)}" if schematic else "Configured netlists") + "; runs in x"
+
+
+def write_run(folder, values, drawn, schematic=(), units=UNITS):
+    values_table(folder / "spec" / "values.csv", values, units=units)
+    netlists = folder / "netlists"
+    netlists.mkdir()
+    for name in drawn:
+        (netlists / f"{name}.spice").write_text("")
+    for name in schematic:
+        (netlists / f"{name}.schematic.spice").write_text("")
+    return folder
+
+
+def record_file(path):
+    path.write_text(
+        "# Corner crossings\n\nThe single throw's paragraph.\n\n"
+        f"{crossings.SINGLE.begin}\nold rows\n{END_MARKER}\n\n"
+        "## SPDT\n\nThe SPDT's paragraph.\n\n"
+        f"{crossings.SPDT.begin}\nold SPDT rows\n{END_MARKER}\n"
+    )
+    return path
+
+
+def spdt_block(path):
+    return path.read_text().split(crossings.SPDT.begin)[1].split(END_MARKER)[0]
+
+
 @pytest.fixture
 def files(tmp_path, monkeypatch):
-    monkeypatch.setattr(crossings, "load_rows", lambda: ROWS)
-    table = values_table(tmp_path / "values.csv", every_corner(isolation=50.0, insertion_loss=1.0))
+    monkeypatch.setattr(crossings, "load_rows", lambda path: SPDT_ROWS if path == crossings.SPDT.config else ROWS)
+    monkeypatch.setattr(crossings, "layout_cells",
+                        lambda path: SPDT_DRAWN if path == crossings.SPDT.config else DRAWN)
+    runs = write_run(tmp_path / "crossings", every_corner(isolation=50.0, insertion_loss=1.0), DRAWN)
     log = tmp_path / "crossings.log"
     log.write_text(signoff_log("row isolation, met: 50 dB (at least 35) at ff_hot"))
-    return table, log, tmp_path / "review_crossings.md"
+    spdt_values = every_corner(insertion_loss_throw1=0.9, isolation_throw2_off=48.0, released_enable_opens=4e-6)
+    spdt_runs = write_run(tmp_path / "crossings_spdt", spdt_values, SPDT_DRAWN, SPDT_SCHEMATIC)
+    spdt_log = tmp_path / "crossings_spdt.log"
+    spdt_log.write_text("row isolation_throw2_off, met on the schematic: 48 dB (at least 35) at ff_hot\n"
+                        + closing(SPDT_SCHEMATIC) + "\n")
+    return [runs, log, spdt_runs, spdt_log, record_file(tmp_path / "review_crossings.md")]
+
+
+def run_main(files):
+    crossings.main([str(path) for path in files])
+
+
+def table_of(runs):
+    return runs / "spec" / "values.csv"
 
 
 def test_main_writes_the_record(files):
-    crossings.main(files)
-    assert "| insertion_loss | dB | at most 1.8 | 1 | 1 | 1 | 1 | 1 |" in files[2].read_text()
+    run_main(files)
+    text = files[4].read_text()
+    assert "| insertion_loss | dB | at most 1.8 | 1 | 1 | 1 | 1 | 1 |" in text
+    assert "| extracted layout | mt_core, mt_driver, mt_well_bias |" in text
+    assert "old rows" not in text and "old SPDT rows" not in text
+    assert "The single throw's paragraph.\n" in text and "## SPDT\n\nThe SPDT's paragraph.\n" in text
 
 
 @pytest.mark.parametrize(
@@ -178,46 +279,154 @@ def test_main_writes_the_record(files):
 )
 def test_main_fails_on_a_schematic_cell(files, schematic, message):
     files[1].write_text(signoff_log(schematic=schematic))
-    with pytest.raises(SystemExit, match=message):
-        crossings.main(files)
-    assert files[2].exists()
+    with pytest.raises(SystemExit, match=f"^mikro_throw: {message}"):
+        run_main(files)
+    assert "| isolation | dB |" in files[4].read_text()
 
 
 def test_main_fails_without_a_closing_line(files):
     files[1].write_text("row isolation, met: 50 dB (at least 35) at ff_hot\n")
-    with pytest.raises(SystemExit, match="signoff printed no closing line"):
-        crossings.main(files)
+    with pytest.raises(SystemExit, match="mikro_throw: signoff printed no closing line"):
+        run_main(files)
     files[1].unlink()
-    with pytest.raises(SystemExit, match="signoff printed no closing line"):
-        crossings.main(files)
+    with pytest.raises(SystemExit, match="mikro_throw: signoff printed no closing line"):
+        run_main(files)
 
 
 def test_main_fails_on_a_missing_value(files):
-    table = files[0].read_text().splitlines()
-    files[0].write_text("\n".join(line for line in table if line != "isolation,ff_hot,50.0,dB,layout") + "\n")
-    with pytest.raises(SystemExit, match="^no value for isolation at ff_hot$"):
-        crossings.main(files)
+    table = table_of(files[0]).read_text().splitlines()
+    table_of(files[0]).write_text("\n".join(line for line in table if line != "isolation,ff_hot,50.0,dB,layout") + "\n")
+    with pytest.raises(SystemExit, match="^mikro_throw: no value for isolation at ff_hot$"):
+        run_main(files)
 
 
 def test_main_fails_without_figures(files):
-    files[0].unlink()
+    table_of(files[0]).unlink()
     with pytest.raises(SystemExit, match="no figures in"):
-        crossings.main(files)
+        run_main(files)
 
 
 def test_main_fails_on_a_failed_run(files):
     files[1].write_text(signoff_log("switching ss_reslow_hot: the post of bench switching exited with 1"))
-    with pytest.raises(SystemExit, match="^runs failed$"):
-        crossings.main(files)
+    with pytest.raises(SystemExit, match="^mikro_throw: runs failed$"):
+        run_main(files)
+
+
+def test_main_fails_without_the_markers(files):
+    files[4].write_text(files[4].read_text().replace(crossings.SPDT.begin + "\n", ""))
+    before = files[4].read_text()
+    with pytest.raises(SystemExit, match="^review.crossings: 0 lines read"):
+        run_main(files)
+    assert files[4].read_text() == before
+
+
+# SPDT
+def test_spdt_table_names_the_netlists_of_its_run(files):
+    run_main(files)
+    block = spdt_block(files[4])
+    assert "### Rows" in block and "## Rows" not in block.replace("### Rows", "")
+    assert "| insertion_loss_throw1 | dB | at most 1.8 | 0.9 | 0.9 | 0.9 | 0.9 | 0.9 |" in block
+    assert "| extracted layout | mt_well_bias |" in block
+    assert "| schematic | mt_driver_spdt, mt_term, mt_series, mt_shunt1, mt_shunt2 |" in block
+    assert "- row isolation_throw2_off, met on the schematic: 48 dB (at least 35) at ff_hot" in block
+    assert "Failed runs" not in block
+
+
+def test_spdt_table_follows_a_drawn_core(files, monkeypatch):
+    drawn = ("mt_core_spdt", "mt_driver_spdt", "mt_well_bias")
+    monkeypatch.setattr(crossings, "layout_cells", lambda path: drawn if path == crossings.SPDT.config else DRAWN)
+    for path in (files[2] / "netlists").iterdir():
+        path.unlink()
+    for name in drawn:
+        (files[2] / "netlists" / f"{name}.spice").write_text("")
+    files[3].write_text(closing(()) + "\n")
+    run_main(files)
+    block = spdt_block(files[4])
+    assert "| extracted layout | mt_core_spdt, mt_driver_spdt, mt_well_bias |" in block
+    assert "| schematic | none |" in block
+
+
+def test_spdt_failed_run_shows_in_the_record(files):
+    table = table_of(files[2]).read_text().splitlines()
+    table_of(files[2]).write_text("\n".join(line for line in table if not line.startswith(("insertion_loss_throw1,ff_hot",
+                                                                                            "isolation_throw2_off,ff_hot"))) + "\n")
+    files[3].write_text(f"sparam ff_hot: ngspice: Error: singular matrix; see {crossings.ROOT}/build/x/run.log\n"
+                        + closing(SPDT_SCHEMATIC) + "\n")
+    with pytest.raises(SystemExit, match="mikro_throw_spdt: no value for insertion_loss_throw1 at ff_hot, "
+                                         "isolation_throw2_off at ff_hot; mikro_throw_spdt: runs failed$"):
+        run_main(files)
+    block = spdt_block(files[4])
+    assert "| insertion_loss_throw1 | dB | at most 1.8 | 0.9 | 0.9 | 0.9 | 0.9 | no value |" in block
+    assert block.split("### Failed runs")[1].strip().endswith("- sparam at ff_hot: ngspice: Error: singular matrix")
+
+
+def test_spdt_row_without_a_figure_shows_at_every_corner(files):
+    table = table_of(files[2]).read_text().splitlines()
+    table_of(files[2]).write_text("\n".join(line for line in table if not line.startswith("released_enable_opens,")) + "\n")
+    with pytest.raises(SystemExit, match="^mikro_throw_spdt: no value for released_enable_opens at ss_reslow_hot, "):
+        run_main(files)
+    assert "| released_enable_opens | V | at most 0.1 |" + " no value |" * 5 in spdt_block(files[4])
+
+
+def test_spdt_missing_corner_shows_in_the_record(files):
+    table = table_of(files[2]).read_text().splitlines()
+    table_of(files[2]).write_text("\n".join(line for line in table if ",ss_reslow_cold," not in line) + "\n")
+    with pytest.raises(SystemExit, match="^mikro_throw_spdt: no value for insertion_loss_throw1 at ss_reslow_cold, "):
+        run_main(files)
+    block = spdt_block(files[4])
+    assert "| isolation_throw2_off | dB | at least 35 | 48 | no value | 48 | 48 | 48 |" in block
+    assert "| ss_reslow_cold | no value | | | | |" in block
+
+
+def test_spdt_missed_limit_is_in_bold(files):
+    values = every_corner(insertion_loss_throw1=0.9, isolation_throw2_off=48.0, released_enable_opens=4e-6)
+    values["isolation_throw2_off"]["ff_reshigh_hot"] = 33.5
+    table_of(files[2]).unlink()
+    values_table(table_of(files[2]), values)
+    run_main(files)
+    block = spdt_block(files[4])
+    assert "| isolation_throw2_off | dB | at least 35 | 48 | 48 | **33.5** | 48 | 48 |" in block
+    assert "| ff_reshigh_hot | isolation_throw2_off | 33.5 dB | at least 35 | **-1.5 dB** | -4.3% |" in block
+
+
+def test_spdt_schematic_of_a_layout_cell_fails(files):
+    files[3].write_text(closing(SPDT_SCHEMATIC + ("mt_well_bias",)) + "\n")
+    with pytest.raises(SystemExit, match="^mikro_throw_spdt: mt_well_bias ran from its schematic, not from its layout$"):
+        run_main(files)
+
+
+def test_spdt_run_without_output_still_gets_its_record(files):
+    shutil.rmtree(files[2])
+    files[3].unlink()
+    with pytest.raises(SystemExit) as failure:
+        run_main(files)
+    assert "mikro_throw_spdt: no figures in" in str(failure.value)
+    assert "mikro_throw_spdt: signoff printed no closing line" in str(failure.value)
+    block = spdt_block(files[4])
+    assert "| extracted layout | not known, no netlists folder in" in block
+    assert "| insertion_loss_throw1 | dB | at most 1.8 |" + " no value |" * 5 in block
+
+
+def complete_run(folder, crossing):
+    # a figure for every row of the real configuration, at every corner
+    rows = crossings.load_rows(crossing.config)
+    names = crossings.expected_rows(rows, crossing.benches)
+    values = {name: dict.fromkeys(crossings.CORNERS, 1.0) for name in names}
+    units = {name: rows[name].get("unit", "") for name in names}
+    return write_run(folder, values, crossings.layout_cells(crossing.config), units=units)
 
 
 def test_script_fails_on_a_schematic_core(tmp_path):
-    table = values_table(tmp_path / "values.csv", every_corner(isolation=50.0))
+    runs = complete_run(tmp_path / "crossings", crossings.SINGLE)
     (tmp_path / "crossings.log").write_text(signoff_log(schematic="mt_core"))
+    spdt_runs = complete_run(tmp_path / "crossings_spdt", crossings.SPDT)
+    (tmp_path / "crossings_spdt.log").write_text(closing(()) + "\n")
+    record = record_file(tmp_path / "review_crossings.md")
     result = subprocess.run(
-        [sys.executable, "-m", "review.crossings", table, tmp_path / "crossings.log", tmp_path / "review_crossings.md"],
+        [sys.executable, "-m", "review.crossings", runs, tmp_path / "crossings.log", spdt_runs,
+         tmp_path / "crossings_spdt.log", record],
         cwd=ROOT, capture_output=True, text=True, timeout=60,
     )
     assert result.returncode == 1
-    assert result.stderr.strip() == "mt_core ran from its schematic, not from its layout"
-    assert "| isolation | dB |" in (tmp_path / "review_crossings.md").read_text()
+    assert result.stderr.strip() == "mikro_throw: mt_core ran from its schematic, not from its layout"
+    assert "| isolation | dB |" in record.read_text()
