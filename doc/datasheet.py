@@ -26,6 +26,7 @@ ROOT = Path(__file__).resolve().parents[1]
 DATASHEET = ROOT / "doc/datasheet.md"
 PLOTS = ROOT / "doc/plots"
 LAYOUT_PNG = PLOTS / "layout.png"
+LAYOUT_SPDT_PNG = PLOTS / "layout_spdt.png"
 DPI = 90
 MAKER = "make datasheet"
 
@@ -42,18 +43,19 @@ SOURCES = {
     "driver_delay": "extracted driver",
     "well_settling": "extracted well bias",
     "macro_off_return": "extracted macro",
+    "core_spdt_on": "extracted SPDT core alone",
+    "driver_spdt_break": "extracted SPDT driver",
 }
-# The SPDT runs its core from the leaves with estimated wire loads and its driver from the schematic
 SPDT_SOURCES = {
-    "sparam": "schematic",
-    "return_on": "schematic",
-    "return_open": "schematic",
-    "compression": "schematic",
-    "switching": "whole circuit, schematic",
-    "idle": "whole circuit, schematic",
+    "sparam": "extracted",
+    "return_on": "extracted",
+    "return_open": "extracted",
+    "compression": "extracted",
+    "switching": "whole circuit, extracted",
+    "idle": "whole circuit, extracted",
 }
 DRAWN_CELLS = ("mt_core", "mt_driver", "mt_well_bias")
-SPDT_DRAWN_CELLS = ("mt_well_bias",)
+SPDT_DRAWN_CELLS = ("mt_core_spdt", "mt_driver_spdt", "mt_well_bias")
 MACRO_BUDGET_UM2 = 40000
 COLORS = {"tt": "black", "ss_hot": "tab:red", "ss_cold": "tab:blue", "ff_hot": "tab:orange", "ff_cold": "tab:cyan"}
 
@@ -376,6 +378,13 @@ def layout_text(reports):
         macro = area(report, run)
         text += ["", f"The macro covers {number(macro, 'um2')} um2 against a budget of {number(MACRO_BUDGET_UM2, 'um2')}"
                  " um2 (mt_macro.area_um2 of `signoff run signoff/mt_macro.toml`)."]
+    spdt = [name for name in SPDT_DRAWN_CELLS if name in reports]
+    if spdt:
+        if len(spdt) != len(SPDT_DRAWN_CELLS):
+            raise MeasureError(f"the SPDT's area needs the runs of {', '.join(SPDT_DRAWN_CELLS)}")
+        total = sum(area(reports[name][1], reports[name][0]) for name in spdt)
+        text += ["", f"The SPDT's drawn cells ({', '.join(spdt)}) cover {number(total, 'um2')} um2 together"
+                 " (the sum of their area_um2 figures)."]
     return "\n".join(text)
 
 
@@ -402,7 +411,7 @@ def spdt_further(run, corners):
         ("Break-before-make, SEL falling", "switching", "post.log", "bbm_sel_fall_ns", "ns"),
         ("SEL rising to 90% at RF_OUT2", "switching", "post.log", "t_sel_rise_on_ns", "ns"),
         ("SEL falling to 90% at RF_OUT1", "switching", "post.log", "t_sel_fall_on_ns", "ns"),
-        ("Highest p-well of throw 2's off series device over VDNW, +8 to +20 dBm", "compression", "post.log",
+        ("Highest p-well of throw 2's off series device over VDNW, +14 to +20 dBm", "compression", "post.log",
          "watch_well_peak_v", "V"),
     ):
         paths = {corner: run / f"spec/{bench}/{corner}/{log}" for corner in corners}
@@ -636,6 +645,7 @@ def main():
     corner_list = load_config(f"signoff/{run.name}.toml")["corner"]
     corners = [corner["name"] for corner in corner_list]
     need(LAYOUT_PNG)
+    need(LAYOUT_SPDT_PNG)
     missing = []
 
     sparam_plot(run, corners)

@@ -136,7 +136,7 @@ After the first landing the plan gained the p-well ports, the layout, the model 
 Third round: the drawn driver, well bias and macro, and the SPDT variant
 -------------------------------------------------------------------------
 
-After the model and the datasheet landed, the plan gained the drawn driver, well bias and macro, the SPDT variant and one configuration for each drawn cell, and it was read again against the specification, the signed-off single throw and the sign-off tool's rules. The cases E1 to E5 are that reading's. E1, E2 and E4 concern the SPDT, which is now built on transistors (its core's leaves with estimated wire loads and its driver on their schematics, the well bias drawn), and they are covered by rows of signoff/mikro_throw_spdt.toml. The same reading found that the listed miss term_resistor_width stood on a false reason (see E3). Figures come from the extracted cells, from ``signoff run`` of the configuration named.
+After the model and the datasheet landed, the plan gained the drawn driver, well bias and macro, the SPDT variant and one configuration for each drawn cell, and it was read again against the specification, the signed-off single throw and the sign-off tool's rules. The cases E1 to E5 are that reading's. E1, E2 and E4 concern the SPDT, whose core and driver are now drawn, and they are covered by rows of signoff/mikro_throw_spdt.toml and signoff/mt_driver_spdt.toml on the extracted cells. The same reading found that the listed miss term_resistor_width stood on a false reason (see E3). Figures come from the extracted cells, from ``signoff run`` of the configuration named.
 
 .. list-table::
    :header-rows: 1
@@ -150,13 +150,13 @@ After the model and the datasheet landed, the plan gained the drawn driver, well
    * - E1
      - In the SPDT the on throw's line capacitance returns its current through VSS, and the off throw's shunts hold its output to the same VSS. With 0.1 ohm and 40 pH in a shared VSS the off throw's isolation falls from 50.1 dB to 45.4 dB at 3 GHz and ss_hot, and with 1 ohm and 100 pH to 36.0 dB.
      - serious
-     - Each throw's shunts return to a pin of their own, VSS1 and VSS2, and two rows put the rated shared return in the bench. On the schematic the off throw reads 46.95 dB at ss_hot with VSS1 and VSS2 sharing it, and both throws open read 35.65 dB at ff_hot with VSS1, VSS2 and VSST sharing it.
-     - rows isolation_rated_return_on and isolation_rated_return_open of signoff/mikro_throw_spdt.toml, every corner
+     - Each throw's shunts return to a pin of their own, VSS1 and VSS2, and two rows put the rated shared return in the bench. On the extracted cells the off throw reads 45.07 dB at ss_hot with VSS1 and VSS2 sharing it, and both throws open read 35.42 dB at ff_hot with VSS1, VSS2 and VSST sharing it. In the drawn core VSS1 and VSS2 are straps of their own that cross the VSS ring without tapping it.
+     - rows isolation_rated_return_on and isolation_rated_return_open of signoff/mikro_throw_spdt.toml, every corner, and the layout fault vss1_on_ring of signoff/mt_core_spdt.toml (LVS)
    * - E2
      - A break-before-make delay of res_high_po and MIM spans a factor of 1.81 from ff_cold to ss_hot, so 12 ns at ss_hot leaves both series devices of the SPDT conducting for about 2.5 ns at ff_cold, and each throw's shunts hide the overlap at its output.
      - serious
-     - The closing throw waits for a flag from a replica of the other throw's series gate network (res_high_po into an nfet_01v8 gate), which tracks the real gate. The row is read on the two series gates, from one falling through 0.3 V to the other rising through 0.3 V: 4.63 ns at ff_hot and 7.40 ns at ss_cold on the schematic.
-     - row break_before_make of signoff/mikro_throw_spdt.toml, every corner, and its fault interlock_without_replica (overlap of 8.4 to 10.2 ns)
+     - The closing throw waits for a flag from a replica of the other throw's series gate network (res_high_po into an nfet_01v8 gate), which tracks the real gate. The row is read on the two series gates, from one falling through 0.3 V to the other rising through 0.3 V: 5.81 ns at ff_hot and 9.56 ns at ss_cold on the extracted cells. The driver's own row reads it after the shortest SEL state that the datasheet allows, 50 ns: 4.32 ns at ss_hot.
+     - row break_before_make of signoff/mikro_throw_spdt.toml and row driver_break_before_make of signoff/mt_driver_spdt.toml, every corner, and the fault interlock_without_replica, carried into the layout script and caught by the driver's row
    * - E3
      - Once a cell is listed by its layout key, every row simulates its extraction, so a circuit fault patched into its schematic alone moves no figure. term_resistor_width was lost that way when the core was drawn, and gt_from_enb would be lost once the driver is drawn. The listed miss claimed that LVS does not compare resistor bodies, but with the schematic patch alone mt_core's LVS fails on XTERM/XRT1 (W=1.4 against W=22.92).
      - serious
@@ -165,7 +165,7 @@ After the model and the datasheet landed, the plan gained the drawn driver, well
    * - E4
      - A compression run of the SPDT core, with about 400 finger devices, takes about 700 s a corner, and two throws at five corners would push CI past 30 minutes.
      - moderate
-     - The SPDT's compression runs throw 1 at every corner, since the arms are mirrored, and throw 2 at tt in a recorded run, which gives the same P1dB. On the schematic the whole SPDT configuration takes under 4 minutes on 8 cores; the drawn core will lengthen it.
+     - The SPDT's compression runs throw 1 at every corner, since the arms are mirrored, and throw 2 at tt in a recorded run, which gives the same P1dB. On the drawn cells a compression run took 19 to 23 minutes a corner, so its levels are now 2 dB from +14 to +20 dBm, the switching bench holds each state 300 ns, and the interlock fault runs on the driver alone (doc/design_notes.md, Drawn SPDT).
      - row p1db_throw1 of signoff/mikro_throw_spdt.toml, ``make spdt-throw2`` (SPDT, compression of throw 2) and the time of ``.ci/run`` on a clean clone
    * - E5
      - The planned macro row, isolation with ideal returns, had 11.6 dB of slack and could not catch what the macro's buses, straps and pins break, while the thinnest row, isolation with the rated shared return, never ran on the drawn macro.

@@ -75,9 +75,9 @@ The model's third-order products rise at 3 dB/dB from -16 dBm per tone, and its 
 
 With the switch open, the isolation at 1 GHz stays at least 55 dB and within 1 dB of its 0 dBm value up to +10 dBm of input at tt, ff_hot and ss_hot. At +13 dBm it falls to 49.4 dB at ff_hot, so the stimulus is rated at +10 dBm while the switch is open (`make offpower`, extracted cells, doc/review_offpower.md).
 
-Every configuration in signoff/ ends SIGNOFF PASS and passes `signoff run --release`. The planted faults are caught: two circuit faults in drawn cells (term_resistor_width in the termination, caught by s11_off, and gt_from_enb in the driver, caught by insertion_loss, each carried into its cell's layout script), the model fault inductor_q_inverted (model_agreement), and two layout faults caught by LVS (vsst_on_ring in the core, macro_vsst_on_ring in the macro). signoff/pending, which CI prints, lists the SPDT's core and driver, which are not drawn yet (below).
+Every configuration in signoff/ ends SIGNOFF PASS and passes `signoff run --release`. The planted faults are caught: two circuit faults in drawn cells (term_resistor_width in the termination, caught by s11_off, and gt_from_enb in the driver, caught by insertion_loss, each carried into its cell's layout script), the model fault inductor_q_inverted (model_agreement), and two layout faults caught by LVS (vsst_on_ring in the core, macro_vsst_on_ring in the macro). The SPDT's two faults are described below. signoff/pending, which CI prints, is empty: every row is met and every cell is drawn.
 
-The plots in doc/plots are made by `make plots` from the tt runs of the extracted cells, and `make layout-png` draws the macro from build/layout/mt_macro.gds.
+The plots in doc/plots are made by `make plots` from the tt runs of the extracted cells, and `make layout-png` draws the macro from build/layout/mt_macro.gds and the SPDT core from build/layout/mt_core_spdt.gds.
 
 ![S-parameters at tt](doc/plots/sparam_tt.png)
 
@@ -106,7 +106,7 @@ The driver is drawn from the kit's nfet_01v8 and pfet_01v8 generators on the sub
 
 ## SPDT variant
 
-mikro_throw_spdt routes RF_IN to RF_OUT1 or RF_OUT2, and keeps RF_IN terminated in 50 ohms when neither throw is on. It shares the single throw's termination at RFI, and each throw is built as the single throw is, from mt_series, mt_shunt1, mt_shunt2 and two 0.75 nH line inductors. The SPDT is built on transistors and not drawn yet. Its core runs from the leaves' schematics with wire loads estimated from the single throw's extracted core (spice/mt_wires_spdt.spice, `make wireloads`), its driver from its schematic, and the well bias from its extraction.
+mikro_throw_spdt routes RF_IN to RF_OUT1 or RF_OUT2, and keeps RF_IN terminated in 50 ohms when neither throw is on. It shares the single throw's termination at RFI, and each throw is built as the single throw is, from mt_series, mt_shunt1, mt_shunt2 and two 0.75 nH line inductors. Its core mt_core_spdt and its driver mt_driver_spdt are drawn like the single throw's, and the well bias is the single throw's own.
 
 ```
                         GS1, GT1                GT1              GT1
@@ -138,37 +138,54 @@ mikro_throw_spdt routes RF_IN to RF_OUT1 or RF_OUT2, and keeps RF_IN terminated 
 | high | low or undriven | on | off | off |
 | high | high | off | on | off |
 
-Each throw's shunts return to their own pin, so the on throw's line current does not lift the off throw's shunt ground. The driver is static CMOS. A throw closes only when a flag says the other throw is open, and the flag comes from a replica of the other throw's series gate network (res_high_po into an nfet_01v8 gate), so the break tracks the real gate over process, supply and temperature. The termination's drive GTT is high whenever neither series drive is, so RF_IN stays terminated during the break. EN and SEL each have a pull-down of eight long nfet_01v8 in series.
+Each throw's shunts return to their own pin, so the on throw's line current does not lift the off throw's shunt ground. The driver is static CMOS. A throw closes only when a flag says the other throw is open, and the flag comes from a replica of the other throw's series gate network (res_high_po into an nfet_01v8 gate), so the break tracks the real gate over process, supply and temperature. The termination's drive GTT is high whenever neither series drive is, so RF_IN stays terminated during the break. EN and SEL each have a pull-down of eight long nfet_01v8 in series. SEL must stay in each state for at least 50 ns, because the replica settles more slowly than the series gate and a quicker return shortens the break (0.9 ns at ss_hot after 40 ns, extracted driver).
 
-Every figure below comes from `signoff run signoff/mikro_throw_spdt.toml` over the five corners, with the core's leaves and the driver on their schematics and the well bias extracted. The rows are the project's own and hold the specification's limits for the single throw.
+Every figure below comes from `signoff run signoff/mikro_throw_spdt.toml` over the five corners, with mt_core_spdt, mt_driver_spdt and mt_well_bias from their extracted netlists and the single throw's macro bus loads between them. As for the single throw, isolation leaves out substrate coupling. The rows are the project's own and hold the specification's limits for the single throw.
 
 | Figure | Limit | tt | Worst | Worst corner | Margin |
 |---|---|---|---|---|---|
-| Insertion loss, throw 1 and throw 2 | at most 1.8 dB | 0.74 dB | 0.96 dB | ss_hot | 0.84 dB |
-| Isolation to the off throw, the other on | at least 35 dB | 52.1 dB | 46.6 dB | ss_hot | 11.6 dB |
-| Isolation, both throws off | at least 35 dB | 54.0 dB | 47.8 dB | ss_hot | 12.8 dB |
-| Throw-to-throw isolation | at least 35 dB | 53.3 dB | 48.1 dB | ss_hot | 13.1 dB |
-| Isolation to the off throw, VSS1 and VSS2 sharing the rated return | at least 35 dB | 51.6 dB | 47.0 dB | ss_hot | 12.0 dB |
-| Isolation, both off, VSS1, VSS2 and VSST sharing the rated return | at least 35 dB | 36.1 dB | 35.7 dB | ff_hot | 0.65 dB |
-| S11, either throw on | at most -10 dB | -19.1 dB | -17.4 dB | ss_hot | 7.4 dB |
-| S11, both off | at most -10 dB | -21.4 dB | -16.4 dB | ff_cold | 6.4 dB |
-| S22 at the on throw | at most -10 dB | -22.6 dB | -20.5 dB | ss_hot | 10.5 dB |
-| Input 1 dB compression at 1 GHz, throw 1 with throw 2 off | at least +3 dBm (stretch +7) | +17.0 dBm | +16.0 dBm | ff_cold | 13.0 dB |
-| Switching time, EN rising | at most 50 ns | 7.9 ns | 8.8 ns | ss_hot | 41.2 ns |
-| Switching time, EN falling | at most 50 ns | 5.8 ns | 6.6 ns | ss_hot | 43.4 ns |
-| Switching time, SEL to the closing throw | at most 50 ns | 23.2 ns | 25.7 ns | ss_hot | 24.3 ns |
-| Switching time, SEL to the opening throw | at most 50 ns | 5.8 ns | 6.7 ns | ss_hot | 43.3 ns |
-| Break-before-make on the series gates | at least 2 ns | 5.5 ns | 4.6 ns | ff_hot | 2.6 ns |
-| Loss at 1 GHz through the selected throw, transient | at most 1.8 dB | 0.70 dB | 0.90 dB | ss_hot | 0.90 dB |
-| Isolation at 1 GHz at every unselected throw, transient | at least 35 dB | 60.0 dB | 55.6 dB | ss_hot | 20.6 dB |
+| Insertion loss, throw 1 and throw 2 | at most 1.8 dB | 0.83 dB | 1.05 dB | ss_hot | 0.75 dB |
+| Isolation to the off throw, the other on | at least 35 dB | 49.5 dB | 44.9 dB | ss_hot | 9.9 dB |
+| Isolation, both throws off | at least 35 dB | 51.4 dB | 46.2 dB | ss_hot | 11.2 dB |
+| Throw-to-throw isolation | at least 35 dB | 51.1 dB | 46.8 dB | ss_hot | 11.8 dB |
+| Isolation to the off throw, VSS1 and VSS2 sharing the rated return | at least 35 dB | 49.6 dB | 45.1 dB | ss_hot | 10.1 dB |
+| Isolation, both off, VSS1, VSS2 and VSST sharing the rated return | at least 35 dB | 35.9 dB | 35.4 dB | ff_hot | 0.42 dB |
+| S11, either throw on | at most -10 dB | -18.0 dB | -16.5 dB | ss_hot | 6.5 dB |
+| S11, both off | at most -10 dB | -21.6 dB | -17.4 dB | ff_cold | 7.4 dB |
+| S22 at the on throw | at most -10 dB | -21.6 dB | -19.7 dB | ss_hot | 9.7 dB |
+| Input 1 dB compression at 1 GHz, throw 1 with throw 2 off | at least +3 dBm (stretch +7) | +16.8 dBm | +15.8 dBm | ff_cold | 12.8 dB |
+| Switching time, EN rising | at most 50 ns | 8.7 ns | 9.7 ns | ss_hot | 40.3 ns |
+| Switching time, EN falling | at most 50 ns | 6.6 ns | 7.3 ns | ss_hot | 42.7 ns |
+| Switching time, SEL to the closing throw | at most 50 ns | 26.2 ns | 29.2 ns | ss_hot | 20.8 ns |
+| Switching time, SEL to the opening throw | at most 50 ns | 6.7 ns | 7.4 ns | ss_hot | 42.6 ns |
+| Break-before-make on the series gates | at least 2 ns | 6.3 ns | 5.8 ns | ff_hot | 3.8 ns |
+| Loss at 1 GHz through the selected throw, transient | at most 1.8 dB | 0.79 dB | 0.99 dB | ss_hot | 0.81 dB |
+| Isolation at 1 GHz at every unselected throw, transient | at least 35 dB | 57.9 dB | 54.0 dB | ss_hot | 19.0 dB |
 | Static supply current, each state | at most 2 uA | 2.8 nA | | tt only | 2.0 uA |
 | Series gates 13 us after EN is released | at most 0.1 V | 0.0 V | 0.0 V | every corner | 0.1 V |
 | Throw 2's series gate 13 us after SEL is released | at most 0.1 V | 0.0 V | 0.0 V | every corner | 0.1 V |
-| Throw 1's series drive 13 us after SEL is released | at least 1.5 V | 1.80 V | 1.62 V | ss_hot | 0.12 V |
+| Throw 1's series drive 13 us after SEL is released | at least 1.5 V | 1.80 V | 1.62 V | every 1.62 V corner | 0.12 V |
 
-The figures are schematic, so until the core is drawn the isolation rows read about 2 dB high (doc/design_notes.md, SPDT on transistors). The thinnest row is the rated return with both throws open, as in the single throw. The planted fault interlock_without_replica, which gates each throw with the other throw's command in place of its replica, overlaps the series gates by 8.4 to 10.2 ns and is caught by break_before_make at every corner.
+The drawn cells have their own configurations, each with one row on the cell alone.
 
-Throw 2 gives the same P1dB as throw 1 at tt (`make spdt-throw2`, doc/review_spdt_throw2.md). Below 100 MHz the off series device of the open throw conducts at +7 dBm, 1.48 mA peak at 10 MHz and tt and 2.13 mA at ff_cold, and the off series devices' junctions pass 0.4 V of forward bias there (`make spdt-lowfreq`, doc/review_spdt_lowfreq.md). As in the single throw, the on series device is over its gate rating below 100 MHz at any power.
+| Configuration | Row | Limit | tt | Worst | Worst corner | Margin |
+|---|---|---|---|---|---|---|
+| signoff/mt_core_spdt.toml | Throw-to-throw isolation of the core alone, gates on ideal sources | at least 35 dB | 52.4 dB | 48.0 dB | ss_hot | 13.0 dB |
+| signoff/mt_driver_spdt.toml | Break-before-make of the driver alone into the core's gate networks, SEL held 50 ns | at least 2 ns | 4.7 ns | 4.3 ns | ss_hot | 2.3 ns |
+
+Drawing the core cost 1.7 dB of isolation and 0.09 dB of loss at ss_hot against the schematic with estimated wire loads, and the thinnest row, the rated return with both throws open, fell from 35.65 to 35.42 dB, as the single throw's did (doc/design_notes.md, Drawn SPDT). The planted fault interlock_without_replica, which gates each throw with the other throw's command in place of its replica in the schematic and the layout script alike, overlaps the series gates by 8.2 to 9.8 ns on the driver alone and is caught by the driver's row at every corner. The core's planted fault vss1_on_ring straps VSS1 to the VSS ring and is caught by LVS.
+
+| Cell | Script | Size (um) | Area (um2) | Configuration |
+|---|---|---|---|---|
+| mt_core_spdt | layout/mt_core_spdt.tcl and the single throw's leaf scripts | 300.9 by 170.8 | 51,402 | signoff/mt_core_spdt.toml |
+| mt_driver_spdt | layout/mt_driver_spdt.tcl | 130.3 by 13.5 | 1,759 | signoff/mt_driver_spdt.toml |
+| mt_well_bias | layout/mt_well_bias.tcl | | 2,258 | signoff/mt_well_bias.toml |
+
+The three cells cover 55,419 um2. No SPDT macro is drawn, so the top cell joins them in SPICE with the bus loads of the single throw's macro. The termination sits in the middle of mt_core_spdt with the two arms mirrored to either side, so RFA1, RFB1 and RFA2, RFB2 lie at opposite ends with no extracted capacitance between the arms. Each arm's shunts cross the VSS ring on their own met4 strap to VSS1 or VSS2, and only the ring taps the substrate.
+
+![Layout of mt_core_spdt with its leaves named](doc/plots/layout_spdt.png)
+
+Throw 2 gives the same P1dB as throw 1 at tt on the drawn cells (`make spdt-throw2`, doc/review_spdt_throw2.md). On the schematic with estimated wire loads, below 100 MHz the off series device of the open throw conducts at +7 dBm, 1.48 mA peak at 10 MHz and tt and 2.13 mA at ff_cold, and the off series devices' junctions pass 0.4 V of forward bias there (`make spdt-lowfreq`, doc/review_spdt_lowfreq.md). As in the single throw, the on series device is over its gate rating below 100 MHz at any power.
 
 ## Use
 
@@ -176,14 +193,13 @@ Throw 2 gives the same P1dB as throw 1 at tt (`make spdt-throw2`, doc/review_spd
 |---|---|
 | `make` | sets up build/venv, netlists the xschem leaves, draws the cells and the macro and runs every bench of mikro_throw and mikro_throw_spdt at tt, printing the results |
 | `make test` | the whole check: netlists and layout from source, pytest, `signoff run` on each configuration in signoff/, then prints signoff/pending |
-| `make layout` | draws mt_core, mt_driver, mt_well_bias and mt_macro, each into build/layout/CELL.gds |
+| `make layout` | draws mt_core, mt_driver, mt_well_bias, mt_macro, mt_core_spdt and mt_driver_spdt, each into build/layout/CELL.gds |
 | `make buses` | prints the capacitance that the macro adds to each bus between its cells, which spice/mt_buses.spice carries |
 | `make model` | compiles model/mt_switch.va with OpenVAF into build/model/mt_switch.osdi |
-| `make touchstone` | writes on and off .s2p files of the extracted core for each corner, build/touchstone/mikro_throw_{on,off}_CORNER.s2p |
+| `make touchstone` | writes on and off .s2p files of the extracted core and the SPDT's .s3p files in its three states for each corner, build/touchstone/mikro_throw_{on,off}_CORNER.s2p and mikro_throw_spdt_{throw1,throw2,open}_CORNER.s3p |
 | `make datasheet` | the tables and plots of doc/datasheet.md, from the last `signoff run` of every configuration |
 | `make returns`, `make lowfreq`, `make crossings`, `make iip3-transistors`, `make offpower` | the recorded review runs in doc/ |
 | `make spdt-throw2`, `make spdt-lowfreq` | the SPDT's recorded review runs in doc/ |
-| `make wireloads` | writes spice/mt_wires_spdt.spice, the SPDT core's estimated wire loads, from the single throw's extracted core |
 | `make plots`, `make layout-png` | the PNG plots in doc/plots |
 
 The project needs the `signoff` command, the sign-off tool installed on this machine (`signoff help`). Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that all that failed is on the pending list. The tools are ngspice, xschem, Magic, OpenVAF, KLayout (for the layout picture) and the SKY130 kit under PDK_ROOT. The measurement code uses numpy, scipy and scikit-rf, which `make` installs from requirements.txt into build/venv.
@@ -193,12 +209,12 @@ The project needs the `signoff` command, the sign-off tool installed on this mac
 | Folder | Contents |
 |---|---|
 | xschem/ | the seven leaf cells (four RF leaves, the two drivers and the well bias), a schematic and a symbol each |
-| spice/ | mt_core and mt_macro (the LVS schematics above the leaves), mt_pwell, mt_inductor, mt_buses and the top cell mikro_throw; mt_core_spdt, its wire loads mt_wires_spdt and the top cell mikro_throw_spdt |
+| spice/ | mt_core, mt_core_spdt and mt_macro (the LVS schematics above the leaves and cells), mt_pwell, mt_inductor, mt_buses and the top cells mikro_throw and mikro_throw_spdt |
 | layout/ | the Magic scripts that draw the cells and the macro, and the scripts for its picture, the p-well sizes and the bus loads |
 | benches/ | the ngspice decks that the sign-off runs |
 | model/ | the Verilog-A model and the bench that fits it to the extracted core |
 | measure/ | S-parameter, compression, switching, two-tone and off-state power measurements |
 | review/ | the recorded review runs |
-| signoff/ | the six configurations, the locked limits and the open items |
+| signoff/ | the eight configurations, the locked limits and the open items |
 | doc/ | the datasheet, design notes, the review table and the review records |
 | tests/ | pytest tests, test decks in tests/cases and planted faults in tests/faults |

@@ -175,13 +175,13 @@ The driver and the well bias are drawn by layout/mt_driver.tcl and layout/mt_wel
 
 ## SPDT on transistors
 
-mikro_throw_spdt joins one mt_term and two arms of mt_series, mt_shunt1 and mt_shunt2 in spice/mt_core_spdt.spice, with the driver mt_driver_spdt and the drawn well bias. Figures in this section come from `signoff run signoff/mikro_throw_spdt.toml`, with the core's leaves and the driver on their schematics and the well bias extracted, unless a note says otherwise.
+mikro_throw_spdt joins one mt_term and two arms of mt_series, mt_shunt1 and mt_shunt2 in spice/mt_core_spdt.spice, with the driver mt_driver_spdt and the drawn well bias. Figures in this section come from `signoff run signoff/mikro_throw_spdt.toml` before the core and the driver were drawn, with the core's leaves and the driver on their schematics and the well bias extracted, unless a note says otherwise. The next section compares them with the drawn cells.
 
 ### Wire loads from the single throw's extraction
 
-Until the SPDT core is drawn, its wiring is estimated from the drawn single throw. layout/wireloads.py reads the capacitors of the extracted mt_core and removes every inner net (gates after their resistors, the middle of each stack) by Kron reduction of the capacitance matrix, because those nets float at RF. What remains are equivalent capacitors between the core's ports. Each arm's loads are placed once for each throw, the termination's once, and the loads among RFI, the wells and the substrate twice, since they span both arms. The coupling between the arms is left out, because the arms leave RFI in opposite directions. `make wireloads` writes the result to spice/mt_wires_spdt.spice, and mt_core_spdt instantiates it.
+Until the SPDT core was drawn, its wiring was estimated from the drawn single throw. The estimate left the sources once the core was drawn, and git history keeps it. layout/wireloads.py read the capacitors of the extracted mt_core and removed every inner net (gates after their resistors, the middle of each stack) by Kron reduction of the capacitance matrix, because those nets float at RF. What remained were equivalent capacitors between the core's ports. Each arm's loads were placed once for each throw, the termination's once, and the loads among RFI, the wells and the substrate twice, since they span both arms. The coupling between the arms was left out, because the arms leave RFI in opposite directions. `make wireloads` wrote the result to spice/mt_wires_spdt.spice, and mt_core_spdt instantiated it.
 
-We checked the method on the single throw. Its schematic leaves with its own reduced loads, run in a scratch configuration that is not kept, read 0.08 to 0.09 dB less loss and 1.7 to 2.6 dB more isolation than its extracted core at tt, ss_hot and ff_hot, and 0.15 to 0.33 dB more isolation with the rated return. The rest is the finger-by-finger devices of the extraction. So the SPDT's isolation rows should be read about 2 dB high until the core is drawn, and its thinnest row, isolation_rated_return_open at 35.65 dB (ff_hot), may fall to about 35.4 dB once drawn, as the single throw's did.
+We checked the method on the single throw. Its schematic leaves with its own reduced loads, run in a scratch configuration that was not kept, read 0.08 to 0.09 dB less loss and 1.7 to 2.6 dB more isolation than its extracted core at tt, ss_hot and ff_hot, and 0.15 to 0.33 dB more isolation with the rated return. The rest is the finger-by-finger devices of the extraction. So the SPDT's isolation rows were to be read about 2 dB high until the core was drawn, and its thinnest row, isolation_rated_return_open at 35.65 dB (ff_hot), was expected to fall to about 35.4 dB, as the single throw's did. The drawn core confirmed both (see below).
 
 ### Break-before-make from a replica
 
@@ -203,8 +203,58 @@ The planted fault interlock_without_replica gates each command with the other th
 
 ### Compression of the SPDT
 
-The plan expected the throw's P1dB near +10 dBm at ff_hot, set by the other throw's off series device. On the schematic it is +16.0 dBm at ff_cold and +17.2 dBm at best, and no p-well reaches its 1 uA threshold by +20 dBm. At 1 GHz the off series device's gate and p-well follow the average of RFI and its shunted RFA2 closely enough that it stays symmetric well past the plan's estimate. The first exploratory run stepped from +4 dBm; the bench now holds 0 dBm and then steps from +8 to +20 dBm in 470 ns levels, as the single throw's does, at about 198k time points.
+The plan expected the throw's P1dB near +10 dBm at ff_hot, set by the other throw's off series device. On the schematic it is +16.0 dBm at ff_cold and +17.2 dBm at best, and no p-well reaches its 1 uA threshold by +20 dBm. At 1 GHz the off series device's gate and p-well follow the average of RFI and its shunted RFA2 closely enough that it stays symmetric well past the plan's estimate. The first exploratory run stepped from +4 dBm. On the schematic the bench then held 0 dBm and stepped from +8 to +20 dBm in 1 dB levels of 470 ns, as the single throw's does, at about 198k time points. The drawn SPDT's bench has fewer levels (see below).
 
 ### Records on the SPDT
 
 `make spdt-lowfreq` first missed failed runs of benches run with a parameter. signoff prints such a run as "BENCH CORNER NAME=VALUE: reason", and the pattern that finds failures took only the corner. It now takes the corner and any parameters. signoff also passes parameters as decimals (1.0 for `--at enable=1`), so the bench's options read them as numbers.
+
+## Drawn SPDT
+
+layout/mt_core_spdt.tcl draws the SPDT core from the single throw's leaf scripts, with the termination in the middle and throw 1's arm mirrored to its left and throw 2's to its right. The instance names follow the schematic, so the extracted inner nets keep names such as xseries_1_g1, which the switching bench probes. layout/mt_driver_spdt.tcl draws the driver from one table of gate columns, each naming its devices, their widths and the nets on either side, so a wiring slip is a one-line change. Both matched in LVS and passed DRC at their first full run. The figures below come from `signoff run` of signoff/mikro_throw_spdt.toml, signoff/mt_core_spdt.toml and signoff/mt_driver_spdt.toml on the extracted cells.
+
+### Coupling in the drawn core
+
+The coupling was read from build/extracted/mt_core_spdt.spice (`signoff extract signoff/mt_core_spdt.toml mt_core_spdt`) by adding every capacitor between each pair of nets.
+
+| Nets | Extracted coupling (fF) |
+|---|---|
+| RFI to RFA1, RFI to RFA2 | 11.25 each (mt_core: 11.25 to RFA) |
+| RFI to RFB1, RFI to RFB2 | none |
+| RFA1 to RFB1, RFA2 to RFB2 | 0.019 each |
+| RFA1 to RFA2, RFB1 to RFB2, RFA1 to RFB2, RFB1 to RFA2 | none |
+
+None means that the netlist holds no capacitor between the two nets, since the arms lie 100 um or more apart. The total wiring capacitance is 69.5 fF on RFI (37.1 fF in mt_core), 98.3 fF on each RFA (95.1 fF) and 65.4 fF on each RFB (65.2 fF). The RFA figure includes a short met4 return bridge under each RFA riser.
+
+### Estimate against the drawn cells
+
+| Row, worst corner | Schematic with estimated wire loads | Drawn |
+|---|---|---|
+| Insertion loss, ss_hot | 0.96 dB | 1.05 dB |
+| Isolation to the off throw, ss_hot | 46.6 dB | 44.9 dB |
+| Isolation, both throws off, ss_hot | 47.8 dB | 46.2 dB |
+| Throw-to-throw isolation, ss_hot | 48.1 dB | 46.8 dB |
+| Rated return, VSS1 and VSS2 shared, ss_hot | 47.0 dB | 45.1 dB |
+| Rated return, VSS1, VSS2 and VSST shared, ff_hot | 35.65 dB | 35.42 dB |
+| Break-before-make (whole circuit), ff_hot | 4.63 ns | 5.81 ns |
+| SEL to the closing throw, ss_hot | 25.7 ns | 29.2 ns |
+
+Isolation fell by 1.3 to 1.9 dB, as the check on the single throw predicted, and the thinnest row fell by 0.23 dB to a margin of 0.42 dB, as in the single throw. With the drawn cells the closing throw waits longer after the opening gate has fallen, so the break grew by 0.8 to 2.2 ns over the corners and the SEL switching time by 2.8 to 3.7 ns.
+
+### Break after a short SEL state
+
+The driver's own bench first switched SEL back 120 ns after the first edge and read 8.9 ns of break at ss_hot. A sweep of that interval on the extracted driver at ss_hot read 0.91 ns after 40 ns, 4.32 ns after 50 ns, 6.23 ns after 60 ns and 9.12 ns after 240 ns. The replica settles more slowly than the real gate, so when SEL returns early the replica is still charging, its fall crosses the flag's trip level sooner, and the new throw closes before the old gate has fallen. At 40 ns the break misses its 2 ns limit. The datasheet now requires SEL to stay in each state for at least 50 ns, which is the switching-time limit, and the driver's bench returns SEL after exactly 50 ns, so driver_break_before_make reads the shortest break that the datasheet allows (4.32 ns at ss_hot). The whole-circuit bench holds each state 300 ns, by which the replicas have settled.
+
+### Run time of the drawn SPDT
+
+The first sign-off of the drawn SPDT took 24 minutes for its rows alone. The compression bench, 6230 ns at 32 ps with thirteen levels, ran 19 to 23 minutes a corner on the extracted cells, against 2.5 minutes on the schematic and 8.7 minutes for the single throw's drawn core. The extraction splits the devices into 464 fingers and adds 5.6 pF of wiring in many small capacitors, and each time point costs about three times the single throw's. The interlock fault reran the 2450 ns switching bench, 6 to 7 minutes a corner, at all five corners. The configuration alone came to about 33 minutes, past the whole of CI's 30.
+
+- The compression bench now holds 0 dBm and then steps from +14 to +20 dBm in 2 dB levels of 470 ns (2000 ns). P1dB lies between +15.8 and +17.0 dBm at every corner. With 2 dB levels from +12 dBm the worst P1dB read 15.85 dBm against 15.86 dBm with 1 dB levels from +8 dBm (ff_cold), so the coarser levels move it by about 0.01 dB.
+- The compression run at ff_cold spent 5.3 minutes in its diode sweep alone, against under a minute at the other corners. Every point of the sweep solves the whole switch, and at ff_cold each of the 901 points fell back to gmin stepping. The sweep now takes 5 mV points, and the 1 uA threshold is still read by interpolating the logarithm of the current.
+- The switching bench holds each EN and SEL state 300 ns in place of 600 ns (1250 ns in all). In the 600 ns run at tt, ss_hot and ss_cold, the on envelope 300 ns after each edge lay within 0.002 dB of its value after 600 ns, and the off envelope within 0.08 dB (it reads that much more isolation), against margins of 0.8 dB and 19 dB.
+- The interlock fault moved to signoff/mt_driver_spdt.toml, where the driver's 82 ns bench catches it in seconds. Its patch carries the slip into the layout script, so it moves the same drawn driver that mikro_throw_spdt simulates.
+- We also tried starting every configuration at once. The single throw's run then took 24.6 minutes against 12.8 minutes alone, because the two whole-circuit runs only share the same cores, so `make signoff` still runs the configurations one after another.
+
+### Low-frequency record not yet on the drawn cells
+
+The SPDT's low-frequency record (`make spdt-lowfreq`) still holds its schematic run. Its deck reads the drain current of throw 2's series device as the kit's BSIM4 instance inside one sky130_fd_pr__nfet_01v8, and the extracted core holds that device as 24 fingers numbered by the extraction (X1, X24 and so on, some with drain and source exchanged), so that probe names no device of the drawn core (read from build/extracted/mt_core_spdt.spice; the run on the drawn cells was not made). The record needs the fingers' currents summed with their orientation before it can be rerun.
