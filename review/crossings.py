@@ -1,12 +1,11 @@
 import argparse
 import sys
-import tomllib
 from collections import defaultdict
 from dataclasses import dataclass
 from pathlib import Path
 
 from review.record import drawn_cells, marker, replace_generated, table
-from review.run import ROOT, RecordError, netlist_problem, read_values, schematic_cells
+from review.run import ROOT, RecordError, layout_cells, load_configs, netlist_problem, read_values, schematic_cells
 from review.run import failed_runs as run_failures
 
 CONFIG = ROOT / "review" / "crossings.toml"
@@ -30,18 +29,7 @@ SINGLE = Crossing("mikro_throw", CONFIG, tuple(BENCHES), "##")
 SPDT = Crossing("mikro_throw_spdt", ROOT / "review" / "crossings_spdt.toml", ("sparam", "idle"), "###")
 
 
-# CONFIGURATION
-def load_configs(path):
-    # the file itself, then each file it includes, outermost first
-    with open(path, "rb") as handle:
-        config = tomllib.load(handle)
-    included = config.get("include", [])
-    configs = [config]
-    for other in [included] if isinstance(included, str) else included:
-        configs += load_configs(ROOT / other)
-    return configs
-
-
+# LIMITS
 def load_rows(path=CONFIG):
     rows = {}
     for config in reversed(load_configs(path)):
@@ -50,17 +38,6 @@ def load_rows(path=CONFIG):
     return rows
 
 
-def layout_cells(path):
-    # cells that the configuration gives a layout, which must not run from their schematics
-    library, own = {}, {}
-    for config in load_configs(path):
-        library |= config.get("library", {})
-        own |= {cell["name"]: cell for cell in config.get("cell", [])}
-    names = library.get("cells", []) + [name for name in own if name not in library.get("cells", [])]
-    return tuple(name for name in names if own.get(name, {}).get("layout", library.get("layout", "")))
-
-
-# LIMITS
 def margin(spec, value):
     sides = []
     if "min" in spec:

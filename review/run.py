@@ -143,6 +143,28 @@ def failed_runs(log, benches, where=r"\S+"):
     return failures
 
 
+# CONFIGURATIONS
+def load_configs(path):
+    # the file itself, then each file it includes, outermost first
+    with open(path, "rb") as handle:
+        config = tomllib.load(handle)
+    included = config.get("include", [])
+    configs = [config]
+    for other in [included] if isinstance(included, str) else included:
+        configs += load_configs(ROOT / other)
+    return configs
+
+
+def layout_cells(path):
+    # cells that the configuration gives a layout, which must not run from their schematics
+    library, own = {}, {}
+    for config in load_configs(path):
+        library |= config.get("library", {})
+        own |= {cell["name"]: cell for cell in config.get("cell", [])}
+    names = library.get("cells", []) + [name for name in own if name not in library.get("cells", [])]
+    return tuple(name for name in names if own.get(name, {}).get("layout", library.get("layout", "")))
+
+
 def netlist_problem(text, drawn_cells=DRAWN_CELLS):
     # A configuration that lost a layout key would fall back to the schematic without a word.
     cells = schematic_cells(text)

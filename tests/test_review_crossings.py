@@ -5,7 +5,7 @@ from pathlib import Path
 
 import pytest
 
-from review import crossings
+from review import crossings, run
 from review.record import END_MARKER
 
 ROOT = Path(__file__).parents[1]
@@ -79,7 +79,7 @@ def test_limit_text():
 
 
 def test_rows_follow_includes(tmp_path, monkeypatch):
-    monkeypatch.setattr(crossings, "ROOT", tmp_path)
+    monkeypatch.setattr(run, "ROOT", tmp_path)
     (tmp_path / "limits.toml").write_text('[[spec]]\nname = "isolation"\nmin = 30\n\n[[spec]]\nname = "s11_on"\nmax = -10\n')
     (tmp_path / "outer.toml").write_text('include = ["limits.toml"]\n\n[[spec]]\nname = "isolation"\nmin = 35\n')
     rows = crossings.load_rows(tmp_path / "outer.toml")
@@ -168,24 +168,24 @@ def test_record_shows_rows_verdicts_and_failures():
 
 # CONFIGURATION
 def test_layout_cells_follow_the_library_and_each_cell(tmp_path, monkeypatch):
-    monkeypatch.setattr(crossings, "ROOT", tmp_path)
+    monkeypatch.setattr(run, "ROOT", tmp_path)
     (tmp_path / "inner.toml").write_text(
         '[library]\ncells = ["mt_term", "mt_driver_spdt", "mt_well_bias"]\nschematic = "{cell}.spice"\n\n'
         '[[cell]]\nname = "mt_well_bias"\nlayout = "build/layout/{cell}.gds"\n'
     )
     (tmp_path / "outer.toml").write_text('include = "inner.toml"\n')
-    assert crossings.layout_cells(tmp_path / "outer.toml") == ("mt_well_bias",)
+    assert run.layout_cells(tmp_path / "outer.toml") == ("mt_well_bias",)
 
     (tmp_path / "inner.toml").write_text(
         '[library]\ncells = ["mt_core_spdt", "mt_driver_spdt", "mt_well_bias"]\nlayout = "build/layout/{cell}.gds"\n\n'
         '[[cell]]\nname = "mt_driver_spdt"\nlayout = ""\n'
     )
-    assert crossings.layout_cells(tmp_path / "outer.toml") == ("mt_core_spdt", "mt_well_bias")
+    assert run.layout_cells(tmp_path / "outer.toml") == ("mt_core_spdt", "mt_well_bias")
 
 
 def test_crossing_configurations_hold_the_crossing_corners():
     for crossing in (crossings.SINGLE, crossings.SPDT):
-        names = [corner["name"] for config in crossings.load_configs(crossing.config) for corner in config.get("corner", [])]
+        names = [corner["name"] for config in run.load_configs(crossing.config) for corner in config.get("corner", [])]
         assert set(crossings.CORNERS) <= set(names), crossing.name
     assert crossings.SINGLE.begin != crossings.SPDT.begin
 
@@ -413,7 +413,7 @@ def complete_run(folder, crossing):
     names = crossings.expected_rows(rows, crossing.benches)
     values = {name: dict.fromkeys(crossings.CORNERS, 1.0) for name in names}
     units = {name: rows[name].get("unit", "") for name in names}
-    return write_run(folder, values, crossings.layout_cells(crossing.config), units=units)
+    return write_run(folder, values, run.layout_cells(crossing.config), units=units)
 
 
 def test_script_fails_on_a_schematic_core(tmp_path):
