@@ -6,11 +6,10 @@ from pathlib import Path
 
 from measure.compression import level_label
 from review.record import drawn_cells, marker, table, titled, write_generated
-from review.run import (RecordError, check_figures, failed_runs, netlist_problem, parse_figures, read_figures,
-                        schematic_cells, short)
+from review.run import (ROOT, RecordError, check_figures, failed_runs, layout_cells, netlist_problem, parse_figures,
+                        read_figures, schematic_cells, short)
 
 BEGIN = marker("review/spdt_throw2.py", "spdt-throw2")
-DRAWN = ("mt_well_bias",)
 # The levels of benches/spdt_compression.sp, which both posts state again
 LEVELS_DBM = [0.0] + [14.0 + 2.0 * step for step in range(4)]
 # A run as signoff names it: the corner, then any --at parameters
@@ -63,7 +62,7 @@ def read_throw(throw, folder, log):
     if failures:
         throw.error = failures[0][2]
         return throw
-    problem = netlist_problem(log, DRAWN)
+    problem = netlist_problem(log, layout_cells(ROOT / throw.configuration))
     if problem:
         throw.error = problem
         return throw

@@ -233,13 +233,17 @@ def test_simulate_fails_a_schematic_well_bias(tmp_path, monkeypatch):
 
 
 # THROW 2 RECORD
-def compression_run(tmp_path, name, bench, where, figures=None, notes=(), closing=CLOSING):
+# The SPDT's core, driver and well bias are drawn, so signoff names no schematic cell
+DRAWN_CLOSING = "Not a sign-off. Configured netlists; runs in x\n"
+
+
+def compression_run(tmp_path, name, bench, where, figures=None, notes=(), closing=DRAWN_CLOSING):
     folder = tmp_path / name
     post = folder / "spec" / bench / where.replace(" ", "_").replace("=", "_") / "post.log"
     post.parent.mkdir(parents=True)
     (folder / "netlists").mkdir()
-    (folder / "netlists" / "mt_well_bias.spice").write_text("")
-    (folder / "netlists" / "mt_term.schematic.spice").write_text("")
+    for cell in ("mt_core_spdt", "mt_driver_spdt", "mt_well_bias"):
+        (folder / "netlists" / f"{cell}.spice").write_text("")
     throw = next(throw for throw in spdt_throw2.planned() if throw.bench == bench)
     if figures is None:
         figures = {name: 0.1 for name in throw.expected}
@@ -265,7 +269,7 @@ def test_throw2_record_sets_both_throws_side_by_side(tmp_path):
     status, text = throw2_main(tmp_path, first, second)
     assert status == 0
     assert ("| 1 | signoff/mikro_throw_spdt.toml | compression | tt | +12.40 | -0.520 | 0.1000 | pws_2 | +20.00 | +11.20 |"
-            " 194690 | mt_driver_spdt, mt_term, mt_series, mt_shunt1, mt_shunt2 | mt_well_bias |") in text
+            " 194690 |  | mt_core_spdt, mt_driver_spdt, mt_well_bias |") in text
     assert "| 2 | review/spdt.toml | compression_throw2 | tt sel=1.0 | +12.40 | -0.520 | 0.1000 | pws_1 | not reached by +20 |" in text
     assert "| +20 | 0.100 | 0.100 |" in text
     assert "Written by hand." in text
@@ -290,6 +294,14 @@ def test_throw2_missing_figure_fails(tmp_path):
     status, text = throw2_main(tmp_path, first, second)
     assert status == 1
     assert "failed | no figure watch_well_peak_16dbm_v |" in text
+
+
+def test_throw2_schematic_cell_fails(tmp_path):
+    first = compression_run(tmp_path, "throw1", "compression", "tt", closing=CLOSING)
+    second = compression_run(tmp_path, "throw2", "compression_throw2", "tt sel=1.0")
+    status, text = throw2_main(tmp_path, first, second)
+    assert status == 1
+    assert "| 1 | signoff/mikro_throw_spdt.toml | compression | tt | failed | mt_driver_spdt ran from its schematic, not from its layout |" in text
 
 
 def test_throw2_missing_closing_line_fails(tmp_path):
