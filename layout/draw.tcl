@@ -87,6 +87,26 @@ proc draw::merge_wells {left right} {
     rect dnwell [expr {$lx1 - 0.4}] [expr {$y0 + 0.4}] [expr {$rx0 + 0.4}] [expr {$y1 - 0.4}]
 }
 
+# Outline of a row of leaves from the origin, and outside it the bus tracks above and below and
+# then the tap ring. Returns the leaves' box and the outer box.
+proc draw::core_frame {extents tracks bus_pitch ring_clear ring_width} {
+    set x0 0.0
+    set x1 0.0
+    set y0 0.0
+    set y1 0.0
+    foreach box $extents {
+        lassign $box lx0 ly0 lx1 ly1
+        set x1 [expr {max($x1, $lx1)}]
+        set y0 [expr {min($y0, $ly0)}]
+        set y1 [expr {max($y1, $ly1)}]
+    }
+    set top [expr {[dict get $tracks top] * $bus_pitch + $ring_clear}]
+    set bottom [expr {[dict get $tracks bottom] * $bus_pitch + $ring_clear}]
+    return [dict create leaves [list $x0 $y0 $x1 $y1] \
+        outer [list [expr {$x0 - $ring_clear - $ring_width}] [expr {$y0 - $bottom - $ring_width}] \
+        [expr {$x1 + $ring_clear + $ring_width}] [expr {$y1 + $top + $ring_width}]]]
+}
+
 # P-tap ring on met1 of the given width inside an outline
 proc draw::tap_ring {x0 y0 x1 y1 width} {
     set sides [list \

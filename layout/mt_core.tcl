@@ -103,22 +103,7 @@ proc mt_core::frame {} {
     variable bus_pitch
     variable tracks
     variable frame
-    set x0 0.0
-    set x1 0.0
-    set y0 0.0
-    set y1 0.0
-    foreach leaf $leaves {
-        lassign [extent $leaf] lx0 ly0 lx1 ly1
-        set x1 [expr {max($x1, $lx1)}]
-        set y0 [expr {min($y0, $ly0)}]
-        set y1 [expr {max($y1, $ly1)}]
-    }
-    # bus tracks above and below the leaves, then the ring
-    set top [expr {[dict get $tracks top] * $bus_pitch + $ring_clear}]
-    set bottom [expr {[dict get $tracks bottom] * $bus_pitch + $ring_clear}]
-    dict set frame leaves [list $x0 $y0 $x1 $y1]
-    dict set frame outer [list [expr {$x0 - $ring_clear - $ring_width}] [expr {$y0 - $bottom - $ring_width}] \
-        [expr {$x1 + $ring_clear + $ring_width}] [expr {$y1 + $top + $ring_width}]]
+    set frame [core_frame [lmap leaf $leaves {extent $leaf}] $tracks $bus_pitch $ring_clear $ring_width]
 }
 
 # VSS RING

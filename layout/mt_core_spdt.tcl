@@ -131,21 +131,7 @@ proc mt_core_spdt::frame {} {
     variable bus_pitch
     variable tracks
     variable frame
-    set x0 0.0
-    set x1 0.0
-    set y0 0.0
-    set y1 0.0
-    dict for {inst data} $placed {
-        lassign [dict get $data box] lx0 ly0 lx1 ly1
-        set x1 [expr {max($x1, $lx1)}]
-        set y0 [expr {min($y0, $ly0)}]
-        set y1 [expr {max($y1, $ly1)}]
-    }
-    set top [expr {[dict get $tracks top] * $bus_pitch + $ring_clear}]
-    set bottom [expr {[dict get $tracks bottom] * $bus_pitch + $ring_clear}]
-    dict set frame leaves [list $x0 $y0 $x1 $y1]
-    dict set frame outer [list [expr {$x0 - $ring_clear - $ring_width}] [expr {$y0 - $bottom - $ring_width}] \
-        [expr {$x1 + $ring_clear + $ring_width}] [expr {$y1 + $top + $ring_width}]]
+    set frame [core_frame [lmap {inst data} $placed {dict get $data box}] $tracks $bus_pitch $ring_clear $ring_width]
 }
 
 # VSS RING
