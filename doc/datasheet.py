@@ -45,14 +45,9 @@ SOURCES = {
     "macro_off_return": "extracted macro",
     "core_spdt_on": "extracted SPDT core alone",
     "driver_spdt_break": "extracted SPDT driver",
-}
-SPDT_SOURCES = {
     "sparam": "extracted",
     "return_on": "extracted",
     "return_open": "extracted",
-    "compression": "extracted",
-    "switching": "whole circuit, extracted",
-    "idle": "whole circuit, extracted",
 }
 DRAWN_CELLS = ("mt_core", "mt_driver", "mt_well_bias")
 SPDT_DRAWN_CELLS = ("mt_core_spdt", "mt_driver_spdt", "mt_well_bias")
@@ -390,7 +385,7 @@ def layout_text(reports):
 
 # SPDT VARIANT
 def spdt_characteristics(run, corners):
-    report, rows = judged_rows(run, read_values(run), corners, [], SPDT_SOURCES, SPDT_DRAWN_CELLS)
+    report, rows = judged_rows(run, read_values(run), corners, [], drawn_cells=SPDT_DRAWN_CELLS)
     text = [
         f"From `signoff run signoff/{run.name}.toml`, whose verdict is SIGNOFF {report['verdict']}.",
         "",
@@ -419,7 +414,7 @@ def spdt_further(run, corners):
         low, typical, high = min(found.values()), found["tt"], max(found.values())
         factor, display = scaled(unit, [low, typical, high])
         cells = [number(value * factor, display) for value in (low, typical, high)]
-        rows.append([label, *cells, display, SPDT_SOURCES[bench], f"{bench}, {name}"])
+        rows.append([label, *cells, display, SOURCES[bench], f"{bench}, {name}"])
     return table(["Parameter", "Min", "Typ", "Max", "Unit", "Source", "Bench, figure"], rows)
 
 
