@@ -138,7 +138,7 @@ mikro_throw_spdt routes RF_IN to RF_OUT1 or RF_OUT2, and keeps RF_IN terminated 
 | high | low or undriven | on | off | off |
 | high | high | off | on | off |
 
-Each throw's shunts return to their own pin, so the on throw's line current does not lift the off throw's shunt ground. The driver is static CMOS. A throw closes only when a flag says the other throw is open, and the flag comes from a replica of the other throw's series gate network (res_high_po into an nfet_01v8 gate), so the break tracks the real gate over process, supply and temperature. The termination's drive GTT is high whenever neither series drive is, so RF_IN stays terminated during the break. EN and SEL each have a pull-down of eight long nfet_01v8 in series. SEL must stay in each state for at least 50 ns, because the replica settles more slowly than the series gate and a quicker return shortens the break (0.9 ns at ss_hot after 40 ns, extracted driver).
+Each throw's shunts return to their own pin, so the on throw's line current does not lift the off throw's shunt ground. The driver is static CMOS. A throw closes only when a flag says the other throw is open, and the flag comes from a replica of the other throw's series gate network (res_high_po into an nfet_01v8 gate), so the break tracks the real gate over process, supply and temperature. The termination's drive GTT is high whenever neither series drive is, so RF_IN stays terminated during the break. EN and SEL each have a pull-down of eight long nfet_01v8 in series. SEL must stay in each state for at least 50 ns, because the replica settles more slowly than the series gate and a quicker return shortens the break (0.9 ns at ss_hot after 40 ns, in a scratch sweep of the extracted driver that is not kept; the driver's row reads 4.32 ns after 50 ns).
 
 Every figure below comes from `signoff run signoff/mikro_throw_spdt.toml` over the five corners, with mt_core_spdt, mt_driver_spdt and mt_well_bias from their extracted netlists and the single throw's macro bus loads between them. As for the single throw, isolation leaves out substrate coupling. The rows are the project's own and hold the specification's limits for the single throw.
 

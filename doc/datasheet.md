@@ -256,7 +256,7 @@ mikro_throw_spdt routes RF_IN to RF_OUT1 or RF_OUT2 and terminates RF_IN in 50 o
 
 A throw change is break-before-make. The driver lets a throw close only once a replica of the other throw's series gate network, a res_high_po resistor into an nfet_01v8 gate, has fallen below the threshold of a skewed inverter. The replica tracks the real gate over process and temperature. The termination is on during the break.
 
-SEL must stay in each state for at least 50 ns, the switching time. The replica settles more slowly than the series gate, so a SEL edge that follows the last one sooner shortens the break (0.9 ns at ss_hot after 40 ns, on the extracted driver). The driver's row driver_break_before_make reads the break after a 50 ns state.
+SEL must stay in each state for at least 50 ns, the switching time. The replica settles more slowly than the series gate, so a SEL edge that follows the last one sooner shortens the break (0.9 ns at ss_hot after 40 ns, in a scratch sweep of the extracted driver that is not kept). The driver's row driver_break_before_make reads the break after a 50 ns state.
 
 The SPDT's rows are the project's own and hold the specification's limits for the single throw. The source column says "extracted" for the three drawn cells with the bus loads of the single throw's macro, and "whole circuit" for a transient with EN and SEL switching. The rows of the SPDT core alone and of its driver alone stand with the single throw's cells under Electrical characteristics, and the SPDT's area under Layout.
 

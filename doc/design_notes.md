@@ -243,15 +243,15 @@ Isolation fell by 1.3 to 1.9 dB, as the check on the single throw predicted, and
 
 ### Break after a short SEL state
 
-The driver's own bench first switched SEL back 120 ns after the first edge and read 8.9 ns of break at ss_hot. A sweep of that interval on the extracted driver at ss_hot read 0.91 ns after 40 ns, 4.32 ns after 50 ns, 6.23 ns after 60 ns and 9.12 ns after 240 ns. The replica settles more slowly than the real gate, so when SEL returns early the replica is still charging, its fall crosses the flag's trip level sooner, and the new throw closes before the old gate has fallen. At 40 ns the break misses its 2 ns limit. The datasheet now requires SEL to stay in each state for at least 50 ns, which is the switching-time limit, and the driver's bench returns SEL after exactly 50 ns, so driver_break_before_make reads the shortest break that the datasheet allows (4.32 ns at ss_hot). The whole-circuit bench holds each state 300 ns, by which the replicas have settled.
+The driver's own bench first switched SEL back 120 ns after the first edge and read 8.9 ns of break at ss_hot. A sweep of that interval on the extracted driver at ss_hot, in scratch runs of `signoff sim` that are not kept, read 0.91 ns after 40 ns, 4.32 ns after 50 ns, 6.23 ns after 60 ns and 9.12 ns after 240 ns. The replica settles more slowly than the real gate, so when SEL returns early the replica is still charging, its fall crosses the flag's trip level sooner, and the new throw closes before the old gate has fallen. At 40 ns the break misses its 2 ns limit. The datasheet now requires SEL to stay in each state for at least 50 ns, which is the switching-time limit, and the driver's bench returns SEL after exactly 50 ns, so driver_break_before_make reads the shortest break that the datasheet allows (4.32 ns at ss_hot). The whole-circuit bench holds each state 300 ns, by which the replicas have settled.
 
 ### Run time of the drawn SPDT
 
 The first sign-off of the drawn SPDT took 24 minutes for its rows alone. The compression bench, 6230 ns at 32 ps with thirteen levels, ran 19 to 23 minutes a corner on the extracted cells, against 2.5 minutes on the schematic and 8.7 minutes for the single throw's drawn core. The extraction splits the devices into 464 fingers and adds 5.6 pF of wiring in many small capacitors, and each time point costs about three times the single throw's. The interlock fault reran the 2450 ns switching bench, 6 to 7 minutes a corner, at all five corners. The configuration alone came to about 33 minutes, past the whole of CI's 30.
 
 - The compression bench now holds 0 dBm and then steps from +14 to +20 dBm in 2 dB levels of 470 ns (2000 ns). P1dB lies between +15.8 and +17.0 dBm at every corner. With 2 dB levels from +12 dBm the worst P1dB read 15.85 dBm against 15.86 dBm with 1 dB levels from +8 dBm (ff_cold), so the coarser levels move it by about 0.01 dB.
-- The compression run at ff_cold spent 5.3 minutes in its diode sweep alone, against under a minute at the other corners. Every point of the sweep solves the whole switch, and at ff_cold each of the 901 points fell back to gmin stepping. The sweep now takes 5 mV points, and the 1 uA threshold is still read by interpolating the logarithm of the current.
-- The switching bench holds each EN and SEL state 300 ns in place of 600 ns (1250 ns in all). In the 600 ns run at tt, ss_hot and ss_cold, the on envelope 300 ns after each edge lay within 0.002 dB of its value after 600 ns, and the off envelope within 0.08 dB (it reads that much more isolation), against margins of 0.8 dB and 19 dB.
+- The compression run at ff_cold spent 5.3 minutes in its diode sweep alone, against under a minute at the other corners (file times of a scratch `signoff sim` run that is not kept). Every point of the sweep solves the whole switch, and at ff_cold each of the 901 points fell back to gmin stepping, as the sign-off run's ngspice log shows. The sweep now takes 5 mV points, and the 1 uA threshold is still read by interpolating the logarithm of the current.
+- The switching bench holds each EN and SEL state 300 ns in place of 600 ns (1250 ns in all). In the switching.raw of the 600 ns sign-off run at tt, ss_hot and ss_cold, read by a scratch script that is not kept, the on envelope 300 ns after each edge lay within 0.002 dB of its value after 600 ns, and the off envelope within 0.08 dB (it reads that much more isolation), against margins of 0.8 dB and 19 dB.
 - The interlock fault moved to signoff/mt_driver_spdt.toml, where the driver's 82 ns bench catches it in seconds. Its patch carries the slip into the layout script, so it moves the same drawn driver that mikro_throw_spdt simulates.
 - We also tried starting every configuration at once. The single throw's run then took 24.6 minutes against 12.8 minutes alone, because the two whole-circuit runs only share the same cores, so `make signoff` still runs the configurations one after another.
 
