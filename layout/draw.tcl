@@ -146,6 +146,36 @@ proc draw::bus_riser {port side y bus_width outline {pin ""}} {
     return [list $x0 $x1]
 }
 
+# An RF port of the line rises on a met5 pad from the met4 line (y -3 to 3) to the top edge at
+# "top", through a via4 over the line's end from vx0 to vx1.
+proc draw::line_rise {name x0 x1 vx0 vx1 top} {
+    rect metal5 $x0 -3.0 $x1 3.0
+    via via4 $vx0 -3.0 $vx1 3.0 0.6
+    pin $name metal5 $x0 3.0 $x1 $top
+}
+
+# The y of a met2 bus on a track above or below the leaves of a core frame
+proc draw::bus_y {frame side track bus_width bus_pitch} {
+    lassign [dict get $frame leaves] lx0 ly0 lx1 ly1
+    if {$side eq "top"} {
+        return [expr {$ly1 + 1.0 + $track * $bus_pitch}]
+    }
+    return [expr {$ly0 - 1.0 - $bus_width - $track * $bus_pitch}]
+}
+
+# A met2 bus at y across the x spans of its risers. A pin's left edge px puts a met3 pad from the
+# bus to the outline's top edge, labelled there with the bus's name.
+proc draw::bus_line {name y xs bus_width outline {px ""} {pin_width 1.6}} {
+    lassign $outline ox0 oy0 ox1 oy1
+    if {$px ne ""} {
+        lappend xs $px [expr {$px + $pin_width}]
+        rect metal3 $px $y [expr {$px + $pin_width}] $oy1
+        via via2 $px $y [expr {$px + $pin_width}] [expr {$y + $bus_width}] 0.1
+        pin $name metal3 $px [expr {$oy1 - 1.0}] [expr {$px + $pin_width}] $oy1
+    }
+    rect metal2 [tcl::mathfunc::min {*}$xs] $y [tcl::mathfunc::max {*}$xs] [expr {$y + $bus_width}]
+}
+
 # CELLS
 
 # Outline of a cell and the rectangles of the named labels, in um. Read them before a parent

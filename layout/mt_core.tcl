@@ -130,9 +130,7 @@ proc mt_core::draw_line {} {
     pin RFI metal4 $ox0 -3.0 [expr {$tx0 + 1.0}] 3.0
 
     # RFA rises on met5 in the gap before shunt 2, to the top edge; RFB ends at the right edge
-    rect metal5 [expr {$ax1 - 3.2}] -3.0 [expr {$ax1 + 3.0}] 3.0
-    via via4 [expr {$ax1 - 3.2}] -3.0 $ax1 3.0 0.6
-    pin RFA metal5 [expr {$ax1 - 3.2}] 3.0 [expr {$ax1 + 3.0}] $oy1
+    line_rise RFA [expr {$ax1 - 3.2}] [expr {$ax1 + 3.0}] [expr {$ax1 - 3.2}] $ax1 $oy1
     pin RFB metal4 [expr {$bx1 - 1.0}] -3.0 $ox1 3.0
 }
 
@@ -149,26 +147,16 @@ proc mt_core::bus {name side track users} {
     variable bus_width
     variable bus_pitch
     variable pin_x
-    lassign [dict get $frame leaves] lx0 ly0 lx1 ly1
-    lassign [dict get $frame outer] ox0 oy0 ox1 oy1
-    if {$side eq "top"} {
-        set y [expr {$ly1 + 1.0 + $track * $bus_pitch}]
-    } else {
-        set y [expr {$ly0 - 1.0 - $bus_width - $track * $bus_pitch}]
-    }
+    set y [bus_y $frame $side $track $bus_width $bus_pitch]
     set xs {}
     foreach leaf $users {
         lappend xs {*}[riser $leaf $name $side $y]
     }
-    set pinned [expr {$side eq "top" && [dict exists $pin_x $name]}]
-    if {$pinned} {
+    set px ""
+    if {$side eq "top" && [dict exists $pin_x $name]} {
         set px [dict get $pin_x $name]
-        lappend xs $px [expr {$px + 1.6}]
-        rect metal3 $px $y [expr {$px + 1.6}] $oy1
-        via via2 $px $y [expr {$px + 1.6}] [expr {$y + $bus_width}] 0.1
-        pin $name metal3 $px [expr {$oy1 - 1.0}] [expr {$px + 1.6}] $oy1
     }
-    rect metal2 [tcl::mathfunc::min {*}$xs] $y [tcl::mathfunc::max {*}$xs] [expr {$y + $bus_width}]
+    bus_line $name $y $xs $bus_width [dict get $frame outer] $px
 }
 
 proc mt_core::draw_buses {} {

@@ -169,16 +169,12 @@ proc mt_core_spdt::draw_line {} {
         if {$arm == 1} {
             rect metal4 $sx1 -3.0 $tx0 3.0
             rect metal4 $ax1 -3.0 $sx0 3.0
-            rect metal5 [expr {$ax0 - 3.0}] -3.0 [expr {$ax0 + 3.2}] 3.0
-            via via4 $ax0 -3.0 [expr {$ax0 + 3.2}] 3.0 0.6
-            pin RFA1 metal5 [expr {$ax0 - 3.0}] 3.0 [expr {$ax0 + 3.2}] $oy1
+            line_rise RFA1 [expr {$ax0 - 3.0}] [expr {$ax0 + 3.2}] $ax0 [expr {$ax0 + 3.2}] $oy1
             pin RFB1 metal4 $ox0 -3.0 [expr {$bx0 + 1.0}] 3.0
         } else {
             rect metal4 $tx1 -3.0 $sx0 3.0
             rect metal4 $sx1 -3.0 $ax0 3.0
-            rect metal5 [expr {$ax1 - 3.2}] -3.0 [expr {$ax1 + 3.0}] 3.0
-            via via4 [expr {$ax1 - 3.2}] -3.0 $ax1 3.0 0.6
-            pin RFA2 metal5 [expr {$ax1 - 3.2}] 3.0 [expr {$ax1 + 3.0}] $oy1
+            line_rise RFA2 [expr {$ax1 - 3.2}] [expr {$ax1 + 3.0}] [expr {$ax1 - 3.2}] $ax1 $oy1
             pin RFB2 metal4 [expr {$bx1 - 1.0}] -3.0 $ox1 3.0
         }
     }
@@ -198,24 +194,12 @@ proc mt_core_spdt::bus {name port side track users {px ""}} {
     variable bus_width
     variable bus_pitch
     variable pin_width
-    lassign [dict get $frame leaves] lx0 ly0 lx1 ly1
-    lassign [dict get $frame outer] ox0 oy0 ox1 oy1
-    if {$side eq "top"} {
-        set y [expr {$ly1 + 1.0 + $track * $bus_pitch}]
-    } else {
-        set y [expr {$ly0 - 1.0 - $bus_width - $track * $bus_pitch}]
-    }
+    set y [bus_y $frame $side $track $bus_width $bus_pitch]
     set xs {}
     foreach inst $users {
         lappend xs {*}[riser $inst $port $side $y]
     }
-    if {$px ne ""} {
-        lappend xs $px [expr {$px + $pin_width}]
-        rect metal3 $px $y [expr {$px + $pin_width}] $oy1
-        via via2 $px $y [expr {$px + $pin_width}] [expr {$y + $bus_width}] 0.1
-        pin $name metal3 $px [expr {$oy1 - 1.0}] [expr {$px + $pin_width}] $oy1
-    }
-    rect metal2 [tcl::mathfunc::min {*}$xs] $y [tcl::mathfunc::max {*}$xs] [expr {$y + $bus_width}]
+    bus_line $name $y $xs $bus_width [dict get $frame outer] $px $pin_width
 }
 
 proc mt_core_spdt::draw_buses {} {
