@@ -5,7 +5,6 @@ import math
 import re
 import shlex
 import sys
-import tomllib
 from pathlib import Path
 
 import matplotlib
@@ -20,6 +19,7 @@ from measure.report import MeasureError
 from measure.sparam import network_from_raw
 from measure.switching import enable_edges
 from measure.waveform import Waveform, delivered_dbm
+from review.run import load_configs
 from review.run import read_values as run_values
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -73,14 +73,11 @@ def need(path):
 
 
 def load_config(path):
-    data = tomllib.loads(need(ROOT / path).read_text())
+    # corners, rows and benches of a configuration and of the files it includes, theirs first
     merged = {"corner": [], "spec": [], "bench": []}
-    includes = data.get("include", [])
-    for include in [includes] if isinstance(includes, str) else includes:
-        for key, entries in load_config(include).items():
-            merged[key] += entries
-    for key in merged:
-        merged[key] += data.get(key, [])
+    for config in load_configs(need(ROOT / path)):
+        for key in merged:
+            merged[key] += config.get(key, [])
     return merged
 
 

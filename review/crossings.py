@@ -32,7 +32,7 @@ SPDT = Crossing("mikro_throw_spdt", ROOT / "review" / "crossings_spdt.toml", ("s
 # LIMITS
 def load_rows(path=CONFIG):
     rows = {}
-    for config in reversed(load_configs(path)):
+    for config in load_configs(path):
         for spec in config.get("spec", []):
             rows[spec["name"]] = spec
     return rows

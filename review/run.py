@@ -145,14 +145,14 @@ def failed_runs(log, benches, where=r"\S+"):
 
 # CONFIGURATIONS
 def load_configs(path):
-    # the file itself, then each file it includes, outermost first
+    # each file after the files it includes, so the file itself comes last
     with open(path, "rb") as handle:
         config = tomllib.load(handle)
     included = config.get("include", [])
-    configs = [config]
+    configs = []
     for other in [included] if isinstance(included, str) else included:
         configs += load_configs(ROOT / other)
-    return configs
+    return configs + [config]
 
 
 def layout_cells(path):
