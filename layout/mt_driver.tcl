@@ -4,7 +4,6 @@ source [file join $layout_dir draw.tcl]
 namespace eval mt_driver {
     namespace import ::draw::*
     variable width 22.1
-    variable height 7.3
     # Other nets keep 0.28 um from the VSS strap, so that the level above may join it into
     # wide metal (met1.3b).
     variable strap 0.8
@@ -30,11 +29,14 @@ namespace eval mt_driver {
     variable inputs {2 ENB 3 ENB 4 X3}
     variable tracks {ENB 2.75 X3 3.2}   ;# met2 track centres between the NMOS and PMOS rows
 
-    # Pull-down chain MK1 (EN) to MK5 (VSS), 15 um gates along x
+    # Pull-down chain MK1 (EN) to MK8 (VSS), 15 um gates along x, and the cell as tall as
+    # the chain needs
+    variable chain_count 8
     variable chain_x 14.0
     variable chain_bottom 1.3
     variable chain_pitch 1.2
-    variable en_track [expr {$chain_bottom + 4 * $chain_pitch}]   ;# level with MK1
+    variable en_track [expr {$chain_bottom + ($chain_count - 1) * $chain_pitch}]   ;# level with MK1
+    variable height [expr {$en_track + 1.2}]
 }
 
 # SHAPES
@@ -82,6 +84,7 @@ proc mt_driver::draw_devices {} {
     variable columns
     variable ndiff_top
     variable pdiff_bottom
+    variable chain_count
     variable chain_x
     variable chain_bottom
     variable chain_pitch
@@ -103,8 +106,8 @@ proc mt_driver::draw_devices {} {
         place mt_driver_p$p MP$column $x [expr {$pdiff_bottom + $wp / 2.0 - $pmos_offset}]
         place mt_driver_n$n MN$column $x [expr {$ndiff_top - $wn / 2.0 - $nmos_offset}]
     }
-    for {set k 1} {$k <= 5} {incr k} {
-        set y [expr {$chain_bottom + (5 - $k) * $chain_pitch}]
+    for {set k 1} {$k <= $chain_count} {incr k} {
+        set y [expr {$chain_bottom + ($chain_count - $k) * $chain_pitch}]
         place mt_driver_long MK$k $chain_x [expr {$y - $nmos_offset}]
     }
 }
@@ -169,9 +172,10 @@ proc mt_driver::draw_inputs {} {
 }
 
 # PULL-DOWN CHAIN
-# MK1 sits under the VDD strap and MK5 above the VSS strap. Links alternate ends, 0.16 um
-# clear of the next device's gate strip, and a spine joins every gate strip to VDD.
+# MK1 sits under the VDD strap and the last device above the VSS strap. Links alternate ends,
+# 0.16 um clear of the next device's gate strip, and a spine joins every gate strip to VDD.
 proc mt_driver::draw_chain {} {
+    variable chain_count
     variable chain_x
     variable chain_bottom
     variable chain_pitch
@@ -179,12 +183,12 @@ proc mt_driver::draw_chain {} {
     variable strap
     set right [expr {$chain_x + 7.64}]
     set left [expr {$chain_x - 7.94}]
-    for {set k 1} {$k < 5} {incr k} {
-        set y [expr {$chain_bottom + (5 - $k) * $chain_pitch}]
+    for {set k 1} {$k <= $chain_count} {incr k} {
+        set y [expr {$chain_bottom + ($chain_count - $k) * $chain_pitch}]
         set x [expr {$k % 2 ? $right : $left}]
-        rect metal1 $x [expr {$y - $chain_pitch - 0.21}] [expr {$x + 0.3}] [expr {$y + 0.21}]
+        set y0 [expr {$k < $chain_count ? $y - $chain_pitch - 0.21 : $strap / 2.0}]
+        rect metal1 $x $y0 [expr {$x + 0.3}] [expr {$y + 0.21}]
     }
-    rect metal1 $right [expr {$strap / 2.0}] [expr {$right + 0.3}] [expr {$chain_bottom + 0.21}]
     rect metal1 [expr {$chain_x - 0.2}] [expr {$chain_bottom + 0.37}] [expr {$chain_x + 0.2}] \
         [expr {$height - $strap / 2.0}]
 }

@@ -53,9 +53,9 @@ C {devices/lab_pin.sym} -180 80 0 1 {name=lk6 sig_type=std_logic lab=K2}
 N -180 20 -70 20 {lab=VSS}
 C {devices/lab_pin.sym} -70 20 0 1 {name=lk7 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} -220 20 0 0 {name=lk8 sig_type=std_logic lab=VDD}
-T {five in series, 75 um of
-channel: under 1 uA from EN
-at ff and 1.98 V} 0 10 0 0 0.25 0.25 {}
+T {eight in series, 120 um of
+channel: five drew 1.37 uA
+from EN at ff_cold} 0 10 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} -200 220 0 0 {name=MK3
 W=0.42
 L=15
@@ -114,13 +114,73 @@ model=nfet_01v8
 spiceprefix=X}
 N -180 590 -180 560 {lab=K4}
 C {devices/lab_pin.sym} -180 560 0 1 {name=lk17 sig_type=std_logic lab=K4}
-N -180 650 -180 680 {lab=VSS}
-C {devices/lab_pin.sym} -180 680 0 1 {name=lk18 sig_type=std_logic lab=VSS}
+N -180 650 -180 680 {lab=K5}
+C {devices/lab_pin.sym} -180 680 0 1 {name=lk18 sig_type=std_logic lab=K5}
 N -180 620 -70 620 {lab=VSS}
 C {devices/lab_pin.sym} -70 620 0 1 {name=lk19 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} -220 620 0 0 {name=lk20 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} -200 820 0 0 {name=MK6
+W=0.42
+L=15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd=0 nrs=0
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X}
+N -180 790 -180 760 {lab=K5}
+C {devices/lab_pin.sym} -180 760 0 1 {name=lk21 sig_type=std_logic lab=K5}
+N -180 850 -180 880 {lab=K6}
+C {devices/lab_pin.sym} -180 880 0 1 {name=lk22 sig_type=std_logic lab=K6}
+N -180 820 -70 820 {lab=VSS}
+C {devices/lab_pin.sym} -70 820 0 1 {name=lk23 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} -220 820 0 0 {name=lk24 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} -200 1020 0 0 {name=MK7
+W=0.42
+L=15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd=0 nrs=0
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X}
+N -180 990 -180 960 {lab=K6}
+C {devices/lab_pin.sym} -180 960 0 1 {name=lk25 sig_type=std_logic lab=K6}
+N -180 1050 -180 1080 {lab=K7}
+C {devices/lab_pin.sym} -180 1080 0 1 {name=lk26 sig_type=std_logic lab=K7}
+N -180 1020 -70 1020 {lab=VSS}
+C {devices/lab_pin.sym} -70 1020 0 1 {name=lk27 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} -220 1020 0 0 {name=lk28 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} -200 1220 0 0 {name=MK8
+W=0.42
+L=15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd=0 nrs=0
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X}
+N -180 1190 -180 1160 {lab=K7}
+C {devices/lab_pin.sym} -180 1160 0 1 {name=lk29 sig_type=std_logic lab=K7}
+N -180 1250 -180 1280 {lab=VSS}
+C {devices/lab_pin.sym} -180 1280 0 1 {name=lk30 sig_type=std_logic lab=VSS}
+N -180 1220 -70 1220 {lab=VSS}
+C {devices/lab_pin.sym} -70 1220 0 1 {name=lk31 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} -220 1220 0 0 {name=lk32 sig_type=std_logic lab=VDD}
 T {gates at VDD:
-no current from VDD} 0 610 0 0 0.25 0.25 {}
+no current from VDD} 0 1210 0 0 0.25 0.25 {}
 T {GS PATH, IN PHASE} 350 -300 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8.sym} 400 -180 0 0 {name=MP1
 W=0.84

@@ -100,7 +100,7 @@ The areas are the area_um2 figures of each configuration's `signoff run`.
 
 mt_core is drawn from the kit's own nfet_01v8 and res_high_po generators, with painted wiring. The four leaves sit in a row along the RF line on met4, from RFI at the left edge past the termination and the series device to the two shunt sections, with the arms of each section mirrored about the line. RFA leaves on met5 to the top edge and RFB at the right edge. One deep n-well holds every RF device in its own p-well and every resistor on n-well tied to VDNW. A p-tap ring on VSS outside it is the core's only substrate contact, and VSST is its own met4 strap to its own pin. GT, VDNW and VPW come out on the top edge under the driver and the well bias. The extracted coupling from RFI is 11.2 fF to RFA and none to RFB. The tall p-well resistors of shunt section 1 set the core's height.
 
-The driver is drawn from the kit's nfet_01v8 and pfet_01v8 generators on the substrate. Its PMOS devices share one n-well with n-taps on VDD, a p-tap strip on VSS serves the NMOS devices, and the five long pull-down devices lie side by side. The well bias holds its two res_high_po serpentines, each in the generator's p-tap guard ring on VSS, above two 30 by 30 um MIMs with nothing under them.
+The driver is drawn from the kit's nfet_01v8 and pfet_01v8 generators on the substrate. Its PMOS devices share one n-well with n-taps on VDD, a p-tap strip on VSS serves the NMOS devices, and the eight long pull-down devices lie one above another. The well bias holds its two res_high_po serpentines, each in the generator's p-tap guard ring on VSS, above two 30 by 30 um MIMs with nothing under them.
 
 ![Layout of mt_macro with its cells named](doc/plots/layout.png)
 

@@ -231,7 +231,7 @@ Both RF ports are DC-coupled and sit at 0 V, as the sensor's own ports do, so no
 
 ### EN pull-down
 
-EN has an on-chip pull-down of five nfet_01v8 in series. A released or undriven EN therefore opens the switch. With 2 pF on the pin, the series gate is below 0.1 V 13 us after EN is released from high (row released_enable_opens). The pull-down draws its current from the EN driver while EN is high, as given in the table of further figures, and nothing from VDD.
+EN has an on-chip pull-down of eight nfet_01v8 in series, each 0.42 by 15 um. A released or undriven EN therefore opens the switch. With 2 pF on the pin, the series gate is below 0.1 V 13 us after EN is released from high (row released_enable_opens). The pull-down draws at most 1 uA from the EN driver while EN is high, at every corner (row en_input_current), and nothing from VDD.
 
 ## SPDT variant
 

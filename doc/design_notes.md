@@ -20,6 +20,8 @@ The pull-down on EN was first three nfet_01v8 of 0.42 / 20 um in series. At ss t
 
 The pull-down draws 0.77 uA from the EN driver at tt and 1.38 uA at ff_cold. It draws nothing from VDD. A released EN with 2 pF on the pin falls below 0.04 V within 13 us at every corner (idle bench). The first idle run measured the released state 5 us after release, which at ss_hot still found EN at 0.61 V and 1.2 uA of inverter current, so the stretch was lengthened to 13 us.
 
+Once the driver was drawn, the idle bench read 1.37 uA from EN at ff_cold on the extracted driver, while the schematic still said the chain drew under 1 uA there, and no row held the figure. The chain acts as one device of the summed length, so we lengthened it to eight devices (120 um of channel) in the schematic and the layout script. The driver grows from 7.3 to 10.9 um in height and keeps its width, and the macro's outline does not change. The idle bench now reads 0.86 uA at ff_cold and 0.26 uA at ss_hot, and the row en_input_current holds it to 1 uA at every corner. At ss_hot a released EN falls to 0.23 V in 13 us, and the series gate is at 0 V, so the released-EN row still holds (`signoff sim signoff/mikro_throw.toml idle`, five corners, extracted cells). The SPDT's driver already had eight devices on EN and on SEL, and its rows en_input_current and sel_input_current hold the same limit.
+
 ## Compression bench range
 
 The compression bench first stepped from -3 to +12 dBm and found only 0.03 dB of gain drop at tt, so it gave no figure. The gates and p-wells follow the swing at 1 GHz, and the two-high off stacks split it, so compression sets in near +21 dBm. The bench then stepped from 0 to +24 dBm in 1 dB steps of 160 ns, which is only 1.5 p-well time constants at ss_hot.
