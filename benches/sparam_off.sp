@@ -13,7 +13,9 @@ REN ENS EN 1k
 V1 RF_IN 0 dc 0 ac 1 portnum 1 z0 50
 V2 RF_OUT 0 dc 0 ac 0 portnum 2 z0 50
 * only the load capacitance: port 2's z0 is the 50 ohm load
-CLOAD RF_OUT 0 150f
+* make touchstone sets cload=0 for the switch alone
+.param cload=150f
+CLOAD RF_OUT 0 {cload}
 XDUT RF_IN RF_OUT EN VDD 0 0 mikro_throw
 
 .control

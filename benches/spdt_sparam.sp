@@ -16,11 +16,13 @@ RSEL SELS SEL 1k
 
 * PORTS
 * each output's z0 is its 50 ohm load, so only the load capacitance is added
+* make touchstone sets cload=0 for the switch alone
+.param cload=150f
 V1 RF_IN 0 dc 0 ac 1 portnum 1 z0 50
 V2 RF_OUT1 0 dc 0 ac 0 portnum 2 z0 50
 V3 RF_OUT2 0 dc 0 ac 0 portnum 3 z0 50
-CLOAD1 RF_OUT1 0 150f
-CLOAD2 RF_OUT2 0 150f
+CLOAD1 RF_OUT1 0 {cload}
+CLOAD2 RF_OUT2 0 {cload}
 XDUT RF_IN RF_OUT1 RF_OUT2 EN SEL VDD 0 0 0 0 mikro_throw_spdt
 
 .control

@@ -44,7 +44,7 @@ def network_from_raw(path, plot=None):
     return network_from_vectors(rawfile.read(path, plot), source=str(path))
 
 
-def write_touchstone(network, path):
+def write_touchstone(network, path, comments=()):
     # As skrf does, a path without a suffix gets .s<ports>p; a suffix for another port count is refused.
     path = Path(path)
     ports = network.nports
@@ -56,6 +56,7 @@ def write_touchstone(network, path):
 
     text = network.write_touchstone(str(path), return_string=True, skrf_comment=False)
     with open(path, "w", encoding="ascii") as handle:
+        handle.writelines(f"! {comment}\n" for comment in comments)
         handle.write(text)
     return path
 
@@ -140,6 +141,7 @@ def main(argv=None):
     sub = modes.add_parser("touchstone", help="write the sweep as a Touchstone file")
     sub.add_argument("raw")
     sub.add_argument("output", help="given no suffix, .s2p or .s3p is added by the port count")
+    sub.add_argument("--comment", action="append", default=[], help="a comment line for the file's head")
     arguments = parser.parse_args(argv)
 
     if arguments.mode == "spdt":
@@ -154,7 +156,7 @@ def main(argv=None):
     elif arguments.mode == "throw":
         emit(throw_figures(network, arguments.state))
     else:
-        print(f"wrote {write_touchstone(network, arguments.output)}")
+        print(f"wrote {write_touchstone(network, arguments.output, arguments.comment)}")
 
 
 if __name__ == "__main__":

@@ -173,6 +173,13 @@ def test_touchstone_round_trip(tmp_path):
     assert back.s == pytest.approx(network.s, rel=1e-9)
 
 
+def test_touchstone_comments_lead(tmp_path):
+    network = network_from_vectors(sweep(BAND, s21=np.linspace(0.5, 0.9, BAND.size)))
+    path = write_touchstone(network, tmp_path / "on.s2p", ["switch alone", "tt"])
+    assert path.read_text().splitlines()[:2] == ["! switch alone", "! tt"]
+    assert skrf.Network(str(path)).s == pytest.approx(network.s, rel=1e-9)
+
+
 # COMMAND LINE
 def run(*arguments):
     return subprocess.run(

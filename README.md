@@ -196,7 +196,7 @@ Throw 2 gives the same P1dB as throw 1 at tt on the drawn cells (`make spdt-thro
 | `make layout` | draws mt_core, mt_driver, mt_well_bias, mt_macro, mt_core_spdt and mt_driver_spdt, each into build/layout/CELL.gds |
 | `make buses` | prints the capacitance that the macro adds to each bus between its cells, which spice/mt_buses.spice carries |
 | `make model` | compiles model/mt_switch.va with OpenVAF into build/model/mt_switch.osdi |
-| `make touchstone` | writes on and off .s2p files of the extracted core and the SPDT's .s3p files in its three states for each corner, build/touchstone/mikro_throw_{on,off}_CORNER.s2p and mikro_throw_spdt_{throw1,throw2,open}_CORNER.s3p |
+| `make touchstone` | writes the switch alone, without the benches' 150 fF load, for each corner: on and off .s2p files (build/touchstone/mikro_throw_{on,off}_CORNER.s2p) and the SPDT's .s3p files in its three states (mikro_throw_spdt_{throw1,throw2,open}_CORNER.s3p). Each holds the extracted cells, their buses, the p-well junction stand-ins and the line inductors, referred to 50 ohm, and says so in its head |
 | `make datasheet` | the tables and plots of doc/datasheet.md, from the last `signoff run` of every configuration |
 | `make returns`, `make lowfreq`, `make crossings`, `make iip3-transistors`, `make offpower` | the recorded review runs in doc/ |
 | `make spdt-throw2`, `make spdt-lowfreq` | the SPDT's recorded review runs in doc/ |

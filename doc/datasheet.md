@@ -233,6 +233,10 @@ Both RF ports are DC-coupled and sit at 0 V, as the sensor's own ports do, so no
 
 EN has an on-chip pull-down of eight nfet_01v8 in series, each 0.42 by 15 um. A released or undriven EN therefore opens the switch. With 2 pF on the pin, the series gate is below 0.1 V 13 us after EN is released from high (row released_enable_opens). The pull-down draws at most 1 uA from the EN driver while EN is high, at every corner (row en_input_current), and nothing from VDD.
 
+### S-parameter files
+
+`make touchstone` writes Touchstone files of the switch alone for each of the five corners: build/touchstone/mikro_throw_on_CORNER.s2p and mikro_throw_off_CORNER.s2p (port 1 RF_IN, port 2 RF_OUT), and the SPDT's mikro_throw_spdt_throw1_CORNER.s3p, throw2 and open (ports 1 to 3 RF_IN, RF_OUT1, RF_OUT2). Each holds the extracted cells with their buses, the p-well junction stand-ins and the 0.75 nH line inductors (Q of 10 at 3 GHz), from 10 MHz to 3 GHz in 400 points, referred to 50 ohm. The 150 fF load of the sign-off benches is left out (the benches run with cload=0), so the receive path's own load is cascaded with the file. Cascading 150 fF to ground at RF_OUT gives back the sign-off's sweep (at tt, switch on, every S-parameter agrees within 1e-13). The head of each file names its state, corner and contents.
+
 ## SPDT variant
 
 mikro_throw_spdt routes RF_IN to RF_OUT1 or RF_OUT2 and terminates RF_IN in 50 ohms when neither throw is on. It shares the single throw's termination at RFI and builds each throw from the single throw's leaves: a series device, two shunt sections and two 0.75 nH line inductors. Its core (mt_core_spdt), its driver (mt_driver_spdt) and the single throw's well bias are drawn, and every SPDT figure comes from their extracted netlists.
