@@ -45,7 +45,7 @@ test: netlist pytest signoff pending
 pytest: $(VENV_STAMP)
 	$(PYTHON) -m pytest -q
 
-signoff: netlist layout model $(VENV_STAMP)
+signoff: netlist layout lef model $(VENV_STAMP)
 	@for config in $(CONFIGS); do \
 	  echo "signoff run $$config"; \
 	  signoff run $$config || exit 1; \

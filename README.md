@@ -29,7 +29,7 @@ mikro-throw is a nonreflective single-pole single-throw RF switch for 10 MHz to 
 | VSS | ground | shunt returns, driver and well bias |
 | VSST | ground | termination return only, joined to VSS off the IP |
 
-The hard macro brings out RF_IN, EN, VDD, VSS and VSST, and RFA and RFB, where L1 (RFA to RFB) and L2 (RFB to RF_OUT) attach. VDNW and the eleven p-well ports are labelled only for the junction stand-ins of the simulations, and are left open in use.
+The integrator joins seven pins of the hard macro: RF_IN, EN, VDD, VSS and VSST, and RFA and RFB, where L1 (RFA to RFB) and L2 (RFB to RF_OUT) attach. The macro's LEF also has pins for VDNW and the eleven p-well ports. They serve only the junction stand-ins of the simulations and must be left unconnected.
 
 VSS and VSST must be joined off the IP through a shared return of at most 0.1 ohm and 40 pH. A larger shared impedance carries the termination current and lifts the shunt return, so isolation falls to about 20 log(50 ohm / |Z|). With 0.1 ohm and 100 pH shared it reads 28.9 dB, and with the pins returned apart it stays above 47.6 dB for up to 1 ohm and 100 pH each (`make returns`, tt, extracted core, doc/review_returns.md).
 
@@ -194,6 +194,7 @@ Throw 2 gives the same P1dB as throw 1 at tt on the drawn cells (`make spdt-thro
 | `make` | sets up build/venv, netlists the xschem leaves, draws the cells and the macro and runs every bench of mikro_throw and mikro_throw_spdt at tt, printing the results |
 | `make test` | the whole check: netlists and layout from source, pytest, `signoff run` on each configuration in signoff/, then prints signoff/pending |
 | `make layout` | draws mt_core, mt_driver, mt_well_bias, mt_macro, mt_core_spdt and mt_driver_spdt, each into build/layout/CELL.gds |
+| `make lef` | writes the hard macro's abstract view with Magic from its GDS into build/lef/mt_macro.lef, with all 19 labelled ports as pins, which the lef check of signoff/mt_macro.toml judges |
 | `make buses` | prints the capacitance that the macro adds to each bus between its cells, which spice/mt_buses.spice carries |
 | `make model` | compiles model/mt_switch.va with OpenVAF into build/model/mt_switch.osdi |
 | `make touchstone` | writes the switch alone, without the benches' 150 fF load, for each corner: on and off .s2p files (build/touchstone/mikro_throw_{on,off}_CORNER.s2p) and the SPDT's .s3p files in its three states (mikro_throw_spdt_{throw1,throw2,open}_CORNER.s3p). Each holds the extracted cells, their buses, the p-well junction stand-ins and the line inductors, referred to 50 ohm, and says so in its head |

@@ -19,7 +19,7 @@ There is no synthesised logic, no feedback amplifier and no self-biased block in
 | VSS | ground | shunt returns, driver and well bias |
 | VSST | ground | termination return only, joined to VSS off the IP |
 
-The hard macro brings out RF_IN, EN, VDD, VSS and VSST as above, and RFA and RFB, where L1 (0.75 nH, from RFA to RFB) and L2 (0.75 nH, from RFB to RF_OUT) attach. VDNW and the eleven p-well ports (PWS, PWT1, PWT2, PW1A1 to PW1B2, PW2A1 to PW2B2) are labelled only so that simulation can hang the junction stand-ins on them, and they are left open in use.
+The integrator joins seven pins of the hard macro: RF_IN, EN, VDD, VSS and VSST as above, and RFA and RFB, where L1 (0.75 nH, from RFA to RFB) and L2 (0.75 nH, from RFB to RF_OUT) attach. The macro's LEF also has pins for VDNW and the eleven p-well ports (PWS, PWT1, PWT2, PW1A1 to PW1B2, PW2A1 to PW2B2). They serve only the junction stand-ins of the simulations and must be left unconnected.
 
 ## Operating conditions
 
