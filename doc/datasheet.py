@@ -37,6 +37,7 @@ SOURCES = {
     "compression": "extracted",
     "time_constants": "extracted core",
     "switching": "whole circuit, extracted",
+    "feedthrough": "whole circuit, extracted",
     "idle": "whole circuit, extracted",
     "model": "model",
     "core_off": "extracted core alone",
@@ -293,9 +294,23 @@ def characteristics(run, cell_runs, readings, corners, missing):
 
 
 # FIGURES THAT NO ROW JUDGES
+FEEDTHROUGH_EDGES = [("rise", "EN rising"), ("fall", "EN falling")]
+SPDT_FEEDTHROUGH_EDGES = [("en_rise", "EN rising"), ("sel_rise", "SEL rising"), ("sel_fall", "SEL falling"),
+                          ("en_fall", "EN falling")]
+
+
+def transients(ports, edges):
+    # port, extreme, edge and the figure's name as the feedthrough benches print it
+    for key, edge in edges:
+        for port in ports:
+            for extreme, short in (("highest", "max"), ("lowest", "min")):
+                yield port, extreme, edge, f"{port.lower()}_{short}_{key}_mv"
+
+
 def further_figures(run, corners):
     idle = {corner: printed(run / f"spec/idle/{corner}/run.log") for corner in corners}
     compression = {corner: printed(run / f"spec/compression/{corner}/post.log") for corner in corners}
+    feedthrough = {corner: printed(run / f"spec/feedthrough/{corner}/run.log") for corner in corners}
 
     def spread(figures, name, folder, log):
         found = {corner: figure(figures[corner], name, run / f"spec/{folder}/{corner}/{log}") for corner in corners}
@@ -303,10 +318,11 @@ def further_figures(run, corners):
 
     rows = []
     for label, figures, name, folder, log, unit, source in (
-        ("EN input current, EN high (pull-down)", idle, "ien_high_ua", "idle", "run.log", "uA", SOURCES["idle"]),
         ("Static supply current, either state, every corner", idle, "idd_ua", "idle", "run.log", "uA", SOURCES["idle"]),
         ("P-well junction voltage at 1 uA, lowest well", compression, "forward_threshold_v", "compression",
          "post.log", "V", "extracted core"),
+        *((f"{port}, {extreme} within 100 ns of {edge}", feedthrough, name, "feedthrough", "run.log", "mV",
+           SOURCES["feedthrough"]) for port, extreme, edge, name in transients(("RF_IN", "RF_OUT"), FEEDTHROUGH_EDGES)),
     ):
         low, typical, high = spread(figures, name, folder, log)
         factor, display = scaled(unit, [low, typical, high])
@@ -396,8 +412,6 @@ def spdt_characteristics(run, corners):
 def spdt_further(run, corners):
     rows = []
     for label, bench, log, name, unit in (
-        ("EN input current, EN high (pull-down)", "idle", "run.log", "ien_high_ua", "uA"),
-        ("SEL input current, SEL high (pull-down)", "idle", "run.log", "isel_high_ua", "uA"),
         ("Static supply current, every state, every corner", "idle", "run.log", "idd_ua", "uA"),
         ("Break-before-make, SEL rising", "switching", "post.log", "bbm_sel_rise_ns", "ns"),
         ("Break-before-make, SEL falling", "switching", "post.log", "bbm_sel_fall_ns", "ns"),
@@ -405,6 +419,8 @@ def spdt_further(run, corners):
         ("SEL falling to 90% at RF_OUT1", "switching", "post.log", "t_sel_fall_on_ns", "ns"),
         ("Highest p-well of throw 2's off series device over VDNW, +14 to +20 dBm", "compression", "post.log",
          "watch_well_peak_v", "V"),
+        *((f"{port}, {extreme} within 100 ns of {edge}", "feedthrough", "run.log", name, "mV")
+          for port, extreme, edge, name in transients(("RF_IN", "RF_OUT1", "RF_OUT2"), SPDT_FEEDTHROUGH_EDGES)),
     ):
         paths = {corner: run / f"spec/{bench}/{corner}/{log}" for corner in corners}
         found = {corner: figure(printed(path), name, path) for corner, path in paths.items()}
@@ -509,6 +525,27 @@ def switching_plot(run, corners):
     save(figure_, "switching_corners.png")
 
 
+def feedthrough_plot(run):
+    raw = need(run / "spec/feedthrough/tt/feedthrough.raw")
+    vectors = rawfile.read(raw)
+    time = rawfile.vector(vectors, "time", raw)
+    rise, fall = enable_edges(time, rawfile.vector(vectors, "v(en)", raw))
+    figure_, axes = plt.subplots(1, 2, figsize=(9, 3.6), sharey=True)
+    for axis, edge, label in zip(axes, (rise, fall), ("EN rising", "EN falling")):
+        for node, port, style in (("v(rf_out)", "RF_OUT", "-"), ("v(rf_in)", "RF_IN", "--")):
+            axis.plot((time - edge) * 1e9, rawfile.vector(vectors, node, raw) * 1e3, style, color="black",
+                      linewidth=1.0, label=port)
+        axis.axvline(0, color="grey", linestyle=":")
+        axis.axhline(0, color="grey", linewidth=0.5)
+        axis.set_xlim(-5, 100)
+        axis.set_xlabel(f"time from the 50% point of {label} (ns)")
+        axis.set_title(label, fontsize=9)
+    axes[0].set_ylabel("voltage (mV)")
+    axes[1].legend(fontsize=7)
+    figure_.suptitle(f"Switching transients with no RF signal, tt (whole circuit, {MAKER})", fontsize=10)
+    save(figure_, "feedthrough.png")
+
+
 def twotone_table(folder):
     path = need(folder / "twotone.csv")
     with open(path, newline="") as handle:
@@ -599,6 +636,11 @@ def curves(has_model):
         "Envelope of RF_OUT at 1 GHz and -10 dBm as EN rises and falls, at the five corners (whole circuit,"
         " switching bench).",
         "",
+        "![Switching transients with no RF signal](plots/feedthrough.png)",
+        "",
+        "Voltage at RF_OUT and RF_IN as EN rises and falls with no RF signal, RF_IN on 50 ohm and RF_OUT on 50 ohm"
+        " and 150 fF, at tt (whole circuit, feedthrough bench).",
+        "",
     ]
     if has_model:
         text += [
@@ -643,6 +685,7 @@ def main():
     sparam_plot(run, corners)
     compression_plot(run, corners)
     switching_plot(run, corners)
+    feedthrough_plot(run)
     values, units = read_values(run)
     has_model = twotone_plot(run, corners, values, missing)
 
