@@ -19,8 +19,8 @@ from measure.report import MeasureError
 from measure.sparam import network_from_raw
 from measure.switching import enable_edges
 from measure.waveform import Waveform, delivered_dbm
-from review.run import load_configs
-from review.run import read_values as run_values
+from review.record import load_configs
+from review.record import read_values as run_values
 
 ROOT = Path(__file__).resolve().parents[1]
 DATASHEET = ROOT / "doc/datasheet.md"

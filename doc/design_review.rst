@@ -90,7 +90,7 @@ After the first landing the plan gained the p-well ports, the layout, the model 
    * - D1
      - The rated-return row had 0.58 dB of margin at ff_hot on the schematic, and 20 fF of layout coupling from RFI to RFA alone takes it under 35 dB.
      - serious
-     - The case held. The first drawn core, with 160 um of series device and its straps leaving on opposite sides, had 15.0 fF from RFI to RFA and read 34.75 dB at ss_hot. Finger-by-finger extraction also raises the off series device's capacitance, and removing every extracted capacitor only brought it to 35.35 dB. The series device is now 120 um in 24 fingers, with met1 on half of each finger. RFI to RFA is 11.2 fF, RFI to RFB has no extracted coupling, and the row reads 35.41 dB at ff_hot, the worst of the five corners. The recorded crossing ss_reslow_hot reads 35.12 dB.
+     - The case held. The first drawn core, with 160 um of series device and its straps leaving on opposite sides, had 15.0 fF from RFI to RFA and read 34.75 dB at ss_hot. Finger-by-finger extraction also raises the off series device's capacitance, and removing every extracted capacitor only brought it to 35.35 dB. The series device is now 120 um in 24 fingers, with met1 on half of each finger. RFI to RFA is 11.2 fF, RFI to RFB has no extracted coupling, and the row reads 35.41 dB at ff_hot, the worst of the five corners. The recorded crossing ss_reslow_hot reads 35.11 dB.
      - row isolation_rated_return, every corner, ``make returns`` and ``make crossings`` (doc/review_returns.md, doc/review_crossings.md)
    * - D2
      - The time-constant bench instantiated the leaves, which sign-off no longer supplies once mt_core is drawn, and the low-frequency run probed p-wells by schematic names.
@@ -172,3 +172,33 @@ After the model and the datasheet landed, the plan gained the drawn driver, well
      - moderate
      - The macro's row is isolation with VSS and VSST sharing 0.1 ohm and 40 pH, on the flat extracted macro with the inductors, the stand-ins, the source and the load. It reads 35.41 dB at ff_hot, the same as the three cells simulated apart, because the driver and the well bias sit right over the core's pins and the buses add under 0.2 fF each.
      - row macro_isolation_rated_return of signoff/mt_macro.toml, every corner, and its fault macro_vsst_on_ring (LVS)
+
+Fourth round: switching transients, EN current and the macro's LEF
+------------------------------------------------------------------
+
+After the single throw was signed off as a hard macro, the plan gained the bound on the EN current, the switching-transient figures and the macro's abstract view, and it was read again against the specification, the built macro and the sign-off tool's lef check. F1 is serious, and F2 and F3 are moderate. Figures come from the extracted cells, from the run named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix or reason
+     - Covered by
+   * - F1
+     - The macro's LVS schematic has 19 ports and its layout labels all of them, while an integrator joins only seven. The lef check takes the ports from the schematic and their metal from the labels, so a LEF with the seven pins alone fails, and dropping the other twelve ports would take the junction stand-ins off the macro's row.
+     - serious
+     - ``make lef`` writes build/lef/mt_macro.lef with Magic's ``lef write -hide``, which makes every labelled port a pin on its top metal and covers the rest of each layer. The LEF has 19 pins and is 175.6 by 208.13 um. The README and the datasheet name the seven pins to join and say that VDNW and the eleven p-well pins must be left unconnected.
+     - lef check of signoff/mt_macro.toml in every run
+   * - F2
+     - No row held the EN current, and the five 15 um pull-down devices drew 1.37 uA from EN at ff_cold on the extracted driver, while the schematic said under 1 uA.
+     - moderate
+     - The chain is eight devices in the schematic and the layout script (the SPDT's EN and SEL chains already were). The idle bench reads 0.86 uA at ff_cold. At ss_hot a released EN falls to 0.23 V in 13 us and the series gate stays at 0 V.
+     - rows en_input_current of signoff/mikro_throw.toml and en_input_current and sel_input_current of signoff/mikro_throw_spdt.toml, and released_enable_opens, every corner
+   * - F3
+     - Moving the records' prose into hand-written text would drop the settling evidence that only generated sentences carried: the low-frequency record's settle drift, the off-state record's isolation settling and time points, and the corners that gave no figures.
+     - moderate
+     - Each generator writes these as columns: settle drift per case in the low-frequency tables, isolation settling and time points per corner in the off-state record, and for every rating the corners that cover it and the corners that failed. A case without its settle figure or a failed corner fails the generator and shows in its table. The hand-written paragraphs refer to the tables and quote no figures.
+     - tests/test_review_run.py (test_simulate_fails_without_the_settle_drift, test_lowfreq_tables_flag_and_fail, test_ratings_show_the_first_miss_and_the_corners_covered), tests/test_review_offpower.py (test_record_of_a_full_run, test_record_of_a_failed_run, test_record_without_a_log) and tests/test_review_crossings.py (test_spdt_missing_corner_shows_in_the_record, test_spdt_failed_run_shows_in_the_record)

@@ -31,7 +31,7 @@ XDUT RF_IN RF_OUT EN VDD 0 0 mikro_throw
 * Inner nets of the core are saved as the schematic names them and as the flat extracted
 * netlist does (XTERM.G1 becomes XTERM_G1), because signoff does not rename probes through
 * XCORE inside mikro_throw. ngspice drops the spelling that does not exist without a word,
-* so review/peaks.py fails the run unless exactly one of the two was written.
+* so measure/peaks.py fails the run unless exactly one of the two was written.
 .save v(RF_IN) v(RF_OUT) v(XDUT.RFA) v(XDUT.RFB)
 .save v(XDUT.XCORE.XTERM.T) v(XDUT.XCORE.XTERM.MID) v(XDUT.XCORE.XTERM.G1) v(XDUT.XCORE.XTERM.G2)
 .save v(XDUT.XCORE.XSERIES.G1)

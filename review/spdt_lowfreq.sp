@@ -34,18 +34,18 @@ XDUT RF_IN RF_OUT1 RF_OUT2 EN SEL VDD 0 0 0 0 mikro_throw_spdt
 
 * DEVICE TERMINALS
 * Gates are probed after their gate resistors. Sources on VSS1, VSS2 and VSST are ground here.
-* The core runs from its leaves' schematics, so inner nets keep their hierarchical names.
+* The extracted core is flat, so an inner net such as XSERIES_2.G1 is XSERIES_2_G1 there.
 .save v(RF_IN) v(RF_OUT1) v(RF_OUT2) v(XDUT.RFA1) v(XDUT.RFB1) v(XDUT.RFA2) v(XDUT.RFB2)
-.save v(XDUT.XCORE.XTERM.T) v(XDUT.XCORE.XTERM.MID) v(XDUT.XCORE.XTERM.G1) v(XDUT.XCORE.XTERM.G2)
-.save v(XDUT.XCORE.XSERIES_1.G1) v(XDUT.XCORE.XSERIES_2.G1)
-.save v(XDUT.XCORE.XSHUNT1_1.MIDA) v(XDUT.XCORE.XSHUNT1_1.MIDB)
-+ v(XDUT.XCORE.XSHUNT1_1.GA1) v(XDUT.XCORE.XSHUNT1_1.GA2) v(XDUT.XCORE.XSHUNT1_1.GB1) v(XDUT.XCORE.XSHUNT1_1.GB2)
-.save v(XDUT.XCORE.XSHUNT2_1.MIDA) v(XDUT.XCORE.XSHUNT2_1.MIDB)
-+ v(XDUT.XCORE.XSHUNT2_1.GA1) v(XDUT.XCORE.XSHUNT2_1.GA2) v(XDUT.XCORE.XSHUNT2_1.GB1) v(XDUT.XCORE.XSHUNT2_1.GB2)
-.save v(XDUT.XCORE.XSHUNT1_2.MIDA) v(XDUT.XCORE.XSHUNT1_2.MIDB)
-+ v(XDUT.XCORE.XSHUNT1_2.GA1) v(XDUT.XCORE.XSHUNT1_2.GA2) v(XDUT.XCORE.XSHUNT1_2.GB1) v(XDUT.XCORE.XSHUNT1_2.GB2)
-.save v(XDUT.XCORE.XSHUNT2_2.MIDA) v(XDUT.XCORE.XSHUNT2_2.MIDB)
-+ v(XDUT.XCORE.XSHUNT2_2.GA1) v(XDUT.XCORE.XSHUNT2_2.GA2) v(XDUT.XCORE.XSHUNT2_2.GB1) v(XDUT.XCORE.XSHUNT2_2.GB2)
+.save v(XDUT.XCORE.XTERM_T) v(XDUT.XCORE.XTERM_MID) v(XDUT.XCORE.XTERM_G1) v(XDUT.XCORE.XTERM_G2)
+.save v(XDUT.XCORE.XSERIES_1_G1) v(XDUT.XCORE.XSERIES_2_G1)
+.save v(XDUT.XCORE.XSHUNT1_1_MIDA) v(XDUT.XCORE.XSHUNT1_1_MIDB)
++ v(XDUT.XCORE.XSHUNT1_1_GA1) v(XDUT.XCORE.XSHUNT1_1_GA2) v(XDUT.XCORE.XSHUNT1_1_GB1) v(XDUT.XCORE.XSHUNT1_1_GB2)
+.save v(XDUT.XCORE.XSHUNT2_1_MIDA) v(XDUT.XCORE.XSHUNT2_1_MIDB)
++ v(XDUT.XCORE.XSHUNT2_1_GA1) v(XDUT.XCORE.XSHUNT2_1_GA2) v(XDUT.XCORE.XSHUNT2_1_GB1) v(XDUT.XCORE.XSHUNT2_1_GB2)
+.save v(XDUT.XCORE.XSHUNT1_2_MIDA) v(XDUT.XCORE.XSHUNT1_2_MIDB)
++ v(XDUT.XCORE.XSHUNT1_2_GA1) v(XDUT.XCORE.XSHUNT1_2_GA2) v(XDUT.XCORE.XSHUNT1_2_GB1) v(XDUT.XCORE.XSHUNT1_2_GB2)
+.save v(XDUT.XCORE.XSHUNT2_2_MIDA) v(XDUT.XCORE.XSHUNT2_2_MIDB)
++ v(XDUT.XCORE.XSHUNT2_2_GA1) v(XDUT.XCORE.XSHUNT2_2_GA2) v(XDUT.XCORE.XSHUNT2_2_GB1) v(XDUT.XCORE.XSHUNT2_2_GB2)
 
 * P-WELLS
 * Probed at the top level, where mt_core_spdt's p-well ports meet mt_pwell_spdt.
@@ -56,8 +56,18 @@ XDUT RF_IN RF_OUT1 RF_OUT2 EN SEL VDD 0 0 0 0 mikro_throw_spdt
 + v(XDUT.PW2A1_2) v(XDUT.PW2A2_2) v(XDUT.PW2B1_2) v(XDUT.PW2B2_2)
 
 * OFF SERIES DEVICE
-* Drain current of throw 2's series device, the kit's BSIM4 instance inside sky130_fd_pr__nfet_01v8
-.save @m.xdut.xcore.xseries_2.xm1.msky130_fd_pr__nfet_01v8[id]
+* Drain current of each finger of throw 2's series device, the kit's BSIM4 instance inside each
+* sky130_fd_pr__nfet_01v8, named as the extraction numbers the fingers. The post sums them with
+* each finger's orientation and fails unless these are exactly the fingers of the run's netlist,
+* so a layout that renumbers them must update this list.
+.save @m.xdut.xcore.x1.msky130_fd_pr__nfet_01v8[id] @m.xdut.xcore.x24.msky130_fd_pr__nfet_01v8[id] @m.xdut.xcore.x38.msky130_fd_pr__nfet_01v8[id]
++ @m.xdut.xcore.x48.msky130_fd_pr__nfet_01v8[id] @m.xdut.xcore.x57.msky130_fd_pr__nfet_01v8[id] @m.xdut.xcore.x89.msky130_fd_pr__nfet_01v8[id]
++ @m.xdut.xcore.x133.msky130_fd_pr__nfet_01v8[id] @m.xdut.xcore.x149.msky130_fd_pr__nfet_01v8[id] @m.xdut.xcore.x171.msky130_fd_pr__nfet_01v8[id]
++ @m.xdut.xcore.x183.msky130_fd_pr__nfet_01v8[id] @m.xdut.xcore.x209.msky130_fd_pr__nfet_01v8[id] @m.xdut.xcore.x223.msky130_fd_pr__nfet_01v8[id]
++ @m.xdut.xcore.x239.msky130_fd_pr__nfet_01v8[id] @m.xdut.xcore.x251.msky130_fd_pr__nfet_01v8[id] @m.xdut.xcore.x261.msky130_fd_pr__nfet_01v8[id]
++ @m.xdut.xcore.x276.msky130_fd_pr__nfet_01v8[id] @m.xdut.xcore.x294.msky130_fd_pr__nfet_01v8[id] @m.xdut.xcore.x316.msky130_fd_pr__nfet_01v8[id]
++ @m.xdut.xcore.x332.msky130_fd_pr__nfet_01v8[id] @m.xdut.xcore.x352.msky130_fd_pr__nfet_01v8[id] @m.xdut.xcore.x363.msky130_fd_pr__nfet_01v8[id]
++ @m.xdut.xcore.x413.msky130_fd_pr__nfet_01v8[id] @m.xdut.xcore.x451.msky130_fd_pr__nfet_01v8[id] @m.xdut.xcore.x454.msky130_fd_pr__nfet_01v8[id]
 .tran {tstep} {tstop} 0 {tstep}
 
 .control

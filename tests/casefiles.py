@@ -1,8 +1,10 @@
 import functools
 import subprocess
+import sys
 import tempfile
 from pathlib import Path
 
+ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).parent / "cases"
 
 
@@ -16,3 +18,9 @@ def ngspice_case(name):
     if not raw.is_file():
         raise FileNotFoundError(f"ngspice wrote no {raw}")
     return raw
+
+
+def run_module(module, *arguments, timeout=60):
+    # a command-line module run from the root, as the Makefile runs it
+    return subprocess.run([sys.executable, "-m", module, *map(str, arguments)],
+                          cwd=ROOT, capture_output=True, text=True, timeout=timeout)

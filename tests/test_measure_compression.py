@@ -1,7 +1,4 @@
 import math
-import subprocess
-import sys
-from pathlib import Path
 
 import numpy as np
 import pytest
@@ -22,8 +19,8 @@ from measure.compression import (
 )
 from measure.report import MeasureError
 from measure.waveform import available_dbm, emf_for_dbm
+from tests.casefiles import run_module
 
-ROOT = Path(__file__).parents[1]
 FREQ = 1e9
 START_DBM = -10.0
 STEP_DB = 0.5
@@ -125,10 +122,7 @@ def test_window_of_part_periods():
 
 # COMMAND LINE
 def run(raw, *options):
-    return subprocess.run(
-        [sys.executable, "-m", "measure.compression", str(raw), *options],
-        cwd=ROOT, capture_output=True, text=True, timeout=60,
-    )
+    return run_module("measure.compression", raw, *options)
 
 
 OPTIONS = [

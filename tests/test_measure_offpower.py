@@ -1,7 +1,3 @@
-import subprocess
-import sys
-from pathlib import Path
-
 import numpy as np
 import pytest
 
@@ -9,8 +5,8 @@ from measure import rawfile
 from measure.offpower import check_source, figure_name, level_figures
 from measure.report import MeasureError
 from measure.waveform import emf_for_dbm
+from tests.casefiles import run_module
 
-ROOT = Path(__file__).parents[1]
 FREQ = 1e9
 POWERS_DBM = [0.0, 3.0, 7.0, 10.0, 13.0]
 DWELL = 60e-9
@@ -122,10 +118,7 @@ def test_run_shorter_than_its_levels():
 
 # COMMAND LINE
 def offpower_cli(*arguments):
-    return subprocess.run(
-        [sys.executable, "-m", "measure.offpower", *map(str, arguments)],
-        cwd=ROOT, capture_output=True, text=True, timeout=120,
-    )
+    return run_module("measure.offpower", *arguments, timeout=120)
 
 
 def raw_file(path, **vectors):

@@ -1,7 +1,3 @@
-import subprocess
-import sys
-from pathlib import Path
-
 import numpy as np
 import pytest
 import skrf
@@ -17,9 +13,8 @@ from measure.sparam import (
     throw_figures,
     write_touchstone,
 )
-from tests.casefiles import ngspice_case
+from tests.casefiles import ngspice_case, run_module
 
-ROOT = Path(__file__).parents[1]
 SERIES_PAIR = ngspice_case("series_pair")
 
 
@@ -182,10 +177,7 @@ def test_touchstone_comments_lead(tmp_path):
 
 # COMMAND LINE
 def run(*arguments):
-    return subprocess.run(
-        [sys.executable, "-m", "measure.sparam", *map(str, arguments)],
-        cwd=ROOT, capture_output=True, text=True, timeout=60,
-    )
+    return run_module("measure.sparam", *arguments)
 
 
 def figures_of(stdout):

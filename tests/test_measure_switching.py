@@ -1,7 +1,4 @@
 import math
-import subprocess
-import sys
-from pathlib import Path
 
 import numpy as np
 import pytest
@@ -9,8 +6,8 @@ import pytest
 from measure import rawfile
 from measure.report import MeasureError
 from measure.switching import edges, enable_edges, spdt_switching, switching
+from tests.casefiles import run_module
 
-ROOT = Path(__file__).parents[1]
 FREQ = 1e9
 VDD = 1.8
 VEMF = 1.0
@@ -136,10 +133,7 @@ def test_on_time_shorter_than_settled_stretch():
 
 # COMMAND LINE
 def run(raw, *options):
-    return subprocess.run(
-        [sys.executable, "-m", "measure.switching", str(raw), *options],
-        cwd=ROOT, capture_output=True, text=True, timeout=60,
-    )
+    return run_module("measure.switching", raw, *options)
 
 
 def test_cli(tmp_path):

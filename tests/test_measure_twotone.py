@@ -1,6 +1,4 @@
 import math
-import subprocess
-import sys
 from pathlib import Path
 
 import numpy as np
@@ -10,8 +8,8 @@ from measure import rawfile
 from measure.report import MeasureError
 from measure.twotone import accepted, intercept, tone_powers, worse_product
 from measure.waveform import emf_for_dbm
+from tests.casefiles import run_module
 
-ROOT = Path(__file__).parents[1]
 F1 = 995e6
 F2 = 1005e6
 WINDOW = 200e-9
@@ -162,10 +160,7 @@ def test_silent_output():
 # COMMAND LINE
 def twotone_cli(*arguments):
     options = ["--node", "v(rf_out)", "--f1", str(F1), "--f2", str(F2), "--window", str(WINDOW)]
-    return subprocess.run(
-        [sys.executable, "-m", "measure.twotone", *arguments, *options],
-        cwd=ROOT, capture_output=True, text=True, timeout=120,
-    )
+    return run_module("measure.twotone", *arguments, *options, timeout=120)
 
 
 def raw_files(folder, powers_dbm):

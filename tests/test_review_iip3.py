@@ -1,7 +1,9 @@
 import numpy as np
 import pytest
 
-from review import iip3, symmetry
+from measure import symmetry
+from review import iip3
+from review.record import END_MARKER, Run
 
 POWERS = [-16.0, -12.0, -8.0, -4.0, 0.0, 4.0, 8.0]
 CLOSING = "Not a sign-off. Configured netlists; runs in build/iip3/spec"
@@ -17,7 +19,7 @@ def figure_lines(figures):
     return "".join(f"{name} = {value:.6g}\n" for name, value in figures.items())
 
 
-def transistor_runs(folder, slope=2.0, offset=-72.0, failed=(), post=None):
+def transistor_runs(folder, slope=2.0, offset=-72.0, failed=(), post=None, closing=CLOSING):
     lines = []
     for pin in POWERS:
         run = folder / "spec" / "twotone" / f"tt_pin_{pin}"
@@ -30,21 +32,18 @@ def transistor_runs(folder, slope=2.0, offset=-72.0, failed=(), post=None):
                    "im3_low_dbm": product - 0.3, "im3_high_dbm": product}
         (run / "post.log").write_text((post or {}).get(pin, figure_lines(figures)))
         lines.append(f"twotone tt pin={pin}: " + ", ".join(f"{name}={value:.5g}" for name, value in figures.items()))
-    return "\n".join([*lines, CLOSING]) + "\n"
+    return "\n".join([*lines, closing]) + "\n"
 
 
-def model_run(folder, iip3_dbm=39.1, printed=None, powers=POWERS, slope=3.0, offset=-79.0):
+def model_run(folder, iip3_dbm=39.1, powers=POWERS, slope=3.0, offset=-79.0):
     run = folder / "spec" / "model" / "tt"
     run.mkdir(parents=True)
     rows = [f"iip3,tt,{iip3_dbm},dBm,configured"] if iip3_dbm is not None else []
     (folder / "spec" / "values.csv").write_text("\n".join(["row,where,value,unit,netlist", *rows]) + "\n")
-    printed = iip3_dbm if printed is None else printed
-    if printed is not None:
-        (run / "command.log").write_text(figure_lines({"iip3_dbm": printed, "im3_slope": slope, "im3_points": 7}))
     table = ["pin_dbm,fundamental_dbm,im3_dbm"]
     table += [f"{pin},{tone},{product}" for pin in powers for tone, product in [products(pin, slope, offset)]]
     (run / "twotone.csv").write_text("\n".join(table) + "\n")
-    return "model tt: iip3_dbm=39.1, im3_slope=3, im3_points=7\n"
+    return f"model tt: iip3_dbm=39.1, im3_slope=3, im3_points=7\n{CLOSING}\n"
 
 
 def symmetry_run(folder, slope=1.99):
@@ -52,7 +51,7 @@ def symmetry_run(folder, slope=1.99):
     run.mkdir(parents=True)
     harmonics = {f"h3_{mv}mv_dbc": -65.2 + (slope - 1) * 20 * np.log10(mv / 5) for mv in (5, 10, 20, 40)}
     (run / "post.log").write_text(figure_lines({**harmonics, "h3_slope": slope}))
-    return "symmetry tt: h3_slope=" + f"{slope}\n"
+    return f"symmetry tt: h3_slope={slope}\n{CLOSING}\n"
 
 
 def review(tmp_path, runs=None, model=None, sweep=None):
@@ -64,6 +63,7 @@ def review(tmp_path, runs=None, model=None, sweep=None):
     for name, text in logs.items():
         (tmp_path / f"{name}.log").write_text(text)
     record = tmp_path / "review_iip3.md"
+    record.write_text(f"# Record\n\n{iip3.BEGIN}\nold\n{END_MARKER}\n")
     status = iip3.main([
         str(tmp_path / "iip3"), str(tmp_path / "iip3.log"), str(tmp_path / "model"), str(tmp_path / "model.log"),
         str(tmp_path / "symmetry"), str(tmp_path / "symmetry.log"), str(record),
@@ -76,42 +76,41 @@ def review(tmp_path, runs=None, model=None, sweep=None):
 def test_transistors_at_two_db_per_db_are_recorded_beside_the_model(tmp_path):
     status, text = review(tmp_path)
     assert status == 0
-    assert "## Failures" not in text
+    assert text.split("### Failures")[1].split(END_MARKER)[0].split() == ["|", "Failure", "|", "|---|"]
     assert "| 0 | -0.80 | -72.00 | -0.80 | -79.00 | -7.00 | 35.60 | 39.10 | 3.50 |" in text
     assert "| -16 | -16.80 | -104.00 | -16.80 | -127.00 | -23.00 | 27.60 | 39.10 | 11.50 |" in text
-    assert "- Transistors: no IIP3, because the third-order products rise at 2, 2, 2, 2, 2, 2 dB/dB" in text
-    assert "- Model at tt: iip3_dbm = 39.10, from 7 powers, with im3_slope = 3.00 dB/dB." in text
-    assert "not measured under the slope rule" in text
-    assert "h3_slope = 1.99 dB/dB" in text
+    assert "| transistors | none |  |  | the third-order products rise at 2, 2, 2, 2, 2, 2 dB/dB" in text
+    assert "| model | 39.10 | 7 | 3.00 |  |" in text
+    assert "| 2.00 | 1.99 | 2 +- 0.3 | 3 +- 0.3 | yes |" in text
 
 
 def test_both_sides_at_three_db_per_db_give_a_difference(tmp_path):
     status, text = review(tmp_path, runs={"slope": 3.0, "offset": -77.0}, sweep={"slope": 3.0})
     assert status == 0
-    assert "- Transistors: iip3_dbm = 38.10, from 7 powers" in text
-    assert "- Model minus transistors: 1.00 dB." in text
-    assert "as a current that is smooth at vds = 0 does" in text
+    assert "| transistors | 38.10 | 7 | 3.00 |  |" in text
+    assert "| model minus transistors | 1.00 |  |  |  |" in text
+    assert "| 3.00 | 3.00 | 2 +- 0.3 | 3 +- 0.3 | no |" in text
 
 
 # FAILURES
 def test_failed_run_fails_the_record(tmp_path):
     status, text = review(tmp_path, runs={"failed": (-8.0,)})
     assert status == 1
-    assert "| -8 | failed |" in text
-    assert "- the run at -8 dBm failed: ngspice error: timestep too small" in text
+    assert "| -8 | failed | ngspice error: timestep too small |" in text
+    assert "| the run at -8 dBm failed: ngspice error: timestep too small |" in text
 
 
 def test_garbled_figure_fails_its_run(tmp_path):
     status, text = review(tmp_path, runs={"post": {4.0: "pin_dbm = 4\nim3_dbm = -6l.2\n"}})
     assert status == 1
-    assert "- the run at +4 dBm failed:" in text
+    assert "| the run at +4 dBm failed:" in text
     assert "im3_dbm is not a number: -6l.2" in text
 
 
 @pytest.mark.parametrize("model, failure", [
-    ({"iip3_dbm": None}, "- no model IIP3: the model's values table holds 0 rows iip3 at tt, not one"),
-    ({"printed": 37.0}, "- no model IIP3: the model bench printed iip3_dbm = 37, but its values table holds 39.1"),
-    ({"powers": POWERS[:-1]}, "- the model has no run at +8 dBm"),
+    ({"iip3_dbm": None}, "| the model's values table holds iip3 at tt as None, its two-tone table gives 39.1 |"),
+    ({"iip3_dbm": 37.0}, "| the model's values table holds iip3 at tt as 37.0, its two-tone table gives 39.1 |"),
+    ({"powers": POWERS[:-1]}, "| the model ran at -16, -12, -8, -4, 0, +4 dBm, not at the powers asked for |"),
 ])
 def test_missing_model_figure_fails_the_record(tmp_path, model, failure):
     status, text = review(tmp_path, model=model)
@@ -122,15 +121,23 @@ def test_missing_model_figure_fails_the_record(tmp_path, model, failure):
 def test_missing_intercept_that_the_sweep_does_not_explain_fails(tmp_path):
     status, text = review(tmp_path, sweep={"slope": 3.0})
     assert status == 1
-    assert "- no transistor IIP3: the third-order products rise at" in text
+    assert "| no transistor IIP3, and the Kink table does not explain it: the third-order products rise at" in text
 
 
 def test_missing_sweep_fails_the_record(tmp_path):
     (tmp_path / "symmetry" / "spec").mkdir(parents=True)
-    (tmp_path / "symmetry.log").write_text("symmetry tt: ngspice error: no such model\n")
-    sweep, error = iip3.read_sweep(tmp_path / "symmetry", (tmp_path / "symmetry.log").read_text())
-    assert sweep is None
+    run = Run("symmetry", "review/iip3.toml", tmp_path / "symmetry", "symmetry tt: ngspice error: no such model\n")
+    harmonics, slope, error = iip3.read_sweep(run)
+    assert (harmonics, slope) == ({}, None)
     assert error == "ngspice error: no such model"
+
+
+def test_drawn_cell_from_its_schematic_fails(tmp_path):
+    (tmp_path / "iip3").mkdir()
+    (tmp_path / "iip3.log").write_text("x")
+    status, text = review(tmp_path, runs={"closing": "Not a sign-off. Schematic of mt_core; runs in x"})
+    assert status == 1
+    assert "| mt_core ran from the schematic, not from the layout |" in text
 
 
 # HARMONIC SLOPE

@@ -2,7 +2,7 @@ import pytest
 
 from measure.offpower import figure_name
 from review import offpower
-from review.run import NETLIST_LINES, ROOT
+from review.record import END_MARKER, ROOT, Run
 
 CORNERS = ["tt", "ff_hot", "ss_hot"]
 CLOSING = "Not a sign-off. Configured netlists; runs in build/offpower/spec"
@@ -23,9 +23,11 @@ def corner(name, *isolation, error=""):
 
 
 def post_log(folder, name, figures):
+    # the run's measurement log, and the line signoff printed for it
     path = folder / "spec" / "offpower" / name / "post.log"
     path.parent.mkdir(parents=True)
     path.write_text("".join(f"{key} = {value}\n" for key, value in figures.items()))
+    return f"offpower {name}: points=160033"
 
 
 def signoff_log(path, *lines):
@@ -51,16 +53,6 @@ def test_rating_takes_the_worse_corner_in_either_order(order):
     assert [each.name for each in missed] == ["ff_hot"]
 
 
-@pytest.mark.parametrize("order", [1, -1])
-def test_lowest_isolation_at_the_miss_in_either_order(order):
-    moved = corner("ff_hot", (57.2, 57.3, 57.4, 57.4, 49.4))
-    under = corner("ss_hot", (35.3, 35.2, 35.1, 35.0, 34.6))
-    text = offpower.miss_text([moved, under][::order], 13.0)
-    assert "moves by more than 1 dB from its value at 0 dBm at ff_hot" in text
-    assert "is under 35 dB at ss_hot" in text
-    assert text.endswith("The lowest is 34.6 dB, at ss_hot.")
-
-
 def test_rise_of_more_than_1_db_misses_too():
     rated, missed_dbm, _ = offpower.rating([corner("tt", (59.0, 59.5, 60.2, 60.5, 61.0))])
     assert (rated, missed_dbm) == (3.0, 7.0)
@@ -82,100 +74,96 @@ def test_every_power_holds():
     assert offpower.rating([corner("tt", (59.3, 59.4, 59.5, 59.5, 59.4))]) == (13.0, None, [])
 
 
-def test_failed_corner_is_left_out_and_said():
+def test_failed_corner_is_left_out_and_shown():
     corners = [corner("tt"), corner("ss_hot", error="the post of bench offpower exited with 1")]
     assert offpower.rating(corners)[0] == 10.0
-    assert "leaves out ss_hot" in "\n".join(offpower.rating_lines(corners))
+    assert offpower.rating_row(corners) == ["35", "1", "+10", "+13", "tt", "54.8 at tt", "tt", "ss_hot"]
     assert offpower.rating([corner("tt", error="no raw file")]) == (None, None, [])
 
 
-# NETLISTS
-@pytest.mark.parametrize(
-    "closing, drawn",
-    [
-        ("Not a sign-off. Configured netlists; runs in build/offpower/spec", True),
-        ("Not a sign-off. Extracted netlists; runs in build/offpower/spec", True),
-        ("Not a sign-off. Schematic of mt_driver, mt_well_bias; runs in build/offpower/spec", False),
-        ("Not a sign-off. Schematic of mt_core; runs in build/offpower/spec", False),
-        ("offpower tt: isolation_0dbm_db=59.3", False),
-    ],
-)
-def test_netlist_lines_follow_the_closing_line(closing, drawn):
-    lines = offpower.netlist_lines(f"offpower tt: points=160033\n{closing}\n")
-    assert (lines == NETLIST_LINES) == drawn
+@pytest.mark.parametrize("order", [1, -1])
+def test_lowest_isolation_at_the_miss_in_either_order(order):
+    moved = corner("ff_hot", (57.2, 57.3, 57.4, 57.4, 49.4))
+    under = corner("ss_hot", (35.3, 35.2, 35.1, 35.0, 34.6))
+    row = offpower.rating_row([moved, under][::order])
+    assert row[2:6] == ["+10", "+13", ", ".join(each.name for each in [moved, under][::order]), "34.6 at ss_hot"]
 
 
 # RUNS
 def test_read_corners(tmp_path):
-    post_log(tmp_path, "tt", isolation_figures())
-    post_log(tmp_path, "ff_hot", {**isolation_figures(), "h2_7dbm_dbm": "-8O.1"})
+    lines = [post_log(tmp_path, "tt", isolation_figures())]
+    lines.append(post_log(tmp_path, "ff_hot", {**isolation_figures(), "h2_7dbm_dbm": "-8O.1"}))
     broken = isolation_figures()
-    del broken["h3_13dbm_dbm"]
-    post_log(tmp_path, "ss_hot", broken)
-    corners = offpower.read_corners(tmp_path, "", CORNERS)
+    del broken["isolation_settle_db"]
+    lines.append(post_log(tmp_path, "ss_hot", broken))
+    corners = offpower.read_corners(Run("offpower", offpower.CONFIG, tmp_path, "\n".join(lines)), CORNERS + ["ff_cold"])
     assert corners[0].error == ""
     assert corners[0].isolation(13.0) == 54.8
     assert "not a number" in corners[1].error
-    assert corners[2].error == "no figure h3_13dbm_dbm"
+    assert corners[2].error == "no figure isolation_settle_db"
+    assert corners[3].error == "signoff printed no line for it"
 
 
 def test_failure_line_of_signoff_wins(tmp_path):
     post_log(tmp_path, "tt", isolation_figures())
     log = (
         "offpower tt: isolation_0dbm_db=59.3, points=160033\n"
+        "offpower ff_hot: points=160033\n"
         f"offpower ss_hot: the post of bench offpower exited with 1: measure.offpower: error: no raw file"
         f" {ROOT}/build/offpower/spec/offpower/ss_hot/offpower.raw; see build/offpower/spec/offpower/ss_hot/post.log\n"
     )
-    corners = offpower.read_corners(tmp_path, log, CORNERS)
+    corners = offpower.read_corners(Run("offpower", offpower.CONFIG, tmp_path, log), CORNERS)
     assert corners[0].error == ""
     assert corners[1].error == "the run left no measurement log"
     assert corners[2].error.endswith("no raw file build/offpower/spec/offpower/ss_hot/offpower.raw")
 
 
 # COMMAND LINE
-def test_record_of_a_full_run(tmp_path, capsys):
-    for name in CORNERS:
-        post_log(tmp_path, name, isolation_figures())
-    record = tmp_path / "review_offpower.md"
-    status = offpower.main([str(tmp_path), str(signoff_log(tmp_path / "offpower.log")), str(record), "--corners", ",".join(CORNERS)])
+def main(tmp_path, log, corners=CORNERS):
+    path = tmp_path / "review_offpower.md"
+    path.write_text(f"# Record\n\nBy hand.\n\n{offpower.BEGIN}\nold\n{END_MARKER}\n")
+    status = offpower.main([str(tmp_path), str(log), str(path), "--corners", ",".join(corners)])
+    return status, path.read_text()
+
+
+def test_record_of_a_full_run(tmp_path):
+    lines = [post_log(tmp_path, name, isolation_figures()) for name in CORNERS]
+    status, text = main(tmp_path, signoff_log(tmp_path / "offpower.log", *lines))
     assert status == 0
-    assert "rating_dbm = 10" in capsys.readouterr().out
-    text = record.read_text()
-    assert text.startswith("Generated by review/offpower.py through `make offpower`")
-    assert "\n".join(NETLIST_LINES) in text
-    assert "| ss_hot | +13 | -41.8 | **54.8** | -4.50 | -47.0 | -57.0 |" in text
-    assert "The rating is +10 dBm." in text
-    assert "At +13 dBm the isolation moves by more than 1 dB from its value at 0 dBm at tt, ff_hot and ss_hot." in text
-    assert "Failures" not in text
+    assert text.startswith("# Record\n\nBy hand.\n")
+    assert "| ss_hot | +13 | -41.8 | 54.8 | -4.50 | -47.0 | -57.0 | **no** |" in text
+    assert "| ss_hot | 0.010 | 160033 |" in text
+    assert "| 35 | 1 | +10 | +13 | tt, ff_hot, ss_hot | 54.8 at tt | tt, ff_hot, ss_hot | none |" in text
+    assert "| offpower | review/offpower.toml | mt_core, mt_driver, mt_well_bias | not known | none | drawn cells as configured |" in text
 
 
 def test_record_of_a_failed_run(tmp_path):
-    post_log(tmp_path, "tt", isolation_figures())
-    record = tmp_path / "review_offpower.md"
-    log = signoff_log(tmp_path / "offpower.log", "offpower ff_hot: the deck of bench offpower failed: timestep too small")
-    status = offpower.main([str(tmp_path), str(log), str(record), "--corners", ",".join(CORNERS)])
+    lines = [post_log(tmp_path, "tt", isolation_figures()), "offpower ss_hot: points=160033",
+             "offpower ff_hot: the deck of bench offpower failed: timestep too small"]
+    status, text = main(tmp_path, signoff_log(tmp_path / "offpower.log", *lines))
     assert status == 1
-    text = record.read_text()
-    assert "| ff_hot | all | failed |  |  |  | the deck of bench offpower failed: timestep too small |" in text
-    assert "- the run at ss_hot failed: the run left no measurement log" in text
-    assert "The rating leaves out ff_hot and ss_hot" in text
+    assert "| ff_hot | all | failed | the deck of bench offpower failed: timestep too small |" in text
+    assert "| ss_hot | failed | the run left no measurement log |" in text
+    assert "| tt | ff_hot, ss_hot |" in text
 
 
 def test_record_without_a_log(tmp_path):
     for name in CORNERS:
         post_log(tmp_path, name, isolation_figures())
-    record = tmp_path / "review_offpower.md"
-    assert offpower.main([str(tmp_path), str(tmp_path / "gone.log"), str(record), "--corners", "tt"]) == 1
-    assert "signoff printed no closing line" in record.read_text()
+    status, text = main(tmp_path, tmp_path / "gone.log", ["tt"])
+    assert status == 1
+    assert "| signoff printed no closing line |" in text
+    assert "| tt | failed | signoff printed no line for it |" in text
 
 
-def test_core_from_its_schematic_fails(tmp_path):
-    post_log(tmp_path, "tt", isolation_figures())
+@pytest.mark.parametrize("schematic", ["mt_core", "mt_driver", "mt_well_bias"])
+def test_drawn_cell_from_its_schematic_fails(tmp_path, schematic):
+    line = post_log(tmp_path, "tt", isolation_figures())
     log = tmp_path / "offpower.log"
-    log.write_text("Not a sign-off. Schematic of mt_core; runs in build/offpower/spec\n")
-    record = tmp_path / "review_offpower.md"
-    assert offpower.main([str(tmp_path), str(log), str(record), "--corners", "tt"]) == 1
-    assert "mt_core ran from its schematic" in record.read_text()
+    log.write_text(f"{line}\nNot a sign-off. Schematic of {schematic}; runs in build/offpower/spec\n")
+    status, text = main(tmp_path, log, ["tt"])
+    assert status == 1
+    assert f"| {schematic} ran from the schematic, not from the layout |" in text
 
 
 @pytest.mark.parametrize("corners", ["", "tt,tt"])

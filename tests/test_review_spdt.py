@@ -9,38 +9,45 @@ import pytest
 from measure import rawfile
 from measure.report import MeasureError
 from measure.waveform import emf_for_dbm
-from review import record, run, spdt_lowfreq, spdt_throw2
-from review.peaks import GROUND, OFF_SERIES, OFF_SERIES_CURRENT, SPDT_DEVICES, spdt_lowfreq as peaks_spdt
+from review import record, run, spdt_throw2
+from measure.peaks import (FINGER_CURRENT, GROUND, OFF_SERIES, SPDT_DEVICES, extracted_name, off_series_current,
+                          series_fingers, spdt_lowfreq as peaks_spdt)
 
 ROOT = Path(__file__).parents[1]
+FINGERS = ROOT / "tests" / "cases" / "spdt_series_fingers.spice"
 FREQ = 10e6
 PERIODS = 4
 SETTLED = 300e-9
-CLOSING = "Not a sign-off. Schematic of mt_driver_spdt, mt_term, mt_series, mt_shunt1, mt_shunt2; runs in x\n"
+DRAWN_CLOSING = "Not a sign-off. Configured netlists; runs in x\n"
+SCHEMATIC_CLOSING = "Not a sign-off. Schematic of mt_driver_spdt; runs in x\n"
 
 
 def saved_names():
     deck = (ROOT / "review" / "spdt_lowfreq.sp").read_text().lower()
     lines = " ".join(re.findall(r"^(?:\.save|\+)(.*)$", deck, flags=re.MULTILINE))
-    return re.findall(r"v\(([^)]+)\)", lines), re.findall(r"(@m\.\S+)", lines)
+    return re.findall(r"v\(([^)]+)\)", lines), re.findall(r"@m\.xdut\.xcore\.(\w+)\.", lines)
 
 
 def synthetic_raw(stop=1e-6):
     # Every vector the deck saves, as ngspice writes them, at rest
     time = np.linspace(0, stop, round(stop * FREQ * 200) + 1)
-    nodes, devices = saved_names()
+    nodes, fingers = saved_names()
     vectors = {"time": time}
     vectors.update({f"v({node})": np.zeros_like(time) for node in nodes})
-    vectors.update({f"i({device})": np.zeros_like(time) for device in devices})
+    vectors.update({FINGER_CURRENT.format(finger): np.zeros_like(time) for finger in fingers})
     vectors["v(rf_out1)"] = emf_for_dbm(7) / 2 * np.sin(2 * np.pi * FREQ * time)
     vectors["v(rf_out2)"] = 1e-3 * np.sin(2 * np.pi * FREQ * time)
     return vectors
 
 
+def fingers():
+    return series_fingers(FINGERS.read_text())
+
+
 # DEVICES OF THE SPDT
 def test_every_device_maps_to_saved_nodes():
     nodes, _ = saved_names()
-    needed = {node for terminals in SPDT_DEVICES.values() for node in terminals if node != GROUND}
+    needed = {extracted_name(node) for terminals in SPDT_DEVICES.values() for node in terminals if node != GROUND}
     assert needed <= set(nodes), sorted(needed - set(nodes))
     assert len(SPDT_DEVICES) == 20
 
@@ -63,60 +70,79 @@ def test_throw_names_its_own_instances():
 def test_synthetic_run_reads_every_device():
     vectors = synthetic_raw()
     time = vectors["time"]
-    vectors["v(xdut.xcore.xshunt1_2.ga1)"] = np.full_like(time, 1.8)
-    figures = peaks_spdt(vectors, FREQ, 7, PERIODS, SETTLED, enable=True)
+    vectors["v(xdut.xcore.xshunt1_2_ga1)"] = np.full_like(time, 1.8)
+    figures = peaks_spdt(vectors, FREQ, 7, PERIODS, SETTLED, True, fingers())
     assert figures["gate_channel_throw2_shunt1_a1_v"] == pytest.approx(1.8)
     assert figures["gate_channel_throw1_shunt1_a1_v"] == pytest.approx(0.0)
     assert figures["gain_db"] == pytest.approx(0.0, abs=1e-4)
     assert figures["isolation_out2_db"] == pytest.approx(20 * np.log10(emf_for_dbm(7) / 2 / 1e-3), abs=1e-3)
     assert figures["points"] == time.size
-    assert set(figures) == set(spdt_lowfreq.expected(1))
+    assert set(figures) == set(run.SPDT_LOWFREQ.expected(1))
 
 
 def test_both_off_gives_isolation_at_both_outputs():
-    figures = peaks_spdt(synthetic_raw(), FREQ, 7, PERIODS, SETTLED, enable=False)
+    figures = peaks_spdt(synthetic_raw(), FREQ, 7, PERIODS, SETTLED, False, fingers())
     assert "gain_db" not in figures
     assert figures["isolation_out1_db"] == pytest.approx(0.0, abs=1e-4)
-    assert set(figures) == set(spdt_lowfreq.expected(0))
+    assert set(figures) == set(run.SPDT_LOWFREQ.expected(0))
 
 
-# OFF SERIES CURRENT
-def test_off_series_current_comes_from_its_own_vector():
+# FINGERS OF THE OFF SERIES DEVICE
+def test_fingers_of_the_extracted_core():
+    found = fingers()
+    assert len(found) == 24
+    assert "x240" not in found and "x0" not in found  # the gate resistor and a shunt finger
+    assert found == saved_names()[1]
+
+
+def test_fingers_must_join_rfi_and_rfa2():
+    text = FINGERS.read_text().replace("X38 RFI xseries_2_g1 RFA2", "X38 RFI xseries_2_g1 RFB2")
+    with pytest.raises(MeasureError, match="x38 on gate xseries_2_g1 in netlist is not between RFI and RFA2"):
+        series_fingers(text)
+    with pytest.raises(MeasureError, match="no finger"):
+        series_fingers(".subckt mt_core_spdt RFI\n.ends\nX1 RFA2 xseries_2_g1 RFI PWS_2 sky130_fd_pr__nfet_01v8\n")
+
+
+def test_current_is_the_sum_of_the_fingers():
     vectors = synthetic_raw()
     time = vectors["time"]
-    vectors[OFF_SERIES_CURRENT] = -1.45e-3 * np.sin(2 * np.pi * FREQ * time)
-    vectors["i(@m.xdut.xcore.xseries_1.xm1.msky130_fd_pr__nfet_01v8[id])"] = np.full_like(time, 9e-3)
-    figures = peaks_spdt(vectors, FREQ, 7, PERIODS, SETTLED, enable=True)
+    found = fingers()
+    for finger in found:
+        vectors[FINGER_CURRENT.format(finger)] = 1.45e-3 / len(found) * np.abs(np.sin(2 * np.pi * FREQ * time))
+    figures = peaks_spdt(vectors, FREQ, 7, PERIODS, SETTLED, True, found)
     assert figures[f"{OFF_SERIES}_id_peak_ma"] == pytest.approx(1.45, rel=1e-3)
+    assert figures[f"{OFF_SERIES}_fingers"] == 24
 
 
-def test_missing_current_vector_fails():
+@pytest.mark.parametrize("change, message", [("drop", "1 not saved (x24), 0 saved"), ("stray", "0 not saved (), 1 saved for no finger (x999)")])
+def test_saved_fingers_must_be_the_netlists(change, message):
     vectors = synthetic_raw()
-    del vectors[OFF_SERIES_CURRENT]
-    with pytest.raises(MeasureError, match=re.escape(f"no vector '{OFF_SERIES_CURRENT}'")):
-        peaks_spdt(vectors, FREQ, 7, PERIODS, SETTLED, enable=True)
+    if change == "drop":
+        del vectors[FINGER_CURRENT.format("x24")]
+    else:
+        vectors[FINGER_CURRENT.format("x999")] = np.zeros_like(vectors["time"])
+    with pytest.raises(MeasureError, match=re.escape(message)):
+        off_series_current(vectors, fingers())
 
 
-def test_deck_saves_the_current_that_the_post_reads():
-    _, devices = saved_names()
-    assert OFF_SERIES_CURRENT == f"i({devices[0]})"
-
-
-def test_cli_needs_the_state(tmp_path):
+def test_cli_needs_the_state_and_the_netlist(tmp_path):
     raw = tmp_path / "lowfreq.raw"
     rawfile.write(raw, synthetic_raw())
-    common = [sys.executable, "-m", "review.peaks", str(raw), "--switch", "spdt", "--freq", str(FREQ),
+    common = [sys.executable, "-m", "measure.peaks", str(raw), "--switch", "spdt", "--freq", str(FREQ),
               "--pin-dbm", "7", "--periods", str(PERIODS), "--settled", str(SETTLED)]
-    result = subprocess.run(common, cwd=ROOT, capture_output=True, text=True, timeout=60)
-    assert result.returncode != 0
-    assert "--enable 1 or 0" in result.stderr
-    result = subprocess.run(common + ["--enable", "1.0"], cwd=ROOT, capture_output=True, text=True, timeout=60)
+    for extra in ([], ["--enable", "1.0"], ["--netlist", str(FINGERS)]):
+        result = subprocess.run(common + extra, cwd=ROOT, capture_output=True, text=True, timeout=60)
+        assert result.returncode != 0
+        assert "--enable 1 or 0 and --netlist" in result.stderr
+    result = subprocess.run(common + ["--enable", "1.0", "--netlist", str(FINGERS)], cwd=ROOT, capture_output=True,
+                            text=True, timeout=60)
     assert result.returncode == 0, result.stderr
     assert f"{OFF_SERIES}_id_peak_ma = 0" in result.stdout
+    assert f"{OFF_SERIES}_fingers = 24" in result.stdout
 
 
 # GENERATED BLOCK
-BEGIN = record.marker("review/spdt_lowfreq.py", "spdt-lowfreq")
+BEGIN = record.marker("review/run.py", "spdt-lowfreq")
 DOCUMENT = f"# Record\n\nWritten by hand.\n\n{BEGIN}\nold table\n{record.END_MARKER}\n\nMore by hand.\n"
 
 
@@ -133,110 +159,79 @@ def test_only_the_block_changes():
     (DOCUMENT.replace("spdt-lowfreq", "spdt-throw2"), "0 lines read"),
 ])
 def test_missing_marker_fails(text, message):
-    with pytest.raises(run.RecordError, match=message):
+    with pytest.raises(record.RecordError, match=message):
         record.replace_generated(text, BEGIN, "| new |\n")
 
 
-def test_missing_record_fails(tmp_path):
-    with pytest.raises(run.RecordError, match="no record"):
-        record.write_generated(tmp_path / "record.md", BEGIN, "| new |\n")
+def test_missing_record_fails(tmp_path, capsys):
+    assert record.finish("review.run", tmp_path / "record.md", [(BEGIN, "| new |\n")], []) == 1
+    assert "no record" in capsys.readouterr().err
 
 
-def test_drawn_cells_from_the_netlists(tmp_path):
+def test_extracted_cells_from_the_netlists(tmp_path):
     (tmp_path / "netlists").mkdir()
-    for name in ("mt_well_bias.spice", "mt_term.schematic.spice", "mt_driver_spdt.schematic.spice"):
+    for name in ("mt_well_bias.spice", "mt_core_spdt.spice", "mt_driver_spdt.schematic.spice"):
         (tmp_path / "netlists" / name).write_text("")
-    assert record.drawn_cells(tmp_path) == ["mt_well_bias"]
-    with pytest.raises(run.RecordError, match="no netlists folder"):
-        record.drawn_cells(tmp_path / "elsewhere")
+    assert record.extracted_cells(tmp_path) == ["mt_core_spdt", "mt_well_bias"]
+    assert record.extracted_cells(tmp_path / "elsewhere") is None
 
 
-# LOW-FREQUENCY RECORD
+# LOW-FREQUENCY TABLES
 def done_case(case):
     case.figures = {name: 0.5 for name in case.expected}
     case.figures.update(points=2210.0, settle_drift_v=1e-4, gain_db=-0.7)
     case.figures[f"{OFF_SERIES}_id_peak_ma"] = 1.477
-    case.schematic = ["mt_driver_spdt", "mt_term"]
+    case.figures[f"{OFF_SERIES}_fingers"] = 24
+    case.log = DRAWN_CLOSING
     return case
 
 
 def test_cases_cover_both_states_and_the_reference():
-    cases = spdt_lowfreq.spdt_cases()
+    cases = run.SPDT_LOWFREQ.cases()
     assert len(cases) == 30
-    assert {case.configuration.path for case in cases} == {"review/spdt.toml"}
+    assert {case.configuration for case in cases} == {"review/spdt.toml"}
     assert {(case.params["pin"], case.params["enable"]) for case in cases} == {
         ("-10", 1), ("3", 1), ("3", 0), ("7", 1), ("7", 0),
     }
 
 
-def test_record_shows_a_failed_run_and_the_runs_columns():
-    cases = [done_case(case) for case in spdt_lowfreq.spdt_cases()]
+def test_tables_show_a_failed_run_and_the_off_series_device(tmp_path, monkeypatch):
+    monkeypatch.setattr(run, "ROOT", tmp_path)
+    cases = [done_case(case) for case in run.SPDT_LOWFREQ.cases()]
     broken = cases[4]
     broken.figures, broken.error = {}, "spdt_lowfreq tt: ngspice: Error: timestep too small"
-    drawn = {case.tag: ["mt_well_bias"] for case in cases if not case.failed}
-    text = spdt_lowfreq.generated(cases, drawn)
+    sections, found = run.lowfreq_tables(run.SPDT_LOWFREQ, cases)
+    text = record.titled(sections)
     assert "| tt | 10 MHz | +7 dBm | both off | failed | spdt_lowfreq tt: ngspice: Error: timestep too small |" in text
-    assert "| tt | 10 MHz | +7 dBm | throw 1 on | 2210 | 0.100 | mt_driver_spdt, mt_term | mt_well_bias |" in text
-    assert "| tt | 10 MHz | +7 dBm | throw 1 on | 1.4770 | 0.500 | **0.500** |" in text
+    assert "| tt | 10 MHz | +7 dBm | throw 1 on | 2210 | 0.100 |" in text
+    assert "| tt | 10 MHz | +7 dBm | throw 1 on | 1.477 | 24 | 0.500 | **0.500** |" in text
+    assert "| 10 MHz | every rule | all three | none | -10 | tt, ff_cold, ff_hot | ff_cold, ff_hot | tt |" in text
+    assert "### Throw 2 series device" in text
+    assert found == [f"spdt_lowfreq {broken.tag}: spdt_lowfreq tt: ngspice: Error: timestep too small"]
 
 
-def test_main_fails_on_a_failed_run(tmp_path, monkeypatch):
-    def simulate(case):
-        done_case(case)
-        folder = tmp_path / run.RUNS / case.bench / case.tag / "netlists"
-        folder.mkdir(parents=True)
-        (folder / "mt_well_bias.spice").write_text("")
-        if case.corner == "ff_hot" and case.params["enable"] == 0:
-            case.figures, case.error = {}, f"no figure {OFF_SERIES}_id_peak_ma"
-        return case
-
-    (tmp_path / "doc").mkdir()
-    (tmp_path / spdt_lowfreq.RECORD).write_text(DOCUMENT)
-    monkeypatch.setattr(spdt_lowfreq, "ROOT", tmp_path)
-    monkeypatch.setattr(run, "simulate", simulate)
-    assert spdt_lowfreq.main(["-j", "1"]) == 1
-    text = (tmp_path / spdt_lowfreq.RECORD).read_text()
-    # four runs, each in the runs, stress and off series tables and as bare cells in the two device tables
-    assert text.count(f"failed | no figure {OFF_SERIES}_id_peak_ma |") == 4 * 3
-    assert text.count("| ff_hot | 10 MHz | +7 dBm | both off |" + " failed |" * len(SPDT_DEVICES)) == 2
-    assert text.startswith("# Record\n\nWritten by hand.\n") and text.endswith("\n\nMore by hand.\n")
+def test_simulate_fails_a_schematic_cell_of_the_spdt(tmp_path, monkeypatch):
+    case = run.SPDT_LOWFREQ.cases()[0]
+    monkeypatch.setattr(run, "ROOT", tmp_path)
+    monkeypatch.setattr(subprocess, "run",
+                        lambda command, **options: subprocess.CompletedProcess(command, 0, SCHEMATIC_CLOSING, ""))
+    run.simulate(case)
+    assert case.error == "mt_driver_spdt ran from the schematic, not from the layout"
 
 
-def test_main_fails_without_markers(tmp_path, monkeypatch):
-    (tmp_path / "doc").mkdir()
-    (tmp_path / spdt_lowfreq.RECORD).write_text("# Record\n")
-    monkeypatch.setattr(spdt_lowfreq, "ROOT", tmp_path)
-    monkeypatch.setattr(run, "simulate", done_case)
-    assert spdt_lowfreq.main(["-j", "1"]) == 1
-    assert (tmp_path / spdt_lowfreq.RECORD).read_text() == "# Record\n"
-
-
-def test_simulate_fails_on_a_missing_figure(tmp_path, monkeypatch):
-    case = spdt_lowfreq.spdt_case("tt", 10e6, 7, 1)
+def test_simulate_fails_on_a_missing_current(tmp_path, monkeypatch):
+    case = run.SPDT_LOWFREQ.cases()[1]
     log = tmp_path / run.RUNS / case.bench / case.tag / "spec" / case.bench / "tt" / "post.log"
     log.parent.mkdir(parents=True)
-    figures = [name for name in case.expected if name != f"{OFF_SERIES}_id_peak_ma"]
-    log.write_text("".join(f"{name} = 0.5\n" for name in figures))
+    log.write_text("".join(f"{name} = 0.5\n" for name in case.expected if name != f"{OFF_SERIES}_id_peak_ma"))
     monkeypatch.setattr(run, "ROOT", tmp_path)
-    monkeypatch.setattr(subprocess, "run", lambda command, **options: subprocess.CompletedProcess(command, 0, CLOSING, ""))
+    stdout = f"spdt_lowfreq tt: points=2210\n{DRAWN_CLOSING}"
+    monkeypatch.setattr(subprocess, "run", lambda command, **options: subprocess.CompletedProcess(command, 0, stdout, ""))
     run.simulate(case)
     assert case.error == f"no figure {OFF_SERIES}_id_peak_ma"
 
 
-def test_simulate_fails_a_schematic_well_bias(tmp_path, monkeypatch):
-    case = spdt_lowfreq.spdt_case("tt", 10e6, 7, 1)
-    stdout = CLOSING.replace("mt_shunt2;", "mt_shunt2, mt_well_bias;")
-    monkeypatch.setattr(run, "ROOT", tmp_path)
-    monkeypatch.setattr(subprocess, "run", lambda command, **options: subprocess.CompletedProcess(command, 0, stdout, ""))
-    run.simulate(case)
-    assert case.error == "mt_well_bias ran from its schematic, not from its layout"
-
-
 # THROW 2 RECORD
-# The SPDT's core, driver and well bias are drawn, so signoff names no schematic cell
-DRAWN_CLOSING = "Not a sign-off. Configured netlists; runs in x\n"
-
-
 def compression_run(tmp_path, name, bench, where, figures=None, notes=(), closing=DRAWN_CLOSING):
     folder = tmp_path / name
     post = folder / "spec" / bench / where.replace(" ", "_").replace("=", "_") / "post.log"
@@ -257,7 +252,7 @@ def compression_run(tmp_path, name, bench, where, figures=None, notes=(), closin
 
 def throw2_main(tmp_path, first, second):
     path = tmp_path / "record.md"
-    path.write_text(DOCUMENT.replace("spdt_lowfreq.py through make spdt-lowfreq", "spdt_throw2.py through make spdt-throw2"))
+    path.write_text(DOCUMENT.replace("run.py through make spdt-lowfreq", "spdt_throw2.py through make spdt-throw2"))
     status = spdt_throw2.main([str(first[0]), str(first[1]), str(second[0]), str(second[1]), str(path)])
     return status, path.read_text()
 
@@ -269,8 +264,10 @@ def test_throw2_record_sets_both_throws_side_by_side(tmp_path):
     status, text = throw2_main(tmp_path, first, second)
     assert status == 0
     assert ("| 1 | signoff/mikro_throw_spdt.toml | compression | tt | +12.40 | -0.520 | 0.1000 | pws_2 | +20.00 | +11.20 |"
-            " 194690 |  | mt_core_spdt, mt_driver_spdt, mt_well_bias |") in text
+            " 194690 |") in text
     assert "| 2 | review/spdt.toml | compression_throw2 | tt sel=1.0 | +12.40 | -0.520 | 0.1000 | pws_1 | not reached by +20 |" in text
+    assert ("| throw1 | signoff/mikro_throw_spdt.toml | mt_core_spdt, mt_driver_spdt, mt_well_bias |"
+            " mt_core_spdt, mt_driver_spdt, mt_well_bias | none | drawn cells as configured |") in text
     assert "| +20 | 0.100 | 0.100 |" in text
     assert "Written by hand." in text
 
@@ -279,7 +276,7 @@ def test_throw2_failed_run_is_a_row_and_fails(tmp_path):
     first = compression_run(tmp_path, "throw1", "compression", "tt")
     folder, log = compression_run(tmp_path, "throw2", "compression_throw2", "tt sel=1.0")
     log.write_text("compression_throw2 tt sel=1.0: the post of bench compression_throw2 exited with 1; see x/post.log\n"
-                   + CLOSING)
+                   + DRAWN_CLOSING)
     status, text = throw2_main(tmp_path, first, (folder, log))
     assert status == 1
     assert "| 2 | review/spdt.toml | compression_throw2 | tt sel=1.0 | failed | the post of bench compression_throw2 exited with 1 |" in text
@@ -296,20 +293,16 @@ def test_throw2_missing_figure_fails(tmp_path):
     assert "failed | no figure watch_well_peak_16dbm_v |" in text
 
 
-def test_throw2_schematic_cell_fails(tmp_path):
-    first = compression_run(tmp_path, "throw1", "compression", "tt", closing=CLOSING)
+@pytest.mark.parametrize("closing, message", [
+    (SCHEMATIC_CLOSING, "mt_driver_spdt ran from the schematic, not from the layout"),
+    ("", "signoff printed no closing line"),
+])
+def test_throw2_schematic_cell_or_no_closing_line_fails(tmp_path, closing, message):
+    first = compression_run(tmp_path, "throw1", "compression", "tt", closing=closing)
     second = compression_run(tmp_path, "throw2", "compression_throw2", "tt sel=1.0")
     status, text = throw2_main(tmp_path, first, second)
     assert status == 1
-    assert "| 1 | signoff/mikro_throw_spdt.toml | compression | tt | failed | mt_driver_spdt ran from its schematic, not from its layout |" in text
-
-
-def test_throw2_missing_closing_line_fails(tmp_path):
-    first = compression_run(tmp_path, "throw1", "compression", "tt", closing="")
-    second = compression_run(tmp_path, "throw2", "compression_throw2", "tt sel=1.0")
-    status, text = throw2_main(tmp_path, first, second)
-    assert status == 1
-    assert "| 1 | signoff/mikro_throw_spdt.toml | compression | tt | failed | signoff printed no closing line |" in text
+    assert f"| {message} |" in text.split("### Compression")[0]
 
 
 def test_throw2_missing_log_fails(tmp_path):

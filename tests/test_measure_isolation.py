@@ -1,16 +1,12 @@
-import subprocess
-import sys
-from pathlib import Path
-
 import numpy as np
 import pytest
 
 from measure import rawfile
 from measure.report import MeasureError
 from measure.sparam import network_from_vectors
-from review.isolation import isolation_figures
+from measure.isolation import isolation_figures
+from tests.casefiles import run_module
 
-ROOT = Path(__file__).parents[1]
 
 
 def sweep(freq, isolation_db):
@@ -50,10 +46,7 @@ def test_sweep_short_of_3_ghz():
 
 # COMMAND LINE
 def run(*arguments):
-    return subprocess.run(
-        [sys.executable, "-m", "review.isolation", *map(str, arguments)],
-        cwd=ROOT, capture_output=True, text=True, timeout=60,
-    )
+    return run_module("measure.isolation", *arguments)
 
 
 def test_cli(tmp_path):
@@ -71,4 +64,4 @@ def test_cli_without_a_raw_file(tmp_path):
     result = run(tmp_path / "sparam.raw")
     assert result.returncode != 0
     assert result.stdout == ""
-    assert result.stderr.startswith("review.isolation: error: no raw file")
+    assert result.stderr.startswith("measure.isolation: error: no raw file")

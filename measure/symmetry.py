@@ -34,7 +34,7 @@ def millivolts(text):
 
 
 def main(argv=None):
-    parser = Parser(prog="review.symmetry", description="Third harmonic of drain currents driven about vds = 0.")
+    parser = Parser(prog="measure.symmetry", description="Third harmonic of drain currents driven about vds = 0.")
     parser.add_argument("raw")
     parser.add_argument("--mv", required=True, help="amplitudes in mV, comma separated; source VD<mV> drives each")
     parser.add_argument("--freq", type=float, required=True)
@@ -52,4 +52,4 @@ def main(argv=None):
 
 
 if __name__ == "__main__":
-    run("review.symmetry", main)
+    run("measure.symmetry", main)

@@ -1,3 +1,6 @@
+import re
+from pathlib import Path
+
 import numpy as np
 
 from measure import rawfile
@@ -49,11 +52,15 @@ def _throw(number):
 
 SPDT_DEVICES = {**TERMINATION, **_throw(1), **_throw(2)}
 
-# Throw 2's series device, off while throw 1 passes the signal. nfet_01v8 is a subcircuit
-# of the kit around one BSIM4 instance, which holds the drain current. ngspice writes the
-# saved @m...[id] to the raw file as i(@m...[id]).
+# Throw 2's series device, off while throw 1 passes the signal. The extracted core holds it as
+# fingers on the same four nets, each a kit subcircuit around one BSIM4 instance. ngspice gives
+# such an instance's [id] with the higher of its two ends as the drain, so it never goes negative
+# and does not depend on which way the extraction turned the finger, and the fingers' sum is the
+# device's current. A saved @m...[id] is written to the raw file as i(@m...[id]).
 OFF_SERIES = "throw2_series_m1"
-OFF_SERIES_CURRENT = "i(@m.xdut.xcore.xseries_2.xm1.msky130_fd_pr__nfet_01v8[id])"
+OFF_SERIES_GATE = "xseries_2_g1"
+FINGER_CURRENT = "i(@m.xdut.xcore.{}.msky130_fd_pr__nfet_01v8[id])"
+FINGER_VECTOR = re.compile(r"^i\(@m\.xdut\.xcore\.(\w+)\.msky130_fd_pr__nfet_01v8\[id\]\)$")
 
 
 # PROBES
@@ -74,6 +81,34 @@ def probe(vectors, name, source="raw file"):
     if len(found) > 1:
         raise MeasureError(f"both {' and '.join(repr(each) for each in found)} in {source}")
     return rawfile.vector(vectors, found[0], source)
+
+
+# FINGERS OF THE OFF SERIES DEVICE
+def series_fingers(netlist, source="netlist"):
+    # instances of mt_core_spdt that are fingers of the off series device
+    fingers, inside = [], False
+    for line in netlist.lower().splitlines():
+        words = line.split()
+        if words[:2] == [".subckt", "mt_core_spdt"]:
+            inside = True
+        elif inside and words[:1] == [".ends"]:
+            break
+        elif inside and words[5:6] == ["sky130_fd_pr__nfet_01v8"] and words[2] == OFF_SERIES_GATE:
+            if {words[1], words[3]} != {"rfi", "rfa2"}:
+                raise MeasureError(f"{words[0]} on gate {OFF_SERIES_GATE} in {source} is not between RFI and RFA2")
+            fingers.append(words[0])
+    if not fingers:
+        raise MeasureError(f"no finger of throw 2's series device in {source}")
+    return fingers
+
+
+def off_series_current(vectors, fingers, source="raw file"):
+    saved = {match[1] for name in vectors if (match := FINGER_VECTOR.match(name))}
+    if saved != set(fingers):
+        unsaved, strays = sorted(set(fingers) - saved), sorted(saved - set(fingers))
+        raise MeasureError(f"the saved finger currents are not the netlist's fingers: {len(unsaved)} not saved"
+                           f" ({', '.join(unsaved[:4])}), {len(strays)} saved for no finger ({', '.join(strays[:4])})")
+    return sum(rawfile.vector(vectors, FINGER_CURRENT.format(finger), source) for finger in fingers)
 
 
 # PEAKS OVER A WINDOW
@@ -170,10 +205,11 @@ def lowfreq(vectors, freq, pin_dbm, periods, settled, source="raw file"):
     figures, drift = stress_figures(time, node, start, stop, DEVICES)
     figures["gain_db"] = gain_db(time, node("rf_out"), freq, pin_dbm, start, stop)
     figures["settle_drift_v"] = drift
+    figures["points"] = int(time.size)
     return figures
 
 
-def spdt_lowfreq(vectors, freq, pin_dbm, periods, settled, enable, source="raw file"):
+def spdt_lowfreq(vectors, freq, pin_dbm, periods, settled, enable, fingers, source="raw file"):
     # Throw 1 on, or both throws off
     time = rawfile.vector(vectors, "time", source)
     node = _nodes(vectors, time, source)
@@ -187,15 +223,16 @@ def spdt_lowfreq(vectors, freq, pin_dbm, periods, settled, enable, source="raw f
     figures["isolation_out2_db"] = -gain_db(time, node("rf_out2"), freq, pin_dbm, start, stop)
     figures["settle_drift_v"] = drift
 
-    current = rawfile.vector(vectors, OFF_SERIES_CURRENT, source)
+    current = off_series_current(vectors, fingers, source)
     figures[f"{OFF_SERIES}_id_peak_ma"] = float(np.max(np.abs(current[window_mask(time, start, stop)]))) * 1e3
+    figures[f"{OFF_SERIES}_fingers"] = len(fingers)
     figures["points"] = int(time.size)
     return figures
 
 
 # COMMAND LINE
 def main(argv=None):
-    parser = Parser(prog="review.peaks", description="Device stress and gain from one large-signal transient.")
+    parser = Parser(prog="measure.peaks", description="Device stress and gain from one large-signal transient.")
     parser.add_argument("raw")
     parser.add_argument("--freq", type=float, required=True)
     parser.add_argument("--pin-dbm", type=float, required=True, help="available source power")
@@ -204,17 +241,23 @@ def main(argv=None):
     parser.add_argument("--switch", choices=["single", "spdt"], default="single")
     # signoff passes a parameter as a float, so EN arrives as 1.0 or 0.0
     parser.add_argument("--enable", type=float, help="EN of the SPDT run, 1 or 0; SEL is low")
+    parser.add_argument("--netlist", help="the SPDT run's netlist, which names the off series device's fingers")
     arguments = parser.parse_args(argv)
-    if arguments.switch == "spdt" and arguments.enable not in (0, 1):
-        parser.error(f"--switch spdt needs --enable 1 or 0, not {arguments.enable}")
+    if arguments.switch == "spdt" and (arguments.enable not in (0, 1) or not arguments.netlist):
+        parser.error(f"--switch spdt needs --enable 1 or 0 and --netlist, not {arguments.enable} and {arguments.netlist}")
 
     vectors = rawfile.read(arguments.raw)
     timing = (arguments.freq, arguments.pin_dbm, arguments.periods, arguments.settled)
     if arguments.switch == "spdt":
-        emit(spdt_lowfreq(vectors, *timing, bool(arguments.enable), arguments.raw))
+        try:
+            netlist = Path(arguments.netlist).read_text()
+        except OSError as error:
+            raise MeasureError(f"cannot read the netlist: {error}") from None
+        fingers = series_fingers(netlist, arguments.netlist)
+        emit(spdt_lowfreq(vectors, *timing, bool(arguments.enable), fingers, arguments.raw))
     else:
         emit(lowfreq(vectors, *timing, arguments.raw))
 
 
 if __name__ == "__main__":
-    run("review.peaks", main)
+    run("measure.peaks", main)

@@ -10,11 +10,11 @@ def isolation_figures(network):
 
 # COMMAND LINE
 def main(argv=None):
-    parser = Parser(prog="review.isolation", description="Isolation and match, switch off, with 3 GHz isolation.")
+    parser = Parser(prog="measure.isolation", description="Isolation and match, switch off, with 3 GHz isolation.")
     parser.add_argument("raw")
     arguments = parser.parse_args(argv)
     emit(isolation_figures(sparam.network_from_raw(arguments.raw)))
 
 
 if __name__ == "__main__":
-    run("review.isolation", main)
+    run("measure.isolation", main)

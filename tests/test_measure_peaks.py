@@ -1,7 +1,4 @@
 import re
-import subprocess
-import sys
-from pathlib import Path
 
 import numpy as np
 import pytest
@@ -9,7 +6,7 @@ import pytest
 from measure import rawfile
 from measure.report import MeasureError
 from measure.waveform import emf_for_dbm
-from review.peaks import (
+from measure.peaks import (
     DEVICES,
     GROUND,
     extracted_name,
@@ -21,8 +18,8 @@ from review.peaks import (
     probe,
     worst,
 )
+from tests.casefiles import ROOT, run_module
 
-ROOT = Path(__file__).parents[1]
 FREQ = 10e6
 PERIODS = 4
 SETTLED = 300e-9
@@ -155,7 +152,8 @@ def test_series_device_stress_and_gain():
     assert figures["gate_channel_term_m1_v"] == pytest.approx(0.0)
     assert figures["gain_db"] == pytest.approx(-6.0206, abs=1e-3)
     assert figures["settle_drift_v"] == pytest.approx(0.0, abs=1e-6)
-    assert len(figures) == 2 * len(DEVICES) + 2
+    assert len(figures) == 2 * len(DEVICES) + 3
+    assert figures["points"] == vectors["time"].size
 
 
 def test_ground_terminal_reads_zero():
@@ -213,10 +211,7 @@ def test_deck_saves_every_terminal():
 
 # COMMAND LINE
 def run(*arguments):
-    return subprocess.run(
-        [sys.executable, "-m", "review.peaks", *map(str, arguments)],
-        cwd=ROOT, capture_output=True, text=True, timeout=60,
-    )
+    return run_module("measure.peaks", *arguments)
 
 
 def test_cli(tmp_path):
@@ -235,7 +230,7 @@ def test_cli_failures(tmp_path):
     result = run(tmp_path / "lowfreq.raw", "--freq", FREQ, "--pin-dbm", 7, "--periods", PERIODS, "--settled", SETTLED)
     assert result.returncode != 0
     assert result.stdout == ""
-    assert "review.peaks: error: no raw file" in result.stderr
+    assert "measure.peaks: error: no raw file" in result.stderr
 
     garbled = tmp_path / "garbled.raw"
     rawfile.write(garbled, quiet_run())

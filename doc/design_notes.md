@@ -113,13 +113,13 @@ The first assembly shorted GS, GT, VDNW and several p-well ports in LVS. Magic's
 
 ## Low-frequency probes on the extracted core
 
-The first `make lowfreq` on the extracted core lost every gate and inner net without an ngspice error. signoff renames schematic probes onto the flat extracted names only through a cell that the deck instantiates itself, and the low-frequency deck reaches the core as XCORE inside mikro_throw, so v(XDUT.XCORE.XTERM.G1) stayed unrenamed and ngspice dropped the .save. The run failed only because the measurement then found no vector. The deck now saves both spellings, and review/peaks.py takes the one that exists and fails when neither or both do. The review runs also fail when signoff's closing line lists mt_core among the cells it ran from the schematic.
+The first `make lowfreq` on the extracted core lost every gate and inner net without an ngspice error. signoff renames schematic probes onto the flat extracted names only through a cell that the deck instantiates itself, and the low-frequency deck reaches the core as XCORE inside mikro_throw, so v(XDUT.XCORE.XTERM.G1) stayed unrenamed and ngspice dropped the .save. The run failed only because the measurement then found no vector. The deck now saves both spellings, and measure/peaks.py takes the one that exists and fails when neither or both do. The review runs also fail when signoff's closing line lists mt_core among the cells it ran from the schematic.
 
 ## Series device narrowed for the rated return
 
 The first drawn core kept the 160 um series device, with met1 on half of each finger and the source and drain straps leaving on opposite sides. It missed the rated-return row at two corners, 34.75 dB at ss_hot (`signoff sim`, extracted core). Its RFI-RFA coupling was 15.0 fF, but removing every extracted capacitor from the netlist only brought the row to 35.35 dB. The rest comes from the finger-by-finger netlist, in which the off device carries more capacitance than the schematic's single device. The intrinsic isolation at ss_hot fell from 47.1 dB on the schematic to 43.5 dB.
 
-The rated return alone allows about 36.4 dB, 20 log(50 ohm / |Z|) with |Z| = 0.76 ohm at 3 GHz. The intrinsic path adds to it nearly in phase, which the figures above imply, so the row needs about 46 dB of intrinsic isolation at its worst corner. The series device is now 120 um in 24 fingers, the plan's own figure, with its gate resistor at 37.5 kohm and its p-well resistor at 458 kohm so both time constants stay as they were. It is 9.3 ohm on at ss_hot, and insertion loss rises to 1.02 dB there, against 1.8 dB. Isolation at ss_hot rises to 46.0 dB and the rated-return row to 35.41 dB at its worst corner (ff_hot, `signoff run`). The recorded crossing ss_reslow_hot reads 35.12 dB (`make crossings`), which is the thinnest margin of the design.
+The rated return alone allows about 36.4 dB, 20 log(50 ohm / |Z|) with |Z| = 0.76 ohm at 3 GHz. The intrinsic path adds to it nearly in phase, which the figures above imply, so the row needs about 46 dB of intrinsic isolation at its worst corner. The series device is now 120 um in 24 fingers, the plan's own figure, with its gate resistor at 37.5 kohm and its p-well resistor at 458 kohm so both time constants stay as they were. It is 9.3 ohm on at ss_hot, and insertion loss rises to 1.02 dB there, against 1.8 dB. Isolation at ss_hot rises to 46.0 dB and the rated-return row to 35.41 dB at its worst corner (ff_hot, `signoff run`). The recorded crossing ss_reslow_hot reads 35.11 dB (`make crossings`), which is the thinnest margin of the design.
 
 ## Termination fault after the core was drawn
 
@@ -257,6 +257,6 @@ The first sign-off of the drawn SPDT took 24 minutes for its rows alone. The com
 - The interlock fault moved to signoff/mt_driver_spdt.toml, where the driver's 82 ns bench catches it in seconds. Its patch carries the slip into the layout script, so it moves the same drawn driver that mikro_throw_spdt simulates.
 - We also tried starting every configuration at once. The single throw's run then took 24.6 minutes against 12.8 minutes alone, because the two whole-circuit runs only share the same cores, so `make signoff` still runs the configurations one after another.
 
-### Low-frequency record not yet on the drawn cells
+### Low-frequency record on the drawn cells
 
-The SPDT's low-frequency record (`make spdt-lowfreq`) still holds its schematic run. Its deck reads the drain current of throw 2's series device as the kit's BSIM4 instance inside one sky130_fd_pr__nfet_01v8, and the extracted core holds that device as 24 fingers numbered by the extraction (X1, X24 and so on, some with drain and source exchanged), so that probe names no device of the drawn core (read from build/extracted/mt_core_spdt.spice; the run on the drawn cells was not made). The record needs the fingers' currents summed with their orientation before it can be rerun.
+The SPDT's low-frequency record first ran on the schematic, because its deck read the drain current of throw 2's series device as the kit's BSIM4 instance inside one sky130_fd_pr__nfet_01v8, and the extracted core holds that device as 24 fingers numbered by the extraction (X1, X24 and so on, some with drain and source exchanged). The deck now saves each finger's current, and the post sums the fingers that it finds on that device's gate net in the run's netlist, failing unless the saved currents are exactly those. Summing with each finger's orientation first gave 1.8e-14 mA (a scratch `signoff sim` run at tt, 10 MHz and +7 dBm that is not kept), because ngspice reports a BSIM4 instance's [id] with the higher of its two ends as the drain, so the fingers turned one way cancelled those turned the other. On the drawn cells the device conducts 1.53 mA peak at 10 MHz, +7 dBm and tt, and 2.24 mA at ff_cold, against 1.48 and 2.13 mA on the schematic (`make spdt-lowfreq`).
