@@ -31,7 +31,7 @@ mikro-throw is a nonreflective single-pole single-throw RF switch for 10 MHz to 
 
 The integrator joins seven pins of the hard macro: RF_IN, EN, VDD, VSS and VSST, and RFA and RFB, where L1 (RFA to RFB) and L2 (RFB to RF_OUT) attach. The macro's LEF also has pins for VDNW and the eleven p-well ports. They serve only the junction stand-ins of the simulations and must be left unconnected.
 
-VSS and VSST must be joined off the IP through a shared return of at most 0.1 ohm and 40 pH. A larger shared impedance carries the termination current and lifts the shunt return, so isolation falls to about 20 log(50 ohm / |Z|). With 0.1 ohm and 100 pH shared it reads 28.9 dB, and with the pins returned apart it stays above 47.6 dB for up to 1 ohm and 100 pH each (`make returns`, tt, extracted core, doc/review_returns.md).
+VSS and VSST must be joined off the IP through a shared return of at most 0.1 ohm and 40 pH. A larger shared impedance carries the termination current and lifts the shunt return, so isolation falls to about 20 log(50 ohm / |Z|). With 0.1 ohm and 100 pH shared it reads 28.9 dB, and with the pins returned apart it stays above 47.6 dB for up to 1 ohm and 100 pH each (`make returns`, tt, extracted cells, doc/review_returns.md).
 
 ## Results
 
@@ -40,11 +40,11 @@ Every block is drawn in Magic and extracted with capacitance only. Every figure 
 | Figure | Limit | tt | Worst | Worst corner | Margin |
 |---|---|---|---|---|---|
 | Insertion loss, 10 MHz to 3 GHz | at most 1.8 dB | 0.81 dB | 1.02 dB | ss_hot | 0.78 dB |
-| Isolation, 10 MHz to 3 GHz | at least 35 dB | 51.5 dB | 46.0 dB | ss_hot | 11.0 dB |
-| Isolation at 1 GHz (stretch) | at least 45 dB | 59.6 dB | 54.7 dB | ss_hot | 9.7 dB |
+| Isolation, 10 MHz to 3 GHz | at least 35 dB | 51.3 dB | 46.0 dB | ss_hot | 11.0 dB |
+| Isolation at 1 GHz (stretch) | at least 45 dB | 59.4 dB | 54.7 dB | ss_hot | 9.7 dB |
 | S11, on | at most -10 dB | -19.0 dB | -17.6 dB | ss_hot | 7.6 dB |
 | S22, on | at most -10 dB | -21.6 dB | -19.7 dB | ss_hot | 9.7 dB |
-| S11, off | at most -10 dB | -26.8 dB | -18.3 dB | ff_cold | 8.3 dB |
+| S11, off | at most -10 dB | -26.9 dB | -18.3 dB | ff_cold | 8.3 dB |
 | S11, off, 10 mismatch samples | at most -10 dB | -26.6 dB (worst sample) | | tt | 16.6 dB |
 | Input 1 dB compression at 1 GHz | at least +3 dBm (stretch +7) | +20.3 dBm | +19.2 dBm | ff_hot | 16.2 dB |
 | Switching time, EN rising | at most 50 ns | 9.3 ns | 10.7 ns | ss_hot | 39.3 ns |
@@ -52,11 +52,11 @@ Every block is drawn in Magic and extracted with capacitance only. Every figure 
 | Loss at 1 GHz, whole circuit, transient | at most 1.8 dB | 0.79 dB | 0.99 dB | ss_hot | 0.81 dB |
 | Isolation at 1 GHz, whole circuit, transient | at least 35 dB | 59.5 dB | 55.0 dB | ss_hot | 20.0 dB |
 | Static supply current | at most 2 uA | 0.7 nA | | tt only | 2.0 uA |
-| Isolation with the rated shared return | at least 35 dB | 36.0 dB | 35.4 dB | ff_hot | 0.41 dB |
+| Isolation with the rated shared return | at least 35 dB | 36.0 dB | 35.4 dB | ff_hot | 0.40 dB |
 | IIP3 at 1 GHz (model) | at least +12 dBm | +38.9 dBm | +34.9 dBm | ss_cold | 22.9 dB |
 | Model loss at 1 GHz against the extracted core | within 0.2 dB | 0.00 dB | 0.07 dB | ss_cold | 0.13 dB |
 
-The specification judges the static supply current on the schematic, and here it is judged on the extracted cells. The project's own rows hold what the design review asked of the circuit. The first five come from the same run, and each drawn cell's configuration holds one row on that cell alone.
+The specification judges the static supply current on the schematic, and here it is judged on the extracted cells. The project's own rows hold what the design review asked of the circuit. The first six come from the same run, and each drawn cell's configuration holds one row on that cell alone.
 
 | Figure | Run | Limit | tt | Worst | Worst corner | Margin |
 |---|---|---|---|---|---|---|
@@ -64,12 +64,14 @@ The specification judges the static supply current on the schematic, and here it
 | Longest on-state gate time constant | mikro_throw | at most 10 ns | 7.4 ns | 8.3 ns | ss_hot | 1.7 ns |
 | Shortest p-well time constant | mikro_throw | at least 50 ns | 98 ns | 76 ns | ff_cold | 26 ns |
 | Series gate 13 us after EN is released from high | mikro_throw | at most 0.1 V | 0.0 V | 0.0 V | every corner | 0.1 V |
+| EN input current, EN high | mikro_throw | at most 1 uA | 0.48 uA | 0.86 uA | ff_cold | 0.14 uA |
+| Largest voltage at RF_OUT within 100 ns of an EN edge, no RF signal | mikro_throw | at most 10 mV | 2.07 mV | 2.54 mV | ff_cold | 7.46 mV |
 | Core alone, isolation between the line inductors | mt_core | at least 35 dB | 51.8 dB | 46.6 dB | ss_hot | 11.6 dB |
 | Driver delay, EN to GS and GT, both edges | mt_driver | at most 2 ns | 0.26 ns | 0.49 ns | ss_cold | 1.51 ns |
 | VDNW within 1% of VDD after a 1 us ramp | mt_well_bias | at most 5 us | 1.63 us | 2.05 us | ss_hot | 2.95 us |
-| Whole macro, isolation with the rated shared return | mt_macro | at least 35 dB | 36.0 dB | 35.4 dB | ff_hot | 0.41 dB |
+| Whole macro, isolation with the rated shared return | mt_macro | at least 35 dB | 36.0 dB | 35.4 dB | ff_hot | 0.40 dB |
 
-The compression point lies far above the rows because the gates and p-wells follow the swing at 1 GHz. The p-well junction stand-ins cannot conduct, so the compression bench also watches every p-well against the voltage at which the kit's junction of that well passes 1 uA. No p-well gets there below +23.0 dBm (ss_cold, the forward-bias power), so the compression figures above stand. Below 100 MHz the gates and p-wells no longer follow. At 10 MHz and +3 dBm the on series device then sees 2.24 V between gate and channel at tt and 2.42 V at ff_cold, against the 1.8 V rating of nfet_01v8, and 2.66 V at +7 dBm (`make lowfreq`, extracted core, doc/review_lowfreq.md). Gain drops by 0.5 dB at most there. Until a gate-resistor bypass mode exists, the input power below 100 MHz is limited by this oxide stress, not by compression.
+The compression point lies far above the rows because the gates and p-wells follow the swing at 1 GHz. The p-well junction stand-ins cannot conduct, so the compression bench also watches every p-well against the voltage at which the kit's junction of that well passes 1 uA. No p-well gets there below +23.0 dBm (ss_cold, the forward-bias power), so the compression figures above stand. Below 100 MHz the gates and p-wells no longer follow. At 10 MHz and +3 dBm the on series device then sees 2.24 V between gate and channel at tt and 2.42 V at ff_cold, against the 1.8 V rating of nfet_01v8, and 2.66 V at +7 dBm (`make lowfreq`, extracted cells, doc/review_lowfreq.md). Gain drops by 0.5 dB at most there. Until a gate-resistor bypass mode exists, the input power below 100 MHz is limited by this oxide stress, not by compression.
 
 The model's third-order products rise at 3 dB/dB from -16 dBm per tone, and its IIP3 is taken from the lowest powers on that slope. On the transistors the products rise at about 2 dB/dB, because the kit's BSIM4 current is not smooth through zero drain-source voltage, so the transistors have no IIP3 by the specification's measure. `make iip3-transistors` records both side by side at each power (Third-order intercept on transistors, Results).
 
@@ -146,12 +148,12 @@ Every figure below comes from `signoff run signoff/mikro_throw_spdt.toml` over t
 |---|---|---|---|---|---|
 | Insertion loss, throw 1 and throw 2 | at most 1.8 dB | 0.83 dB | 1.05 dB | ss_hot | 0.75 dB |
 | Isolation to the off throw, the other on | at least 35 dB | 49.5 dB | 44.9 dB | ss_hot | 9.9 dB |
-| Isolation, both throws off | at least 35 dB | 51.4 dB | 46.2 dB | ss_hot | 11.2 dB |
+| Isolation, both throws off | at least 35 dB | 51.4 dB | 46.1 dB | ss_hot | 11.1 dB |
 | Throw-to-throw isolation | at least 35 dB | 51.1 dB | 46.8 dB | ss_hot | 11.8 dB |
 | Isolation to the off throw, VSS1 and VSS2 sharing the rated return | at least 35 dB | 49.6 dB | 45.1 dB | ss_hot | 10.1 dB |
 | Isolation, both off, VSS1, VSS2 and VSST sharing the rated return | at least 35 dB | 35.9 dB | 35.4 dB | ff_hot | 0.42 dB |
 | S11, either throw on | at most -10 dB | -18.0 dB | -16.5 dB | ss_hot | 6.5 dB |
-| S11, both off | at most -10 dB | -21.6 dB | -17.4 dB | ff_cold | 7.4 dB |
+| S11, both off | at most -10 dB | -21.5 dB | -17.4 dB | ff_cold | 7.4 dB |
 | S22 at the on throw | at most -10 dB | -21.6 dB | -19.7 dB | ss_hot | 9.7 dB |
 | Input 1 dB compression at 1 GHz, throw 1 with throw 2 off | at least +3 dBm (stretch +7) | +16.8 dBm | +15.8 dBm | ff_cold | 12.8 dB |
 | Switching time, EN rising | at most 50 ns | 8.7 ns | 9.7 ns | ss_hot | 40.3 ns |
@@ -165,6 +167,9 @@ Every figure below comes from `signoff run signoff/mikro_throw_spdt.toml` over t
 | Series gates 13 us after EN is released | at most 0.1 V | 0.0 V | 0.0 V | every corner | 0.1 V |
 | Throw 2's series gate 13 us after SEL is released | at most 0.1 V | 0.0 V | 0.0 V | every corner | 0.1 V |
 | Throw 1's series drive 13 us after SEL is released | at least 1.5 V | 1.80 V | 1.62 V | every 1.62 V corner | 0.12 V |
+| EN input current, EN high | at most 1 uA | 0.48 uA | 0.86 uA | ff_cold | 0.14 uA |
+| SEL input current, SEL high | at most 1 uA | 0.48 uA | 0.86 uA | ff_cold | 0.14 uA |
+| Largest voltage at RF_OUT1 or RF_OUT2 within 100 ns of an EN or SEL edge, no RF signal | at most 10 mV | 2.19 mV | 2.75 mV | ff_cold | 7.25 mV |
 
 The drawn cells have their own configurations, each with one row on the cell alone.
 
@@ -185,7 +190,7 @@ The three cells cover 55,419 um2. No SPDT macro is drawn, so the top cell joins 
 
 ![Layout of mt_core_spdt with its leaves named](doc/plots/layout_spdt.png)
 
-Throw 2 gives the same P1dB as throw 1 at tt on the drawn cells (`make spdt-throw2`, doc/review_spdt_throw2.md). On the schematic with estimated wire loads, below 100 MHz the off series device of the open throw conducts at +7 dBm, 1.48 mA peak at 10 MHz and tt and 2.13 mA at ff_cold, and the off series devices' junctions pass 0.4 V of forward bias there (`make spdt-lowfreq`, doc/review_spdt_lowfreq.md). As in the single throw, the on series device is over its gate rating below 100 MHz at any power.
+Throw 2 gives the same P1dB as throw 1 at tt on the drawn cells (`make spdt-throw2`, doc/review_spdt_throw2.md). Below 100 MHz the off series device of the open throw conducts at +7 dBm, 1.53 mA peak at 10 MHz and tt and 2.24 mA at ff_cold, and the off series devices' junctions pass 0.4 V of forward bias there (`make spdt-lowfreq`, extracted cells, doc/review_spdt_lowfreq.md). As in the single throw, the on series device is over its gate rating below 100 MHz at any power.
 
 ## Use
 
@@ -214,8 +219,8 @@ The project needs the `signoff` command, the sign-off tool installed on this mac
 | layout/ | the Magic scripts that draw the cells and the macro, and the scripts for its picture, the p-well sizes and the bus loads |
 | benches/ | the ngspice decks that the sign-off runs |
 | model/ | the Verilog-A model and the bench that fits it to the extracted core |
-| measure/ | S-parameter, compression, switching, two-tone and off-state power measurements |
-| review/ | the recorded review runs |
+| measure/ | S-parameter, compression, switching, two-tone and off-state power measurements, and the review runs' device peaks, drain-current symmetry and isolation posts |
+| review/ | the review runs' configurations and decks, and the generators of their record tables |
 | signoff/ | the eight configurations, the locked limits and the open items |
 | doc/ | the datasheet, design notes, the review table and the review records |
 | tests/ | pytest tests, test decks in tests/cases and planted faults in tests/faults |

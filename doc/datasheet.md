@@ -60,23 +60,23 @@ At 1 GHz the gates and p-wells follow the swing, and the input power is limited 
 |---|---|---|---|
 | tt | +20.29 | not reached by +24.00 | 0.57 |
 | ss_hot | +19.51 | +23.80 | 0.433 |
-| ss_cold | +19.70 | +23.07 | 0.677 |
+| ss_cold | +19.70 | +23.06 | 0.677 |
 | ff_hot | +19.18 | not reached by +24.00 | 0.433 |
 | ff_cold | +20.29 | not reached by +24.00 | 0.677 |
 
-The lowest forward-bias power is +23.07 dBm at ss_cold, so the maximum input power at 1 GHz is +23.0 dBm. P1dB lies below the forward-bias power at every corner, so compression sets in first.
+The lowest forward-bias power is +23.06 dBm at ss_cold, so the maximum input power at 1 GHz is +23.0 dBm. P1dB lies below the forward-bias power at every corner, so compression sets in first.
 <!-- END GENERATED input-power -->
 
 With the switch open, the isolation at 1 GHz stays at least 55 dB, and within 1 dB of its 0 dBm value, up to +10 dBm of available input power at tt, ff_hot and ss_hot. At +13 dBm the off devices start to conduct at the peaks, and isolation falls to 49.4 dB at ff_hot, with the second harmonic at RF_OUT at -41.5 dBm. The sensor's stimulus is therefore rated at +10 dBm while the switch is open (`make offpower`, extracted cells, recorded in Off-state isolation at large signal, Rating).
 
-Below 100 MHz neither the gates nor the p-wells follow. The on series device then sees VDD plus the peak port swing between gate and channel, against the 1.8 V rating of nfet_01v8. The low-frequency review run (`make lowfreq`, extracted core, recorded in Large signals below 100 MHz, Results) ran tt, ff_cold and ff_hot at +3 and +7 dBm. Its worst figures over both switch states are these.
+Below 100 MHz neither the gates nor the p-wells follow. The on series device then sees VDD plus the peak port swing between gate and channel, against the 1.8 V rating of nfet_01v8. The low-frequency review run (`make lowfreq`, extracted cells, recorded in Large signals below 100 MHz, Results) ran tt, ff_cold and ff_hot at +3 and +7 dBm. Its worst figures over both switch states are these.
 
 | Frequency | Input power | Gate-channel peak, tt | ff_cold | ff_hot | Junction forward bias, worst | Gain drop, worst |
 |---|---|---|---|---|---|---|
 | 10 MHz | +3 dBm | 2.24 V | 2.42 V | 2.07 V | 0.32 V | 0.10 dB |
 | 10 MHz | +7 dBm | 2.48 V | 2.66 V | 2.31 V | 0.47 V | 0.47 dB |
 | 100 MHz | +3 dBm | 1.91 V | 2.10 V | 1.74 V | 0.30 V | 0.01 dB |
-| 100 MHz | +7 dBm | 1.97 V | 2.16 V | 1.81 V | 0.47 V | 0.03 dB |
+| 100 MHz | +7 dBm | 1.97 V | 2.16 V | 1.81 V | 0.45 V | 0.03 dB |
 
 Every case but ff_hot at 100 MHz and +3 dBm exceeds 1.8 V, and at ff_cold the supply alone is 1.98 V. The gain drops by less than 0.5 dB, so compression gives no warning. The input power below 100 MHz is therefore not rated. A gate-resistor bypass during each EN edge would let the time constants grow far enough for the low band, and is a later mode. No large-signal run has been made between 100 MHz and 1 GHz or above 1 GHz.
 
@@ -100,10 +100,10 @@ From `signoff run signoff/mikro_throw.toml`, whose verdict is SIGNOFF PASS. Min 
 | Row | Parameter | Min | Typ | Max | Unit | Limit | Margin | Source | Status |
 |---|---|---|---|---|---|---|---|---|---|
 | insertion_loss | Insertion loss, on, 10 MHz to 3 GHz (extracted core) | 0.63 | 0.81 | 1.02 | dB | at most 1.8 dB | 0.78 | extracted | met |
-| isolation | Isolation, off, 10 MHz to 3 GHz (extracted core, no substrate coupling) | 45.97 | 51.49 | 58.87 | dB | at least 35 dB | 10.97 | extracted | met |
+| isolation | Isolation, off, 10 MHz to 3 GHz (extracted core, no substrate coupling) | 45.97 | 51.35 | 58.81 | dB | at least 35 dB | 10.97 | extracted | met |
 | s11_on | S11, on, 10 MHz to 3 GHz (extracted core) | -20.36 | -18.96 | -17.61 | dB | at most -10 dB | 7.61 | extracted | met |
 | s22_on | S22, on, 10 MHz to 3 GHz (extracted core) | -24.00 | -21.64 | -19.68 | dB | at most -10 dB | 9.68 | extracted | met |
-| s11_off | S11, off, 10 MHz to 3 GHz (extracted core) | -26.77 | -26.77 | -18.28 | dB | at most -10 dB | 8.28 | extracted | met |
+| s11_off | S11, off, 10 MHz to 3 GHz (extracted core) | -26.86 | -26.86 | -18.28 | dB | at most -10 dB | 8.28 | extracted | met |
 | s11_off_mismatch | S11, off, 10 MHz to 3 GHz, local mismatch of the termination (extracted core), 10 mismatch samples at tt | -26.92 |  | -26.61 | dB | at most -10 dB | 16.61 | extracted | met |
 | p1db | Input 1 dB compression at 1 GHz, on (extracted core, transient) | +19.18 | +20.29 | +20.29 | dBm | at least +3 dBm | 16.18 | extracted | met |
 | iip3 | Input IIP3 at 1 GHz, tones 10 MHz apart (model) | +34.91 | +38.90 | +41.26 | dBm | at least +12 dBm | 22.91 | model | met |
@@ -113,12 +113,14 @@ From `signoff run signoff/mikro_throw.toml`, whose verdict is SIGNOFF PASS. Min 
 | function_off_typical | Whole circuit blocks 1 GHz when disabled, typical corner (transistors, transient), tt only |  | 59.53 |  | dB | at least 35 dB | 24.53 | whole circuit, extracted | met |
 | function_on | Whole circuit passes 1 GHz when enabled (transistors, transient) | 0.60 | 0.79 | 0.99 | dB | at most 1.8 dB | 0.81 | whole circuit, extracted | met |
 | function_off | Whole circuit blocks 1 GHz when disabled (transistors, transient) | 55.02 | 59.53 | 65.62 | dB | at least 35 dB | 20.02 | whole circuit, extracted | met |
-| supply_current | Static supply current, either state (schematic, typical, 27 C), tt only |  | 0.674 |  | nA | at most 2 uA | 2000 | whole circuit, extracted | met |
+| supply_current | Static supply current, either state (schematic, typical, 27 C), tt only |  | 0.672 |  | nA | at most 2 uA | 2000 | whole circuit, extracted | met |
 | model_agreement | Model insertion loss at 1 GHz against the extracted core, same corner | 0.00 | 0.00 | 0.07 | dB | at most 0.2 dB | 0.13 | model | met |
 | p1db_stretch | Input 1 dB compression at 1 GHz, stretch | +19.18 | +20.29 | +20.29 | dBm | at least +7 dBm (stretch) | 12.18 | extracted | met (stretch) |
-| isolation_1g_stretch | Isolation at 1 GHz, stretch | 54.70 | 59.56 | 65.65 | dB | at least 45 dB (stretch) | 9.70 | extracted | met (stretch) |
-| isolation_rated_return | Isolation, off, with VSS and VSST sharing the rated return of 0.1 ohm and 40 pH (project row) | 35.41 | 35.96 | 36.12 | dB | at least 35 dB | 0.41 | extracted | met |
-| released_enable_opens | Series gate 13 us after EN is released from high into 2 pF (project row) | -9.77 | 32 | 69.3 | uV | at most 0.1 V | 99900 | whole circuit, extracted | met |
+| isolation_1g_stretch | Isolation at 1 GHz, stretch | 54.70 | 59.41 | 65.59 | dB | at least 45 dB (stretch) | 9.70 | extracted | met (stretch) |
+| switching_transient_out | Largest voltage at RF_OUT within 100 ns of either EN edge, no RF signal, RF_IN on 50 ohm (whole circuit, transient; project row) | 1.6 | 2.07 | 2.54 | mV | at most 10 mV | 7.46 | whole circuit, extracted | met |
+| isolation_rated_return | Isolation, off, with VSS and VSST sharing the rated return of 0.1 ohm and 40 pH (project row) | 35.40 | 35.96 | 36.12 | dB | at least 35 dB | 0.40 | extracted | met |
+| released_enable_opens | Series gate 13 us after EN is released from high into 2 pF (project row) | -30.1 | -30.1 | 67.9 | uV | at most 0.1 V | 99900 | whole circuit, extracted | met |
+| en_input_current | Current that EN's pull-down chain draws from the EN driver with EN high (extracted driver; project row) | 0.259 | 0.48 | 0.86 | uA | at most 1 uA | 0.14 | whole circuit, extracted | met |
 | gate_time_constant_off | Shortest off-state gate time constant of any RF device, so every gate follows at 1 GHz (project row) | 3.03 | 3.44 | 3.87 | ns | at least 1.6 ns | 1.43 | extracted core | met |
 | gate_time_constant_on | Longest on-state gate time constant of any RF device, for the switching time (project row) | 6.48 | 7.41 | 8.32 | ns | at most 10 ns | 1.68 | extracted core | met |
 | well_time_constant | Shortest p-well time constant of any RF device (project row) | 76.3 | 98.3 | 123 | ns | at least 50 ns | 26.3 | extracted core | met |
@@ -134,8 +136,8 @@ From `signoff run signoff/mt_driver.toml`, whose verdict is SIGNOFF PASS:
 
 | Row | Parameter | Min | Typ | Max | Unit | Limit | Margin | Source | Status |
 |---|---|---|---|---|---|---|---|---|---|
-| driver_delay | Delay of the drawn driver from EN to GS and to GT, 50% to 50%, worst of both edges of each, into the gate networks of mt_core's schematic and the bus loads (extracted driver; project row) | 0.196 | 0.263 | 0.49 | ns | at most 2 ns | 1.51 | extracted driver | met |
-| mt_driver.area_um2 | Area of mt_driver |  | 161 |  | um2 |  |  | layout | recorded |
+| driver_delay | Delay of the drawn driver from EN to GS and to GT, 50% to 50%, worst of both edges of each, into the gate networks of mt_core's schematic and the bus loads (extracted driver; project row) | 0.196 | 0.262 | 0.489 | ns | at most 2 ns | 1.51 | extracted driver | met |
+| mt_driver.area_um2 | Area of mt_driver |  | 241 |  | um2 |  |  | layout | recorded |
 
 From `signoff run signoff/mt_well_bias.toml`, whose verdict is SIGNOFF PASS:
 
@@ -148,7 +150,7 @@ From `signoff run signoff/mt_macro.toml`, whose verdict is SIGNOFF PASS:
 
 | Row | Parameter | Min | Typ | Max | Unit | Limit | Margin | Source | Status |
 |---|---|---|---|---|---|---|---|---|---|
-| macro_isolation_rated_return | Isolation of the whole macro, off, 10 MHz to 3 GHz, with VSS and VSST sharing the rated return of 0.1 ohm and 40 pH (extracted, no substrate coupling; project row) | 35.41 | 35.96 | 36.12 | dB | at least 35 dB | 0.41 | extracted macro | met |
+| macro_isolation_rated_return | Isolation of the whole macro, off, 10 MHz to 3 GHz, with VSS and VSST sharing the rated return of 0.1 ohm and 40 pH (extracted, no substrate coupling; project row) | 35.40 | 35.96 | 36.12 | dB | at least 35 dB | 0.40 | extracted macro | met |
 | mt_macro.area_um2 | Area of mt_macro |  | 36,545 |  | um2 |  |  | layout | recorded |
 
 From `signoff run signoff/mt_core_spdt.toml`, whose verdict is SIGNOFF PASS:
@@ -171,9 +173,16 @@ The benches also print these figures, which no row judges one by one. They come 
 <!-- BEGIN GENERATED further: generated by make datasheet from signoff run signoff/mikro_throw.toml; do not edit -->
 | Parameter | Min | Typ | Max | Unit | Source | Bench, figure |
 |---|---|---|---|---|---|---|
-| EN input current, EN high (pull-down) | 0.417 | 0.769 | 1.37 | uA | whole circuit, extracted | idle, ien_high_ua |
-| Static supply current, either state, every corner | 0.00734 | 0.674 | 66 | nA | whole circuit, extracted | idle, idd_ua |
+| Static supply current, either state, every corner | 0.00734 | 0.672 | 66 | nA | whole circuit, extracted | idle, idd_ua |
 | P-well junction voltage at 1 uA, lowest well | 0.433 | 0.57 | 0.677 | V | extracted core | compression, forward_threshold_v |
+| RF_IN, highest within 100 ns of EN rising | 0.342 | 0.396 | 0.447 | mV | whole circuit, extracted | feedthrough, rf_in_max_rise_mv |
+| RF_IN, lowest within 100 ns of EN rising | -1.25 | -1.04 | -0.831 | mV | whole circuit, extracted | feedthrough, rf_in_min_rise_mv |
+| RF_OUT, highest within 100 ns of EN rising | 0.0158 | 0.0258 | 0.0359 | mV | whole circuit, extracted | feedthrough, rf_out_max_rise_mv |
+| RF_OUT, lowest within 100 ns of EN rising | -1.28 | -1.1 | -0.91 | mV | whole circuit, extracted | feedthrough, rf_out_min_rise_mv |
+| RF_IN, highest within 100 ns of EN falling | 1.18 | 1.88 | 2.42 | mV | whole circuit, extracted | feedthrough, rf_in_max_fall_mv |
+| RF_IN, lowest within 100 ns of EN falling | -0.984 | -0.809 | -0.669 | mV | whole circuit, extracted | feedthrough, rf_in_min_fall_mv |
+| RF_OUT, highest within 100 ns of EN falling | 1.6 | 2.07 | 2.54 | mV | whole circuit, extracted | feedthrough, rf_out_max_fall_mv |
+| RF_OUT, lowest within 100 ns of EN falling | -0.638 | -0.548 | -0.453 | mV | whole circuit, extracted | feedthrough, rf_out_min_fall_mv |
 <!-- END GENERATED further -->
 
 The switching transients, which RF switch datasheets call video feedthrough, are the highest and lowest voltage at each RF port within 100 ns of each EN edge with no RF signal. RF_IN sits on 50 ohm and RF_OUT on 50 ohm and 150 fF, and EN is driven between 0 V and VDD through 1 kohm with 100 ps edges (feedthrough bench on the extracted cells, with a 25 ps time step and a reltol of 1e-4). At every corner each transient has fallen below 10 uV by 50 ns after its edge, so the window holds all of it. The row switching_transient_out holds the largest of them at RF_OUT to 10 mV at every corner. A scratch run at tt with a 10 ps step and a reltol of 1e-5, which is not kept, moved no figure by more than 2 uV.
@@ -195,6 +204,10 @@ Gain change against the 0 dBm reference level and the highest p-well voltage ove
 
 Envelope of RF_OUT at 1 GHz and -10 dBm as EN rises and falls, at the five corners (whole circuit, switching bench).
 
+![Switching transients with no RF signal](plots/feedthrough.png)
+
+Voltage at RF_OUT and RF_IN as EN rises and falls with no RF signal, RF_IN on 50 ohm and RF_OUT on 50 ohm and 150 fF, at tt (whole circuit, feedthrough bench).
+
 ![Two-tone test of the model](plots/twotone_model.png)
 
 Output spectrum at tt for the highest input power of the run, and the tones and third-order products against input power at the five corners (model bench).
@@ -208,9 +221,9 @@ The hard macro places the driver and the well bias in a strip above the left par
 | Cell | Area (um2) | DRC | LVS | Extraction |
 |---|---|---|---|---|
 | mt_core | 29,993 | pass, no violation | pass, 47 devices and 20 ports match | pass, 3013 fF and 0 resistors of wiring in build/signoff/mt_core/netlists/mt_core.spice |
-| mt_driver | 161 | pass, no violation | pass, 13 devices and 5 ports match | pass, 25.01 fF and 0 resistors of wiring in build/signoff/mt_driver/netlists/mt_driver.spice |
+| mt_driver | 241 | pass, no violation | pass, 16 devices and 5 ports match | pass, 33.64 fF and 0 resistors of wiring in build/signoff/mt_driver/netlists/mt_driver.spice |
 | mt_well_bias | 2,258 | pass, no violation | pass, 4 devices and 4 ports match | pass, 184.9 fF and 0 resistors of wiring in build/signoff/mt_well_bias/netlists/mt_well_bias.spice |
-| mt_macro | 36,545 | pass, no violation | pass, 64 devices and 19 ports match | pass, 3232 fF and 0 resistors of wiring in build/signoff/mt_macro/netlists/mt_macro.spice |
+| mt_macro | 36,545 | pass, no violation | pass, 67 devices and 19 ports match | pass, 3240 fF and 0 resistors of wiring in build/signoff/mt_macro/netlists/mt_macro.spice |
 | mt_core_spdt | 51,402 | pass, no violation | pass, 82 devices and 36 ports match | pass, 5607 fF and 0 resistors of wiring in build/signoff/mt_core_spdt/netlists/mt_core_spdt.spice |
 | mt_driver_spdt | 1,759 | pass, no violation | pass, 56 devices and 9 ports match | pass, 155.2 fF and 0 resistors of wiring in build/signoff/mt_driver_spdt/netlists/mt_driver_spdt.spice |
 
@@ -225,7 +238,7 @@ The SPDT's drawn cells (mt_core_spdt, mt_driver_spdt, mt_well_bias) cover 55,419
 
 ### Shared return of VSS and VSST
 
-VSS and VSST must be joined off the IP, and the impedance that the two share must not exceed 0.1 ohm in series with 40 pH. In the open state the termination carries the whole input current through VSST, so a shared impedance Z lifts the shunt return by about |Z| / 50 ohm of the input, and isolation falls toward 20 log(50 ohm / |Z|). The row isolation_rated_return holds the rated return at every corner, with the least margin of any row. With 0.1 ohm and 100 pH shared, isolation at 3 GHz falls to 28.9 dB. With the two pins returned apart, it stays above 47.6 dB for up to 1 ohm and 100 pH in each return (`make returns`, tt, extracted core, recorded in Shared ground return, Results).
+VSS and VSST must be joined off the IP, and the impedance that the two share must not exceed 0.1 ohm in series with 40 pH. In the open state the termination carries the whole input current through VSST, so a shared impedance Z lifts the shunt return by about |Z| / 50 ohm of the input, and isolation falls toward 20 log(50 ohm / |Z|). The row isolation_rated_return holds the rated return at every corner, with the least margin of any row. With 0.1 ohm and 100 pH shared, isolation at 3 GHz falls to 28.9 dB. With the two pins returned apart, it stays above 47.6 dB for up to 1 ohm and 100 pH in each return (`make returns`, tt, extracted cells, recorded in Shared ground return, Results).
 
 ### DC-coupled ports
 
@@ -296,10 +309,13 @@ From `signoff run signoff/mikro_throw_spdt.toml`, whose verdict is SIGNOFF PASS.
 | function_off_typical | Whole circuit blocks 1 GHz at every throw that is not selected or not enabled (transistors, transient; project row), tt only |  | 57.85 |  | dB | at least 35 dB | 22.85 | whole circuit, extracted | met |
 | function_on | Whole circuit passes 1 GHz through the selected throw, worse of both throws (transistors, transient; project row) | 0.61 | 0.79 | 0.99 | dB | at most 1.8 dB | 0.81 | whole circuit, extracted | met |
 | function_off | Whole circuit blocks 1 GHz at every throw that is not selected or not enabled (transistors, transient; project row) | 54.00 | 57.85 | 63.05 | dB | at least 35 dB | 19.00 | whole circuit, extracted | met |
+| switching_transient_out | Largest voltage at RF_OUT1 or RF_OUT2 within 100 ns of any EN or SEL edge, no RF signal, RF_IN on 50 ohm (whole circuit, transient; project row) | 1.61 | 2.19 | 2.75 | mV | at most 10 mV | 7.25 | whole circuit, extracted | met |
 | supply_current | Static supply current in each of the three states (typical, 27 C; project row), tt only |  | 2.82 |  | nA | at most 2 uA | 2000 | whole circuit, extracted | met |
 | released_enable_opens | Higher series gate 13 us after EN is released from high into 2 pF (project row) | 0.282 | 12.3 | 46.3 | uV | at most 0.1 V | 100000 | whole circuit, extracted | met |
 | released_select_opens_throw2 | Series gate of throw 2, 13 us after SEL is released from high into 2 pF with EN high (project row) | -8.29 | -8.29 | 40.3 | uV | at most 0.1 V | 100000 | whole circuit, extracted | met |
 | released_select_closes_throw1 | Series drive of throw 1, 13 us after SEL is released from high into 2 pF with EN high (project row) | 1.62 | 1.8 | 1.98 | V | at least 1.5 V | 0.12 | whole circuit, extracted | met |
+| en_input_current | Current that EN's pull-down chain draws from the EN driver with EN high (extracted driver; project row) | 0.259 | 0.48 | 0.86 | uA | at most 1 uA | 0.14 | whole circuit, extracted | met |
+| sel_input_current | Current that SEL's pull-down chain draws from the SEL driver with SEL high (extracted driver; project row) | 0.259 | 0.48 | 0.86 | uA | at most 1 uA | 0.14 | whole circuit, extracted | met |
 <!-- END GENERATED spdt-characteristics -->
 
 The benches also print these figures, which no row judges one by one.
@@ -307,19 +323,41 @@ The benches also print these figures, which no row judges one by one.
 <!-- BEGIN GENERATED spdt-further: generated by make datasheet from signoff run signoff/mikro_throw_spdt.toml; do not edit -->
 | Parameter | Min | Typ | Max | Unit | Source | Bench, figure |
 |---|---|---|---|---|---|---|
-| EN input current, EN high (pull-down) | 0.259 | 0.48 | 0.86 | uA | whole circuit, extracted | idle, ien_high_ua |
-| SEL input current, SEL high (pull-down) | 0.259 | 0.48 | 0.86 | uA | whole circuit, extracted | idle, isel_high_ua |
 | Static supply current, every state, every corner | 0.000126 | 0.00282 | 0.257 | uA | whole circuit, extracted | idle, idd_ua |
 | Break-before-make, SEL rising | 6.17 | 6.5 | 9.56 | ns | whole circuit, extracted | switching, bbm_sel_rise_ns |
 | Break-before-make, SEL falling | 5.81 | 6.33 | 9.56 | ns | whole circuit, extracted | switching, bbm_sel_fall_ns |
 | SEL rising to 90% at RF_OUT2 | 23.6 | 26.2 | 29.2 | ns | whole circuit, extracted | switching, t_sel_rise_on_ns |
 | SEL falling to 90% at RF_OUT1 | 23.3 | 26.1 | 29.2 | ns | whole circuit, extracted | switching, t_sel_fall_on_ns |
 | Highest p-well of throw 2's off series device over VDNW, +14 to +20 dBm | -1.55 | -1.35 | -0.794 | V | extracted | compression, watch_well_peak_v |
+| RF_IN, highest within 100 ns of EN rising | 0.174 | 0.191 | 0.232 | mV | whole circuit, extracted | feedthrough, rf_in_max_en_rise_mv |
+| RF_IN, lowest within 100 ns of EN rising | -1.3 | -1.09 | -0.89 | mV | whole circuit, extracted | feedthrough, rf_in_min_en_rise_mv |
+| RF_OUT1, highest within 100 ns of EN rising | 0.0106 | 0.0163 | 0.0236 | mV | whole circuit, extracted | feedthrough, rf_out1_max_en_rise_mv |
+| RF_OUT1, lowest within 100 ns of EN rising | -1.33 | -1.16 | -0.987 | mV | whole circuit, extracted | feedthrough, rf_out1_min_en_rise_mv |
+| RF_OUT2, highest within 100 ns of EN rising | 0.00235 | 0.00297 | 0.00352 | mV | whole circuit, extracted | feedthrough, rf_out2_max_en_rise_mv |
+| RF_OUT2, lowest within 100 ns of EN rising | -0.018 | -0.0162 | -0.0132 | mV | whole circuit, extracted | feedthrough, rf_out2_min_en_rise_mv |
+| RF_IN, highest within 100 ns of SEL rising | 1.27 | 1.97 | 2.63 | mV | whole circuit, extracted | feedthrough, rf_in_max_sel_rise_mv |
+| RF_IN, lowest within 100 ns of SEL rising | -1.23 | -1.04 | -0.844 | mV | whole circuit, extracted | feedthrough, rf_in_min_sel_rise_mv |
+| RF_OUT1, highest within 100 ns of SEL rising | 1.61 | 2.19 | 2.75 | mV | whole circuit, extracted | feedthrough, rf_out1_max_sel_rise_mv |
+| RF_OUT1, lowest within 100 ns of SEL rising | -0.323 | -0.261 | -0.184 | mV | whole circuit, extracted | feedthrough, rf_out1_min_sel_rise_mv |
+| RF_OUT2, highest within 100 ns of SEL rising | 0.0121 | 0.0176 | 0.0263 | mV | whole circuit, extracted | feedthrough, rf_out2_max_sel_rise_mv |
+| RF_OUT2, lowest within 100 ns of SEL rising | -1.28 | -1.12 | -0.954 | mV | whole circuit, extracted | feedthrough, rf_out2_min_sel_rise_mv |
+| RF_IN, highest within 100 ns of SEL falling | 1.27 | 1.96 | 2.62 | mV | whole circuit, extracted | feedthrough, rf_in_max_sel_fall_mv |
+| RF_IN, lowest within 100 ns of SEL falling | -1.22 | -1.03 | -0.836 | mV | whole circuit, extracted | feedthrough, rf_in_min_sel_fall_mv |
+| RF_OUT1, highest within 100 ns of SEL falling | 0.0124 | 0.0166 | 0.0244 | mV | whole circuit, extracted | feedthrough, rf_out1_max_sel_fall_mv |
+| RF_OUT1, lowest within 100 ns of SEL falling | -1.27 | -1.11 | -0.947 | mV | whole circuit, extracted | feedthrough, rf_out1_min_sel_fall_mv |
+| RF_OUT2, highest within 100 ns of SEL falling | 1.6 | 2.18 | 2.74 | mV | whole circuit, extracted | feedthrough, rf_out2_max_sel_fall_mv |
+| RF_OUT2, lowest within 100 ns of SEL falling | -0.359 | -0.291 | -0.216 | mV | whole circuit, extracted | feedthrough, rf_out2_min_sel_fall_mv |
+| RF_IN, highest within 100 ns of EN falling | 1.27 | 1.95 | 2.62 | mV | whole circuit, extracted | feedthrough, rf_in_max_en_fall_mv |
+| RF_IN, lowest within 100 ns of EN falling | -0.415 | -0.352 | -0.28 | mV | whole circuit, extracted | feedthrough, rf_in_min_en_fall_mv |
+| RF_OUT1, highest within 100 ns of EN falling | 1.6 | 2.18 | 2.74 | mV | whole circuit, extracted | feedthrough, rf_out1_max_en_fall_mv |
+| RF_OUT1, lowest within 100 ns of EN falling | -0.329 | -0.261 | -0.19 | mV | whole circuit, extracted | feedthrough, rf_out1_min_en_fall_mv |
+| RF_OUT2, highest within 100 ns of EN falling | 0.0105 | 0.0158 | 0.0182 | mV | whole circuit, extracted | feedthrough, rf_out2_max_en_fall_mv |
+| RF_OUT2, lowest within 100 ns of EN falling | -0.00358 | -0.00344 | -0.00236 | mV | whole circuit, extracted | feedthrough, rf_out2_min_en_fall_mv |
 <!-- END GENERATED spdt-further -->
 
 The SPDT's switching transients come from one run of its feedthrough bench on the extracted cells, with no RF signal, every port on 50 ohm and each output on 150 fF as well. EN rises with SEL low, and then SEL rises, SEL falls and EN falls at intervals of 100 ns, each through 1 kohm with 100 ps edges. Every port is read for 100 ns after each edge, and by 50 ns after its edge each transient has fallen below 30 uV at every corner. The row switching_transient_out holds the largest at either output to 10 mV at every corner. The EN edges are run with throw 1 selected only. The narrow dips within 0.5 ns of an edge are the least resolved, and a scratch run at tt with a 10 ps step and a reltol of 1e-5, which is not kept, moved them by up to 13 uV.
 
-With throw 1 on, throw 2's series device sits at RFI with the input swing on one side and its shunted line on the other, so it sets the on throw's compression. Throw 2 gives the same P1dB as throw 1 at tt on the extracted cells (`make spdt-throw2`, recorded in SPDT, compression of throw 2). On the schematic with estimated wire loads, below 100 MHz that device conducts at +7 dBm, about 1.5 mA peak at tt and 2.1 mA at ff_cold at 10 MHz, and every off series device's p-well junction passes 0.4 V of forward bias there (`make spdt-lowfreq`, recorded in SPDT, large signals below 100 MHz). As in the single throw, the on series device is over the 1.8 V gate rating below 100 MHz at any power, so the input power below 100 MHz is not rated.
+With throw 1 on, throw 2's series device sits at RFI with the input swing on one side and its shunted line on the other, so it sets the on throw's compression. Throw 2 gives the same P1dB as throw 1 at tt on the extracted cells (`make spdt-throw2`, recorded in SPDT, compression of throw 2). On the extracted cells, below 100 MHz that device conducts at +7 dBm, about 1.5 mA peak at tt and 2.2 mA at ff_cold at 10 MHz, and every off series device's p-well junction passes 0.4 V of forward bias there (`make spdt-lowfreq`, recorded in SPDT, large signals below 100 MHz). As in the single throw, the on series device is over the 1.8 V gate rating below 100 MHz at any power, so the input power below 100 MHz is not rated.
 
 ### Layout of the SPDT
 
