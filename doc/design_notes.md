@@ -175,6 +175,11 @@ The driver and the well bias are drawn by layout/mt_driver.tcl and layout/mt_wel
 - With every cell drawn, signoff's closing line for a models run reads "Configured netlists" in place of "Extracted netlists" or a list of schematic cells, and the review records read it as extracted.
 
 
+### Views for the integrator
+
+- The first Touchstone files came from the sign-off's S-parameter decks, which hang the benches' 150 fF load on RF_OUT inside the two-port, so an integrator cascading the receive path's own load would have counted it twice. `make touchstone` now runs the same decks with cload=0. Cascading 150 fF to ground at RF_OUT onto the file gives back the sign-off's sweep at tt, switch on, with every S-parameter within 1e-13 (a scratch comparison in scikit-rf of the tt file of `make touchstone`, cascaded with 150 fF, against the sparam_on sweep of `signoff run signoff/mikro_throw.toml`; it is not kept as a test).
+- A LEF with only the seven pins that an integrator joins fails signoff's lef check, which takes the ports from the macro's LVS schematic (19 of them) and their metal from the layout's labels. `make lef` writes the LEF with Magic's `lef write -hide`, so every labelled port becomes a pin and the rest of each layer is covered. VDNW and the eleven p-well pins serve the junction stand-ins of the simulations only, and the README and the datasheet say that they must be left unconnected.
+
 ## SPDT on transistors
 
 mikro_throw_spdt joins one mt_term and two arms of mt_series, mt_shunt1 and mt_shunt2 in spice/mt_core_spdt.spice, with the driver mt_driver_spdt and the drawn well bias. Figures in this section come from `signoff run signoff/mikro_throw_spdt.toml` before the core and the driver were drawn, with the core's leaves and the driver on their schematics and the well bias extracted, unless a note says otherwise. The next section compares them with the drawn cells.
