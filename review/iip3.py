@@ -5,8 +5,8 @@ import sys
 
 from measure.report import MeasureError
 from measure.twotone import IM3_SLOPE, SLOPE_TOLERANCE, accepted, intercept
-from review.record import (command_line, failed_runs, finish, marker, netlists_table, power, read_values, short, table,
-                           titled)
+from review.record import (command_line, failed_row, failed_runs, finish, marker, netlists_table, power, read_values,
+                           short, table, titled)
 
 BEGIN = marker("review/iip3.py", "iip3-transistors")
 CORNER = "tt"
@@ -71,10 +71,9 @@ def read_model(run):
 # SYMMETRY SWEEP
 def read_sweep(run):
     # ({amplitude in mV: third harmonic in dBc}, slope, reason)
-    found = list(run.results(run.name, ["h3_slope"]).values())
-    if len(found) != 1 or found[0][1]:
-        return {}, None, found[0][1] if found else f"signoff printed {len(found)} lines for the symmetry sweep, not one"
-    figures = found[0][0]
+    _, figures, error = run.single(run.name, ["h3_slope"])
+    if error:
+        return {}, None, error
     harmonics = {int(match[1]): value for name, value in figures.items() if (match := HARMONIC.match(name))}
     if len(harmonics) < 2:
         return {}, None, "the symmetry sweep printed fewer than two harmonics"
@@ -110,7 +109,7 @@ def tables(runs, powers):
     pins = sorted(set(powers) | set(errors))
     for index, pin in enumerate(pins):
         if pin in errors:
-            rows.append([power(pin), "failed", errors[pin], "", "", ""])
+            rows.append(failed_row([power(pin)], 6, errors[pin]))
         else:
             later = [other for other in pins[index + 1:] if other in transistors]
             slope = (transistors[later[0]]["im3_dbm"] - transistors[pin]["im3_dbm"]) / (later[0] - pin) if later else None

@@ -3,7 +3,7 @@ import sys
 from dataclasses import dataclass, field
 
 from measure.offpower import figure_name
-from review.record import bold, command_line, finish, marker, netlists_table, power, table, titled
+from review.record import bold, command_line, failed_row, finish, marker, netlists_table, power, table, titled
 from review.run import ISOLATION_LIMIT_DB
 
 BENCH = "offpower"
@@ -68,13 +68,13 @@ def rating_row(corners):
 def tables(corners, run):
     netlists, found = netlists_table([run])
     found = [f"the run at {corner.name} failed: {corner.error}" for corner in corners if corner.error] + found
-    runs = [[corner.name, "failed", corner.error] if corner.error else
+    runs = [failed_row([corner.name], 3, corner.error) if corner.error else
             [corner.name, f"{corner.figures['isolation_settle_db']:.3f}", f"{corner.figures['points']:.0f}"]
             for corner in corners]
     levels = []
     for corner in corners:
         if corner.error:
-            levels.append([corner.name, "all", "failed", corner.error, "", "", "", ""])
+            levels.append(failed_row([corner.name, "all"], 8, corner.error))
             continue
         for dbm in POWERS_DBM:
             figures = [corner.figures[figure_name(kind, dbm)] for kind in ("fund", "h2", "h3")]

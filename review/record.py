@@ -153,6 +153,14 @@ class Run:
                 results[where] = ({}, short(str(error)))
         return results
 
+    def single(self, bench, expected):
+        # (where, figures, reason they are missing) of a bench that signoff must have run once
+        found = self.results(bench, expected)
+        if len(found) != 1:
+            return "", {}, f"signoff printed {len(found)} lines for bench {bench}, not one"
+        where, (figures, error) = next(iter(found.items()))
+        return where, figures, error
+
     def netlists(self):
         # (row of the Netlists table, problem or None). A configuration that lost a layout key
         # would fall back to the schematic without a word, so a drawn cell on its schematic fails.
@@ -204,6 +212,11 @@ def bold(text, flagged):
 
 def power(dbm):
     return f"{dbm:+g}" if dbm else "0"
+
+
+def failed_row(head, width, error):
+    # a run that gave no figures: its label, "failed" and the reason, then empty cells
+    return head + ["failed", error] + [""] * (width - len(head) - 2)
 
 
 def table(headings, rows):

@@ -8,7 +8,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from measure.peaks import DEVICES, OFF_SERIES, SPDT_DEVICES, worst
-from review.record import ROOT, NETLIST_HEADINGS, Run, bold, finish, marker, short, table, titled
+from review.record import ROOT, NETLIST_HEADINGS, Run, bold, failed_row, finish, marker, short, table, titled
 
 RUNS = Path("build/review")
 TIMEOUT_S = 900
@@ -66,16 +66,15 @@ def simulate(case):
         case.error = f"no result within {TIMEOUT_S} s"
         return case
     case.log = result.stdout
-    _, problem = case.run().netlists()
-    results = list(case.run().results(case.bench, case.expected).values())
+    run = case.run()
+    _, problem = run.netlists()
+    _, figures, error = run.single(case.bench, case.expected)
     if result.returncode != 0:
         case.error = failure_text(result)
     elif problem:
         case.error = problem
-    elif len(results) != 1:
-        case.error = f"signoff printed {len(results)} lines for bench {case.bench}, not one"
     else:
-        case.figures, case.error = results[0]
+        case.figures, case.error = figures, error
     return case
 
 
@@ -95,10 +94,6 @@ def netlists_section(cases):
         groups.setdefault(tuple(row[1:]), []).append(case)
     rows = [[f"{len(group)} of {len(cases)}", *key] for key, group in groups.items()]
     return "Netlists", table(["Runs", *NETLIST_HEADINGS[1:]], rows)
-
-
-def failed_row(head, width, error):
-    return head + ["failed", error] + [""] * (width - len(head) - 2)
 
 
 def problems(cases):

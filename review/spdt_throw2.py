@@ -2,7 +2,7 @@ import sys
 from dataclasses import dataclass, field
 
 from measure.compression import level_label
-from review.record import command_line, finish, marker, netlists_table, power, table, titled
+from review.record import command_line, failed_row, finish, marker, netlists_table, power, table, titled
 
 BEGIN = marker("review/spdt_throw2.py", "spdt-throw2")
 # The levels of benches/spdt_compression.sp, which both posts state again
@@ -37,11 +37,7 @@ def well_figure(dbm):
 
 
 def read_throw(throw, run):
-    found = run.results(throw.bench, throw.expected)
-    if len(found) != 1:
-        throw.error = f"signoff printed {len(found)} lines for bench {throw.bench}, not one"
-        return throw
-    throw.where, (throw.figures, throw.error) = next(iter(found.items()))
+    throw.where, throw.figures, throw.error = run.single(throw.bench, throw.expected)
     if not throw.error:
         lines = run.post(throw.bench, throw.where).read_text(errors="replace").splitlines()
         throw.notes = [line[len("note: "):] for line in lines if line.startswith("note: ")]
@@ -65,7 +61,7 @@ def tables(throws, runs):
     for throw in throws:
         head = [str(throw.number), throw.configuration, throw.bench, throw.where or "none"]
         if throw.error:
-            rows.append(head + ["failed", throw.error] + [""] * (len(headings) - 6))
+            rows.append(failed_row(head, len(headings), throw.error))
             continue
         figures = throw.figures
         rows.append(head + [f"{figures['p1db_dbm']:+.2f}", f"{figures['gain_ss_db']:.3f}",
