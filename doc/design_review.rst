@@ -70,7 +70,7 @@ The plan was reviewed by reading, against the specification and its locked limit
    * - R2
      - The plan's keeper turns off once EN is high, so an EN released from high stays high on its own capacitance and the switch stays closed.
      - serious
-     - The keeper was built from the start as an always-on pull-down of five nfet_01v8 0.42 / 15 um in series with their gates at VDD, so the plan's switched keeper was never simulated. A released EN with 2 pF on the pin falls below 0.04 V within 13 us at every corner, and the pull-down draws 0.42 to 1.38 uA from the EN driver when EN is high.
+     - The keeper was built from the start as an always-on pull-down of five nfet_01v8 0.42 / 15 um in series with their gates at VDD, so the plan's switched keeper was never simulated. A released EN with 2 pF on the pin falls below 0.04 V within 13 us at every corner, and the pull-down draws 0.42 to 1.38 uA from the EN driver when EN is high. The chain is now eight devices, which draw at most 0.86 uA (F2).
      - idle bench, released stretch (row released_enable_opens, every corner)
 
 Second round: the drawn core

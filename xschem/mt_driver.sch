@@ -54,8 +54,9 @@ N -180 20 -70 20 {lab=VSS}
 C {devices/lab_pin.sym} -70 20 0 1 {name=lk7 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} -220 20 0 0 {name=lk8 sig_type=std_logic lab=VDD}
 T {eight in series, 120 um of
-channel: five drew 1.37 uA
-from EN at ff_cold} 0 10 0 0 0.25 0.25 {}
+channel: 0.86 uA from EN
+at ff_cold and 1.98 V;
+five drew 1.37 uA} 0 10 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} -200 220 0 0 {name=MK3
 W=0.42
 L=15
