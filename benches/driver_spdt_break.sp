@@ -13,7 +13,8 @@ VPW VPW 0 0
 * ENABLE AND SELECT
 * EN stays high. SEL rises at 2 ns (throw 1 opens, throw 2 closes) and falls 50 ns later, the
 * shortest SEL state that the datasheet allows. The replicas settle more slowly than the series
-* gates, so a SEL edge that comes sooner reads a shorter break (0.9 ns at ss_hot after 40 ns).
+* gates, so a SEL edge that follows the last one sooner shortens the break, and can close the
+* other throw while the first still conducts.
 VENS ENS 0 {vdd}
 REN ENS EN 1k
 VSELS SELS 0 pwl(0 0 2n 0 2.1n {vdd} 52n {vdd} 52.1n 0)

@@ -352,9 +352,8 @@ def input_power(run, corners):
     text = [table(["Corner", "P1dB (dBm)", "Forward-bias power (dBm)", "1 uA threshold (V)"], rows), ""]
     if crossings:
         corner = min(crossings, key=crossings.get)
-        rating = math.floor(crossings[corner] * 10) / 10
-        text.append(f"The lowest forward-bias power is {number(crossings[corner], 'dBm')} dBm at {corner}, so the"
-                    f" maximum input power at 1 GHz is {rating:+.1f} dBm.")
+        text.append(f"The lowest forward-bias power is {number(crossings[corner], 'dBm')} dBm at {corner}, which is"
+                    " no input power rating, because device voltages are not read at these powers.")
         if below:
             text[-1] += " P1dB lies below the forward-bias power at every corner, so compression sets in first."
     else:

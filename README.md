@@ -71,7 +71,7 @@ The specification judges the static supply current on the schematic, and here it
 | VDNW within 1% of VDD after a 1 us ramp | mt_well_bias | at most 5 us | 1.63 us | 2.05 us | ss_hot | 2.95 us |
 | Whole macro, isolation with the rated shared return | mt_macro | at least 35 dB | 36.0 dB | 35.4 dB | ff_hot | 0.40 dB |
 
-The compression point lies far above the rows because the gates and p-wells follow the swing at 1 GHz. The p-well junction stand-ins cannot conduct, so the compression bench also watches every p-well against the voltage at which the kit's junction of that well passes 1 uA. No p-well gets there below +23.0 dBm (ss_cold, the forward-bias power), so the compression figures above stand. Below 100 MHz the gates and p-wells no longer follow. At 10 MHz and +3 dBm the on series device then sees 2.24 V between gate and channel at tt and 2.42 V at ff_cold, against the 1.8 V rating of nfet_01v8, and 2.66 V at +7 dBm (`make lowfreq`, extracted cells, doc/review_lowfreq.md). Gain drops by 0.5 dB at most there. Until a gate-resistor bypass mode exists, the input power below 100 MHz is limited by this oxide stress, not by compression.
+The compression point lies far above the rows because the gates and p-wells follow the swing at 1 GHz. The p-well junction stand-ins cannot conduct, so the compression bench also watches every p-well against the voltage at which the kit's junction of that well passes 1 uA. No p-well gets there below +23.0 dBm (ss_cold, the forward-bias power), so the compression figures above stand. The forward-bias power is no input power rating, and the input power at 1 GHz with the switch on is not rated. Below 100 MHz the gates and p-wells no longer follow. At 10 MHz and +3 dBm the on series device then sees 2.24 V between gate and channel at tt and 2.42 V at ff_cold, against the 1.8 V rating of nfet_01v8, and 2.66 V at +7 dBm (`make lowfreq`, extracted cells, doc/review_lowfreq.md). Gain drops by 0.5 dB at most there. Until a gate-resistor bypass mode exists, the input power below 100 MHz is limited by this oxide stress, not by compression.
 
 The model's third-order products rise at 3 dB/dB from -16 dBm per tone, and its IIP3 is taken from the lowest powers on that slope. On the transistors the products rise at about 2 dB/dB, because the kit's BSIM4 current is not smooth through zero drain-source voltage, so the transistors have no IIP3 by the specification's measure. `make iip3-transistors` records both side by side at each power (Third-order intercept on transistors, Results).
 
@@ -140,7 +140,7 @@ mikro_throw_spdt routes RF_IN to RF_OUT1 or RF_OUT2, and keeps RF_IN terminated 
 | high | low or undriven | on | off | off |
 | high | high | off | on | off |
 
-Each throw's shunts return to their own pin, so the on throw's line current does not lift the off throw's shunt ground. The driver is static CMOS. A throw closes only when a flag says the other throw is open, and the flag comes from a replica of the other throw's series gate network (res_high_po into an nfet_01v8 gate), so the break tracks the real gate over process, supply and temperature. The termination's drive GTT is high whenever neither series drive is, so RF_IN stays terminated during the break. EN and SEL each have a pull-down of eight long nfet_01v8 in series. SEL must stay in each state for at least 50 ns, because the replica settles more slowly than the series gate and a quicker return shortens the break (0.9 ns at ss_hot after 40 ns, in a scratch sweep of the extracted driver that is not kept; the driver's row reads 4.32 ns after 50 ns).
+Each throw's shunts return to their own pin, so the on throw's line current does not lift the off throw's shunt ground. The driver is static CMOS. A throw closes only when a flag says the other throw is open, and the flag comes from a replica of the other throw's series gate network (res_high_po into an nfet_01v8 gate), so the break tracks the real gate over process, supply and temperature. The termination's drive GTT is high whenever neither series drive is, so RF_IN stays terminated during the break. EN and SEL each have a pull-down of eight long nfet_01v8 in series. SEL must stay in each state for at least 50 ns. The replica settles more slowly than the series gate, so a SEL edge that follows the last one sooner shortens the break, and can close the other throw while the first still conducts. The driver's row reads 4.32 ns of break after a 50 ns state.
 
 Every figure below comes from `signoff run signoff/mikro_throw_spdt.toml` over the five corners, with mt_core_spdt, mt_driver_spdt and mt_well_bias from their extracted netlists and the single throw's macro bus loads between them. As for the single throw, isolation leaves out substrate coupling. The rows are the project's own and hold the specification's limits for the single throw.
 

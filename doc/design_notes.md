@@ -26,7 +26,7 @@ Once the driver was drawn, the idle bench read 1.37 uA from EN at ff_cold on the
 
 The compression bench first stepped from -3 to +12 dBm and found only 0.03 dB of gain drop at tt, so it gave no figure. The gates and p-wells follow the swing at 1 GHz, and the two-high off stacks split it, so compression sets in near +21 dBm. The bench then stepped from 0 to +24 dBm in 1 dB steps of 160 ns, which is only 1.5 p-well time constants at ss_hot.
 
-The bench now holds a reference level at 0 dBm for 120 ns and then steps from +12 to +24 dBm in 1 dB steps. On the schematic the slowest p-well time constant was 123 ns at ss_hot, so the steps were first 370 ns long. The drawn core's p-wells are slower, because Magic adds its share of the junction and the wiring, and the slowest is 156 ns at ss_hot (tau_well_max_ns of the time-constant bench, extracted core). Each step now lasts 470 ns, three of those. The run is 6230 ns at 32 ps, 31 points a period and about 195k time points against the budget of 200k. The p-wells hardly move at 0 dBm, so the reference level is shorter. The bench prints how far the gain moved over the last third of each level (gain_settle_db, the worst level), which is 0.0008 dB at most (ss_cold, extracted core). At these powers the port swing exceeds the devices' 1.8 V rating, so the datasheet rates the maximum input power from gate-oxide stress and junction forward bias, not from compression.
+The bench now holds a reference level at 0 dBm for 120 ns and then steps from +12 to +24 dBm in 1 dB steps. On the schematic the slowest p-well time constant was 123 ns at ss_hot, so the steps were first 370 ns long. The drawn core's p-wells are slower, because Magic adds its share of the junction and the wiring, and the slowest is 156 ns at ss_hot (tau_well_max_ns of the time-constant bench, extracted core). Each step now lasts 470 ns, three of those. The run is 6230 ns at 32 ps, 31 points a period and about 195k time points against the budget of 200k. The p-wells hardly move at 0 dBm, so the reference level is shorter. The bench prints how far the gain moved over the last third of each level (gain_settle_db, the worst level), which is 0.0008 dB at most (ss_cold, extracted core). At these powers the port swing exceeds the devices' 1.8 V rating, so the datasheet does not rate the input power at 1 GHz from compression or forward bias.
 
 ## Forward bias of the p-wells at 1 GHz
 
