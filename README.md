@@ -77,7 +77,7 @@ The model's third-order products rise at 3 dB/dB from -16 dBm per tone, and its 
 
 With the switch open, the isolation at 1 GHz stays at least 55 dB and within 1 dB of its 0 dBm value up to +10 dBm of input at tt, ff_hot and ss_hot. At +13 dBm it falls to 49.4 dB at ff_hot, so the stimulus is rated at +10 dBm while the switch is open (`make offpower`, extracted cells, doc/review_offpower.md).
 
-Every configuration in signoff/ ends SIGNOFF PASS and passes `signoff run --release`. The planted faults are caught: two circuit faults in drawn cells (term_resistor_width in the termination, caught by s11_off, and gt_from_enb in the driver, caught by insertion_loss, each carried into its cell's layout script), the model fault inductor_q_inverted (model_agreement), and two layout faults caught by LVS (vsst_on_ring in the core, macro_vsst_on_ring in the macro). The SPDT's two faults are described below. signoff/pending, which CI prints, is empty: every row is met and every cell is drawn.
+Every configuration in signoff/ ends SIGNOFF PASS and passes `signoff run --release`. The planted faults are caught: two circuit faults in drawn cells (term_resistor_width in the termination, caught by s11_off, and gt_from_enb in the driver, caught by insertion_loss, each carried into its cell's layout script), the model fault inductor_q_inverted (model_agreement), and two layout faults caught by LVS (vsst_on_ring in the core, macro_vsst_on_ring in the macro). The SPDT's two faults are described below. signoff/pending, which CI prints, holds no unmet row. It lists the gate rail and the SPDT hard macro, which are not built yet.
 
 The plots in doc/plots are made by `make plots` from the tt runs of the extracted cells, and `make layout-png` draws the macro from build/layout/mt_macro.gds and the SPDT core from build/layout/mt_core_spdt.gds.
 
